@@ -21,7 +21,6 @@ xload2 out2 0 cap_cmim w=16.3u l=16.3u
 save vmeter#branch @n.xbias.xms1.nsg13_lv_pmos[ids] @n.xbias.xms3.nsg13_lv_nmos[ids]
 op
 let bias_ref = vmeter#branch
-let kick_ref = @n.xbias.xms1.nsg13_lv_pmos[ids] + @n.xbias.xms3.nsg13_lv_nmos[ids]
 let bias_ref_ua = bias_ref * 1e6
 echo "bias_ref_ua = $&bias_ref_ua"
 
@@ -34,32 +33,32 @@ set window = "$&window"
 set bias_ref = "$&bias_ref"
 tran 2n $stop 0 20n uic
 let current = vmeter#branch
-let bias = -1
-meas tran bias avg current from=$window to=$stop
-let kick = -1
+let final = -1
+meas tran final avg current from=$window to=$stop
+let settled = -1
 let branch = @n.xbias.xms1.nsg13_lv_pmos[ids] + @n.xbias.xms3.nsg13_lv_nmos[ids]
-meas tran kick avg branch from=$window to=$stop
-let bias_ua = bias * 1e6
+meas tran settled avg branch from=$window to=$stop
+let bias_ua = final * 1e6
 echo "bias_ua = $&bias_ua"
 
 * last time outside 5 % of the final current
-let outside = abs(current / bias - 1) gt 0.05
+let outside = abs(current / final - 1) gt 0.05
 let after = time gt $ramp_end
 let last = vecmax(time * outside * after)
 let start = last - $ramp_end
 if start lt 0
   let start = 0
 end
-if bias gt 0
-  if abs(bias / $bias_ref - 1) lt 0.1
+if final gt 0
+  if abs(final / $bias_ref - 1) lt 0.1
     let start_us = start * 1e6
     echo "start_us = $&start_us"
   else
     echo "no start: final current is not the reference operating point"
   end
-  if kick ge 0
-    let startup_ua = kick * 1e6
-    let startup_pct = 100 * kick / bias
+  if settled ge 0
+    let startup_ua = settled * 1e6
+    let startup_pct = 100 * settled / final
     echo "startup_ua = $&startup_ua"
     echo "startup_pct = $&startup_pct"
   end

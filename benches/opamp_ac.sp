@@ -33,36 +33,37 @@ echo "offset_mv = $&offset_mv"
 alter vtest acmag=1
 ac dec 20 10 10g
 let gain = vdb(out) - vdb(inm)
-let gain_db = -1
-meas ac gain_db find gain at=100
-if gain_db gt 0
+let low = -1
+meas ac low find gain at=100
+if low gt 0
+  let gain_db = low
   echo "gain_db = $&gain_db"
 end
-let gain1m = -1
-meas ac gain1m find gain at=1e6
-set gain1m = "$&gain1m"
+let high = -1
+meas ac high find gain at=1e6
+set high = "$&high"
 alter vtest acmag=0
 alter vsup acmag=1
 ac dec 20 10 10g
 let supply = vdb(out)
-let supply1m = 1000
-meas ac supply1m find supply at=1e6
-if $gain1m gt 0
-  if supply1m lt 1000
-    let psrr_db = $gain1m - supply1m
+let coupled = 1000
+meas ac coupled find supply at=1e6
+if $high gt 0
+  if coupled lt 1000
+    let psrr_db = $high - coupled
     echo "psrr_db = $&psrr_db"
   end
 end
 
 tran 0.1n 60n
 let total = -vsup#branch
-let idle = -1
-meas tran idle avg total from=20n to=60n
-let bias = -1
-meas tran bias avg vmeter#branch from=20n to=60n
-if idle gt 0
-  let idd_ma = (idle - bias) * 1000
-  let bias_ua = bias * 1e6
+let supply = -1
+meas tran supply avg total from=20n to=60n
+let reference = -1
+meas tran reference avg vmeter#branch from=20n to=60n
+if supply gt 0
+  let idd_ma = (supply - reference) * 1000
+  let bias_ua = reference * 1e6
   echo "idd_ma = $&idd_ma"
   echo "bias_ua = $&bias_ua"
 end

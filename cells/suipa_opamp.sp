@@ -1,21 +1,27 @@
 .subckt suipa_opamp inp inm out vbp vbn vdd vss
+* junction areas are left to the kit model (as=0)
 
 * tail and input pair
-xmt tail vbp vdd vdd sg13_lv_pmos w=25.6u l=0.35u ng=32
-xm1 mirror inm tail tail sg13_lv_pmos w=60u l=0.25u ng=12
-xm2 first inp tail tail sg13_lv_pmos w=60u l=0.25u ng=12
+xmt tail vbp vdd vdd sg13_lv_pmos w=25.6u l=0.35u ng=32 $ 32 bias fingers, 200 ua at tt; l 0.35 matches the bias mirror
+xm1 mirror inm tail tail sg13_lv_pmos w=60u l=0.25u ng=12 $ gm/id 14 at 100 ua for gbw; w l 15 um2 for offset
+xm2 first inp tail tail sg13_lv_pmos w=60u l=0.25u ng=12 $ as xm1, bulk on tail for headroom at ss_cold
 
 * mirror load
-xm3 mirror mirror vss vss sg13_lv_nmos w=12u l=0.75u ng=4
-xm4 first mirror vss vss sg13_lv_nmos w=12u l=0.75u ng=4
+xm3 mirror mirror vss vss sg13_lv_nmos w=12u l=0.75u ng=4 $ gm/id 9, l 0.75 for offset, pole above 1 ghz
+xm4 first mirror vss vss sg13_lv_nmos w=12u l=0.75u ng=4 $ as xm3
 
 * second stage
-xm6 drive first vss vss sg13_lv_nmos w=64u l=0.25u ng=32
-xm5 out vbn drive vss sg13_lv_nmos w=40u l=0.13u ng=20
-xm7 out vbp vdd vdd sg13_lv_pmos w=96u l=0.35u ng=120
+xm6 drive first vss vss sg13_lv_nmos w=64u l=0.25u ng=32 $ gm/id 11 at 750 ua, vgs near the mirror's at tt
+xm5 out vbn drive vss sg13_lv_nmos w=40u l=0.13u ng=20 $ cascode for gain, gm/id 10, minimum l for speed
+xm7 out vbp vdd vdd sg13_lv_pmos w=96u l=0.35u ng=120 $ 120 bias fingers, 750 ua at tt
 
 * miller compensation
-xrz first zero vss rppd w=2u l=9u b=0
-xcc zero out cap_cmim w=14.1u l=14.1u
+xrz first zero vss rppd w=2u l=9u b=0 $ 1.2 kohm, zero in the left half plane near the loop crossover
+xcc zero out cap_cmim w=14.1u l=14.1u $ 0.3 pf for 500 mhz gbw at ss_cold
+
+* est. wire
+xw1 out vss cparasitic c=5f
+xw2 first vss cparasitic c=2f
+xw3 tail vss cparasitic c=2f
 
 .ends suipa_opamp
