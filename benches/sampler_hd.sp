@@ -1,0 +1,96 @@
+sampler_hd: vin network of one first-integrator branch sampling a 1 MHz, -6 dBFS sine
+.include ../cells/suipa_branch1.sp
+
+vsupply vdd 0 {vdd}
+
+* levels
+vcm_source vcm_s 0 0.6
+rcm vcm_s vcm 50
+vcmi_source vcmi_s 0 0.3
+rcmi vcmi_s vcmi 50
+vg_source vg_s 0 0.3
+rg vg_s vg 50
+vref_source dac_s 0 0.2
+rref dac_s dac 20
+
+* input, one period over 50 samples
+vin_source vin_s 0 sin(0.6 0.2 1meg)
+rin vin_s vin 100
+
+* one path, 50 MHz
+vph1 ph1_s 0 pulse(0 {vdd} 0 100p 100p 8.65n 20n)
+rph1 ph1_s ph1 50
+vph2 ph2_s 0 pulse(0 {vdd} 10n 100p 100p 8.65n 20n)
+rph2 ph2_s ph2 50
+xbranch vin dac vcm vcm vcmi vg ph1 ph2 vdd 0 suipa_branch1
+
+* time constant of the same switch at three input levels
+vstep_low low 0 pwl(0 0.24 5n 0.24 5.001n 0.25)
+vstep_mid mid 0 pwl(0 0.6 5n 0.6 5.001n 0.61)
+vstep_high high 0 pwl(0 0.96 5n 0.96 5.001n 0.97)
+xs_low low out_low ph1 vdd 0 suipa_bootswitch
+xs_mid mid out_mid ph1 vdd 0 suipa_bootswitch
+xs_high high out_high ph1 vdd 0 suipa_bootswitch
+xc_low out_low 0 cap_cmim w=11.49u l=11.49u
+xc_mid out_mid 0 cap_cmim w=11.49u l=11.49u
+xc_high out_high 0 cap_cmim w=11.49u l=11.49u
+xw_low out_low 0 cparasitic c=6f
+xw_mid out_mid 0 cparasitic c=6f
+xw_high out_high 0 cparasitic c=6f
+
+.save i(vg_source) v(out_low) v(out_mid) v(out_high)
+
+.control
+tran 10p 1.03u
+
+* charge that each sample delivers to the virtual ground in ph2, in volts on CI1
+let samples = vector(50)
+let k = 0
+while k < 50
+  let start = (k + 1) * 20n + 9.9n
+  let stop = start + 10n
+  meas tran packet integ i(vg_source) from=$&start to=$&stop
+  let samples[k] = packet / 200f
+  let k = k + 1
+end
+
+* harmonics of one coherent period
+let n = vector(50)
+let angle = 2 * pi * n / 50
+let a1 = 2 * mean(samples * cos(angle))
+let b1 = 2 * mean(samples * sin(angle))
+let fundamental = sqrt(a1^2 + b1^2)
+let power = 0
+let h = 2
+while h <= 5
+  let ah = 2 * mean(samples * cos(h * angle))
+  let bh = 2 * mean(samples * sin(h * angle))
+  let amplitude = sqrt(ah^2 + bh^2)
+  if h = 2
+    let hd2 = 20 * log10(amplitude / fundamental)
+  end
+  if h = 3
+    let hd3 = 20 * log10(amplitude / fundamental)
+  end
+  let power = power + amplitude^2
+  let h = h + 1
+end
+let thd = 10 * log10(power / fundamental^2)
+echo "sampled_amplitude_v = $&fundamental"
+echo "hd2_dbc = $&hd2"
+echo "hd3_dbc = $&hd3"
+echo "sampler_thd_dbc = $&thd"
+
+* 63 % of a 10 mV step
+meas tran cross_low when v(out_low)=0.2463 cross=1
+meas tran cross_mid when v(out_mid)=0.6063 cross=1
+meas tran cross_high when v(out_high)=0.9663 cross=1
+let tau_low = (cross_low - 5n) / 1n
+let tau_mid = (cross_mid - 5n) / 1n
+let tau_high = (cross_high - 5n) / 1n
+let tau_max = max(max(tau_low, tau_mid), tau_high)
+let tau_spread = 1000 * (tau_max - min(min(tau_low, tau_mid), tau_high))
+echo "vin_tau_ns = $&tau_max"
+echo "vin_tau_spread_ps = $&tau_spread"
+.endc
+.end
