@@ -82,9 +82,9 @@ echo "hd3_dbc = $&hd3"
 echo "sampler_thd_dbc = $&thd"
 
 * 63 % of a 10 mV step
-meas tran cross_low when v(out_low)=0.2463 cross=1
-meas tran cross_mid when v(out_mid)=0.6063 cross=1
-meas tran cross_high when v(out_high)=0.9663 cross=1
+meas tran cross_low when v(out_low)=0.2463 cross=1 td=4.9n
+meas tran cross_mid when v(out_mid)=0.6063 cross=1 td=4.9n
+meas tran cross_high when v(out_high)=0.9663 cross=1 td=4.9n
 let tau_low = (cross_low - 5n) / 1n
 let tau_mid = (cross_mid - 5n) / 1n
 let tau_high = (cross_high - 5n) / 1n
