@@ -1,0 +1,57 @@
+comparator decision time at 1 mV overdrive
+
+.param half={vdd/2}
+vsupply vdd 0 {vdd}
+
+* strobe, ph1 of one path
+vphase phase_source 0 pulse({vdd} 0 8.7n 100p 100p 11.15n 20n)
+rphase phase_source ph 50
+
+* input, one decision of each sign after the opposite one
+vinput_p inp_source 0 pwl(0 0.5995 22n 0.5995 22.1n 0.6005 42n 0.6005 42.1n 0.5995)
+vinput_m inm_source 0 pwl(0 0.6005 22n 0.6005 22.1n 0.5995 42n 0.5995 42.1n 0.6005)
+rinput_p inp_source inp 50
+rinput_m inm_source inm 50
+
+xcomparator inp inm ph q qb vdd 0 suipa_comparator
+
+* path dac with its references
+vreference_p vrefp_source 0 1.0
+vreference_n vrefn_source 0 0.2
+rreference_p vrefp_source vrefp 20
+rreference_n vrefn_source vrefn 20
+xdac q qb vrefp vrefn dac vdd 0 suipa_dac
+
+* dac load
+* ci1 (200 fF) and ci3 (45 fF) stay connected through 600 ohm, the on-resistance allowed to a ph2
+* switch, so the dac sees its ph2 load at every decision
+vcommon vcmi_source 0 0.3
+rcommon vcmi_source vcmi 50
+rswitch_1 dac plate_1 600
+xcapacitor_1 plate_1 vcmi cap_cmim w=11.5u l=11.5u
+rswitch_3 dac plate_3 600
+xcapacitor_3 plate_3 vcmi cap_cmim w=5.4u l=5.4u
+
+.save v(ph) v(q) v(qb) v(dac) i(vsupply) i(vinput_p)
+.tran 5p 60n
+
+* decision, ph falling to q at half supply
+.meas tran delay_pos trig v(ph) val={half} fall=2 targ v(q) val={half} rise=1 td=25n
+.meas tran delay_neg trig v(ph) val={half} fall=3 targ v(q) val={half} fall=1 td=45n
+.meas tran delay_pos_ns param='delay_pos*1e9'
+.meas tran delay_neg_ns param='delay_neg*1e9'
+.meas tran delay_ns param='max(delay_pos_ns, delay_neg_ns)'
+
+* dac within 8 mV of its level, from ph falling
+.meas tran dac_pos trig v(ph) val={half} fall=2 targ v(dac) val=0.992 rise=1 td=25n
+.meas tran dac_neg trig v(ph) val={half} fall=3 targ v(dac) val=0.208 fall=1 td=45n
+.meas tran dac_ns param='max(dac_pos, dac_neg)*1e9'
+
+* charge drawn from inp during the decision
+.meas tran kick_charge integ i(vinput_p) from=28.7n to=30.5n
+.meas tran kickback_fc param='-kick_charge*1e15'
+
+* supply current over two whole periods
+.meas tran supply_average avg i(vsupply) from=20n to=60n
+.meas tran supply_ua param='-supply_average*1e6'
+.end
