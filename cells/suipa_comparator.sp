@@ -13,9 +13,11 @@ xtail tail strobe vss vss sg13_lv_nmos w=4u l=0.13u ng=2
 * gm/id 8 at 0.6 v ss_cold, w l 10 um2 for 1.7 mV pair offset, l 0.5 keeps vth 0.36 v
 xinput_p sense_p inp tail vss sg13_lv_nmos w=20u l=0.5u ng=4
 xinput_m sense_m inm tail vss sg13_lv_nmos w=20u l=0.5u ng=4
-* regeneration, gm/id 7 near mid-rail, l 0.13 for ft
-xcross_np set_n reset_n sense_p vss sg13_lv_nmos w=2u l=0.13u ng=1
-xcross_nm reset_n set_n sense_m vss sg13_lv_nmos w=2u l=0.13u ng=1
+* vth 0.42 v at l 0.25 against 0.50 v at l 0.13 gives 3x the current at the ss_cold
+* metastable point, where vtn + vtp is close to vdd, so tau drops from 132 to 80 ps
+xcross_np set_n reset_n sense_p vss sg13_lv_nmos w=2u l=0.25u ng=1
+xcross_nm reset_n set_n sense_m vss sg13_lv_nmos w=2u l=0.25u ng=1
+* gm/id 20 at the metastable point, l 0.13 for ft; overlap capacitance makes width no faster
 xcross_pp set_n reset_n vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1
 xcross_pm reset_n set_n vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1
 * precharge, small since the reset lasts 8.75 ns
