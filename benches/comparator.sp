@@ -1,6 +1,5 @@
 comparator decision time at 1 mV overdrive
 
-.param half={vdd/2}
 vsupply vdd 0 {vdd}
 
 * strobe, ph1 of one path
@@ -32,26 +31,36 @@ xcapacitor_1 plate_1 vcmi cap_cmim w=11.5u l=11.5u
 rswitch_3 dac plate_3 600
 xcapacitor_3 plate_3 vcmi cap_cmim w=5.4u l=5.4u
 
-.save v(ph) v(q) v(qb) v(dac) i(vsupply) i(vinput_p)
-.tran 5p 60n
+.control
+save v(vdd) v(ph) v(q) v(dac) i(vsupply) i(vinput_p)
+tran 5p 60n
+let half = v(vdd)[0] / 2
 
 * decision, ph falling to q at half supply
-.meas tran delay_pos trig v(ph) val={half} fall=2 targ v(q) val={half} rise=1 td=25n
-.meas tran delay_neg trig v(ph) val={half} fall=3 targ v(q) val={half} fall=1 td=45n
-.meas tran delay_pos_ns param='delay_pos*1e9'
-.meas tran delay_neg_ns param='delay_neg*1e9'
-.meas tran delay_ns param='max(delay_pos_ns, delay_neg_ns)'
+meas tran delay_pos trig v(ph) val=$&half fall=2 targ v(q) val=$&half rise=1 td=25n
+meas tran delay_neg trig v(ph) val=$&half fall=3 targ v(q) val=$&half fall=1 td=45n
+let delay_pos_ns = delay_pos * 1e9
+let delay_neg_ns = delay_neg * 1e9
+let delay_ns = max(delay_pos_ns, delay_neg_ns)
 
 * dac within 8 mV of its level, from ph falling
-.meas tran dac_pos trig v(ph) val={half} fall=2 targ v(dac) val=0.992 rise=1 td=25n
-.meas tran dac_neg trig v(ph) val={half} fall=3 targ v(dac) val=0.208 fall=1 td=45n
-.meas tran dac_ns param='max(dac_pos, dac_neg)*1e9'
+meas tran dac_pos trig v(ph) val=$&half fall=2 targ v(dac) val=0.992 rise=1 td=25n
+meas tran dac_neg trig v(ph) val=$&half fall=3 targ v(dac) val=0.208 fall=1 td=45n
+let dac_ns = max(dac_pos, dac_neg) * 1e9
 
 * charge drawn from inp during the decision
-.meas tran kick_charge integ i(vinput_p) from=28.7n to=30.5n
-.meas tran kickback_fc param='-kick_charge*1e15'
+meas tran kick_charge integ i(vinput_p) from=28.7n to=30.5n
+let kickback_fc = -kick_charge * 1e15
 
 * supply current over two whole periods
-.meas tran supply_average avg i(vsupply) from=20n to=60n
-.meas tran supply_ua param='-supply_average*1e6'
+meas tran supply_average avg i(vsupply) from=20n to=60n
+let supply_ua = -supply_average * 1e6
+
+echo delay_pos_ns = $&delay_pos_ns
+echo delay_neg_ns = $&delay_neg_ns
+echo delay_ns = $&delay_ns
+echo dac_ns = $&dac_ns
+echo kickback_fc = $&kickback_fc
+echo supply_ua = $&supply_ua
+.endc
 .end

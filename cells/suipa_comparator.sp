@@ -10,16 +10,17 @@ xstrobe_n strobe ph vss vss sg13_lv_nmos w=1u l=0.13u ng=1
 * strongarm
 * gm/id 3 at vgs vdd, about 1 ma peak at ss_cold, l 0.13 for a fast strobe
 xtail tail strobe vss vss sg13_lv_nmos w=4u l=0.13u ng=2
-* gm/id 8 at 0.6 v ss_cold, w l 10 um2 for 1.7 mV pair offset, l 0.5 keeps vth 0.36 v
-xinput_p sense_p inp tail vss sg13_lv_nmos w=20u l=0.5u ng=4
-xinput_m sense_m inm tail vss sg13_lv_nmos w=20u l=0.5u ng=4
-* vth 0.42 v at l 0.25 against 0.50 v at l 0.13 gives 3x the current at the ss_cold
-* metastable point, where vtn + vtp is close to vdd, so tau drops from 132 to 80 ps
-xcross_np set_n reset_n sense_p vss sg13_lv_nmos w=2u l=0.25u ng=1
-xcross_nm reset_n set_n sense_m vss sg13_lv_nmos w=2u l=0.25u ng=1
-* gm/id 20 at the metastable point, l 0.13 for ft; overlap capacitance makes width no faster
-xcross_pp set_n reset_n vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1
-xcross_pm reset_n set_n vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1
+* gm/id 8.7 at 0.6 v ss_cold (vth 0.38 v), w l 9.8 um2 for 1.8 mV pair offset
+xinput_p sense_p inp tail vss sg13_lv_nmos w=28u l=0.35u ng=4
+xinput_m sense_m inm tail vss sg13_lv_nmos w=28u l=0.35u ng=4
+* vtn + vtp is close to vdd at ss_cold, so the latch sits near threshold at its metastable
+* point. l 0.5 (vth 0.36 v against 0.50 v at l 0.13) gives tau 80 ps instead of 132 ps,
+* and w l 3 um2 keeps this pair's share of the offset near 1 mV
+xcross_np set_n reset_n sense_p vss sg13_lv_nmos w=6u l=0.5u ng=2
+xcross_nm reset_n set_n sense_m vss sg13_lv_nmos w=6u l=0.5u ng=2
+* gm/id 20 at the metastable point, l 0.13 for ft, w 4 holds the common-mode dip above 0.4 vdd
+xcross_pp set_n reset_n vdd vdd sg13_lv_pmos w=4u l=0.13u ng=1
+xcross_pm reset_n set_n vdd vdd sg13_lv_pmos w=4u l=0.13u ng=1
 * precharge, small since the reset lasts 8.75 ns
 xprecharge_1 set_n strobe vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1
 xprecharge_2 reset_n strobe vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1
@@ -27,11 +28,12 @@ xprecharge_3 sense_p strobe vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1
 xprecharge_4 sense_m strobe vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1
 
 * output buffers
-* both sides see the same load whatever the latch holds, which removes a 6 mV hysteresis
-xset_p set set_n vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1
-xset_n set set_n vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
-xreset_p reset reset_n vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1
-xreset_n reset reset_n vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
+* both sides see the same load whatever the latch holds, which removes a 6 mV hysteresis.
+* the threshold is skewed low (weak pmos) so the loser's common-mode dip cannot set both latch inputs
+xset_p set set_n vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1
+xset_n set set_n vss vss sg13_lv_nmos w=1u l=0.13u ng=1
+xreset_p reset reset_n vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1
+xreset_n reset reset_n vss vss sg13_lv_nmos w=1u l=0.13u ng=1
 * drives the latch, fanout near 3
 xset_bp set_b set vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1
 xset_bn set_b set vss vss sg13_lv_nmos w=1u l=0.13u ng=1
