@@ -71,9 +71,13 @@ cy7 y7 0 5f
 vudc udc 0 {u_dc}
 rudc udc 0 1meg
 
+* step control for the whole-modulator run, about 3x fewer points than reltol 1e-4
+.option reltol=1e-3 trtol=20 klu
+
 .control
 save v(vdd) i(vsup) v(udc) v(xdut.x1) v(xdut.x2) v(y0) v(y1) v(y2) v(y3) v(y4) v(y5) v(y6) v(y7)
-tran 50p 3260n
+* power-on from zero with uic, so no operating point is needed and reset starts every state
+tran 50p 3260n 0 500p uic
 let pvdd = -v(vdd)*i(vsup)
 meas tran pavg avg pvdd from=680n to=3240n
 let power_mw = pavg*1e3

@@ -1,0 +1,72 @@
+Design notes
+============
+
+Every transistor is sized from the tables that the project generates on the kit's sg13_lv models. Each design failure met on the way is kept below with its cause and fix. Figures come from the schematic unless a note says otherwise, and each names the bench that made it.
+
+Tables
+------
+
+``tools/gmid.py`` writes ``data/gmid/{nmos,pmos}_{tt,ss_cold,ff_hot}.csv`` (gm/ID, current density, gm/gds, fT, Cgg and threshold against VGS, for L from 0.13 to 1 um at VDS = vdd/2) and ``data/gmid/inverter_fo4.csv`` (fan-out-of-four delay at each corner). ``make tables`` rebuilds them.
+
+``tools/ron.py`` writes ``data/ron/ron_{tt,ss_cold,ff_hot,ff_hot_low}.csv``, the on-resistance times width of the four switch types of the plan over 0 V to vdd, for L from 0.13 to 1 um, and ``data/ron/summary.csv``. The corner ff_hot_low is ff at 125 C and 1.08 V.
+
+Switch choice
+-------------
+
+The Ron tables settle the mid-rail conduction risk of the plan. A plain transmission gate at minimum length reaches about 184 kohm um at 0.6 V at ss_cold, so it is off there, while a bootstrapped NMOS beside its PMOS stays between 0.79 and 1.06 kohm um over 0.2 V to 1.0 V at every corner. The single NMOS at vcmi is worst at 2.54 kohm um (L 0.18 um, ss_cold), and the single PMOS at vrefp lies between 2.09 and 2.87 kohm um.
+
+.. list-table::
+   :header-rows: 1
+
+   * - switch
+     - type
+     - size
+   * - vin to CI1, x1 to CI2, CI2 to vcm
+     - bootstrapped NMOS with PMOS
+     - 2.5/0.13 um each
+   * - CI1 to dac
+     - transmission gate
+     - NMOS 3 um, PMOS 5 um, L 0.13 um
+   * - right plates to vcmi and to the virtual ground
+     - NMOS with half-size dummy
+     - 5 um (branch1), 3 um (branch2), L 0.18 um
+   * - CG1 to vcm and to x2
+     - transmission gate
+     - 1.5/0.35 um
+   * - CI3 halves to vrefp, vrefn and dac
+     - PMOS 0.8 um, NMOS 0.5 um
+     - L 0.13 um
+
+CPU time of one run
+-------------------
+
+``tools/cpu_time.py CORNER`` runs the modulator_dc deck for reset plus 10 cycles (240 ns) on one core and scales its CPU time by 16. The results are in the README. The first deck, with reltol 1e-4, a 50 ps step ceiling and an operating point, took about 2.3 s of CPU a nanosecond after a 51 s operating point, which is about two hours a run. The modulator benches now set reltol 1e-3, trtol 20 and KLU, let the step grow to 500 ps between edges, and start from zero with uic, so no operating point is needed. This cut the time points about threefold.
+
+Design failures
+---------------
+
+Op-amp and bias
+~~~~~~~~~~~~~~~
+
+- The PMOS input pair went into triode at ff_hot. The NMOS mirror was widened to 12/0.75 um and the pair's bulk tied to the tail.
+- The gain fell to 43 dB at ff_hot with a plain second stage. An NMOS cascode in the second stage, biased from vbn, brought it to 52 dB.
+- The cascode driver went into triode. A replica cascode bias in suipa_bias now sets its gate.
+- The systematic offset of the first cut was several millivolts. The driver width was matched to the mirror's current density, leaving 2.6 mV at tt.
+- The second integrator's loop reached only 172 MHz at ss_cold. Cc was cut to 0.3 pF with a 1.2 kohm nulling resistor and the tail raised to 200 uA.
+- A DC loop closed by an inductor in the AC bench stopped with a timestep failure in transient. It was replaced by 1 Mohm and 1 F.
+
+Switches and integrators
+~~~~~~~~~~~~~~~~~~~~~~~~
+
+- Distortion was first measured as the plate voltage, which includes the held charge error of the right plate. sampler_hd now takes the charge transferred to the virtual ground.
+- The dummies were driven one stage early, so they injected before their switch opened. They now take the next, later stage of the driver chain.
+- The first step benches preset the plates through an ideal switch and the operating point failed with floating plates. They start with ph1 high, so every plate is defined.
+- A stand-in amplifier in the first step benches clamped at ff_hot. The benches use the real op-amp and bias.
+- A negative settling time came from an edge taken too early. The time constant is measured from 4.9 ns.
+- The bulk of the bootstrapped NMOS saw vin plus vdd against its gate. The switch and its lift device now sit in an isolated p-well whose body follows the input while on.
+
+Whole modulator
+~~~~~~~~~~~~~~~
+
+- The operating point of the whole modulator failed under mismatch samples (gmin and source stepping, then the transient operating point, stopped with a timestep too small), so the dc_transfer_mismatch runs produced nothing. The bench now powers on from zero with uic and holds rst for two cycles, so every state starts from reset.
+- The first modulator_dc deck took about two hours of CPU, against 25 min in the plan. See CPU time above.

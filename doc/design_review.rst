@@ -1,0 +1,157 @@
+Design review
+=============
+
+The plan was reviewed once before any circuit existed, by reading and hand calculation (SUIPA design review of the plan). A second reading of the plan and the specification added three cases, listed after the first fourteen. Each finding below names its failing case, its severity, the fix carried by the design and the test or run that covers it. The status says what was run in this release. Figures are in the results table of the README, each with the run that made it.
+
+Findings of the plan review
+---------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 28 20 12
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+     - status
+   * - DR1
+     - dc_error taken as mean(S)/8 less u_dc reads 0.25 FS for a perfect loop at +0.5 FS.
+     - blocker
+     - u_est = mean(S)/4 - 1 with a 1 counted as +1, dc_error = abs(u_est - u_dc), bits read in the middle of each ph2 window.
+     - tests/test_measure.py (known answers, swapped polarity, factor of two, shifted edge, missing, short and garbled files); modulator_dc rows.
+     - done
+   * - DR2
+     - Minimum-size comparators have about 10 mV offset sigma against a 40 mV swing of x2, and the spread between paths folds noise into the band.
+     - blocker
+     - NMOS StrongARM pair of 28/0.35 um (W L 9.8 um2), eight comparator inputs in the second integrator's load.
+     - comparator_offset_sigma row of the project's own configuration (mismatch samples); int2_loop, whose netlist is the whole modulator.
+     - run; the model rows are not built yet
+   * - DR3
+     - One whole-modulator transient can take 20 to 145 min, so CI overruns.
+     - blocker
+     - Saved nodes only, step control in the modulator benches, power-on from zero without an operating point, minutes set on the long benches.
+     - tools/cpu_time.py (reset plus 10 cycles at ss_cold and ff_hot, times 16), recorded in the README; the time of CI itself.
+     - open, see the README
+   * - DR4
+     - With alpha0 = 0.3 in the second integrator the model gives 66 to 67 dB, which fails at a slow corner.
+     - major
+     - Loop unity-gain frequency of at least 205 MHz at every corner in both integrators, four branches on.
+     - int1_loop and int2_loop print ugf_mhz.
+     - run
+   * - DR5
+     - The paper's settling filter has a DC gain of 0.90 to 0.94 with this timing, which alone breaks model_match.
+     - major
+     - The model is to use W = (1 - a)(1 + a z^-1)/(1 - a^2 z^-1).
+     - int1_step (residue at 1.25 ns after the ph2 source edge); model_match.
+     - int1_step run; the model is not built yet
+   * - DR6
+     - With replayed decisions a constant error of 0.2 mV a slice grows to 5 mV RMS of x1.
+     - major
+     - The model takes each integrator's measured offset per slice and starts from the transistor x1 and x2 at cycle 33.
+     - model_match at every corner.
+     - not built yet
+   * - DR7
+     - Switches with Ron (C + Cpar) of 0.9 ns lose a third of each packet at ss_cold, and a vin gate whose time constant moves 0.4 ns gives about -64 dBc HD3.
+     - major
+     - Bootstrapped NMOS with PMOS for vin and x1, packet switches sized for 0.15 ns from the Ron tables.
+     - Ron tables at every corner; int1_step; sampler_hd.
+     - run; sampler_hd misses -80 dBc at ff_hot (see the README)
+   * - DR8
+     - A plain gate at 0.6 V is off at ss_cold, and CI2 carries a packet through its vcm switch.
+     - major
+     - CI2's vcm switch is bootstrapped, CI3's vcm plate is split into halves to vrefp and vrefn, and the comparator keeps an NMOS pair of L 0.35 um.
+     - Ron tables at every corner and at ff, 125 C, 1.08 V; comparator bench at ss_cold.
+     - done
+   * - DR9
+     - Loop frequency follows 1/(R Cc), so a 200 MHz centre at tt falls to about 150 MHz extracted at ss_cold.
+     - major
+     - UGF with four branches on, phase margin with three, centre well above 205 MHz at tt.
+     - int1_loop and int2_loop at every corner; the extracted rows come with the drawn first integrator.
+     - schematic run; extraction not built yet
+   * - DR10
+     - The model_ideal row cannot be reached at -6 dBFS and 1 MHz.
+     - major
+     - model_ideal takes the paper's own conditions.
+     - model_ideal rows.
+     - not built yet
+   * - DR11
+     - A 7 um right-plate NMOS at vcmi injects about 9 mV referred to the input each sample.
+     - major
+     - Half-size dummies on every right-plate and virtual-ground switch, turned on one stage after their switch opens.
+     - dc_transfer rows at every corner and under mismatch.
+     - run
+   * - DR12
+     - The comparator row of 1.2 ns leaves no time for the latch, the DAC and the dac node before ph2.
+     - minor
+     - Design target 0.95 ns at 1 mV at ss_cold.
+     - comparator bench, delay from the ph source edge to q.
+     - run
+   * - DR13
+     - In reset each loop runs at a feedback factor near 1, where the margin is lower, and the op-amps clip after reset.
+     - minor
+     - Reset kept, margin in reset at least 45 degrees, recovery shown in a waveform.
+     - pm_reset_deg in int1_loop and int2_loop; the modulator_dc waveform in doc/modulator_dc.png.
+     - run
+   * - DR14
+     - The start-up row cannot see a start-up branch that stays on.
+     - minor
+     - The start-up branch current once started is budgeted at under 1 % of the bias current.
+     - startup_pct printed by bias_startup.
+     - run
+
+Cases of the second reading
+---------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 28 20 12
+
+   * - case
+     - failing case
+     - fix
+     - covered by
+     - status
+   * - C1
+     - Unequal CI1 of the eight paths multiply the bit stream by a pattern that repeats at 50 MHz, so quantization noise near multiples of 50 MHz folds into the band unshaped. A mismatch sigma of 0.1 % gives about -69.6 dB, which takes the planned 67.5 dB to about 65.4 dB. The model has no per-path capacitance, so its SNDR row cannot see it.
+     - The SNDR budget carries a CI1 mismatch line (below). The model must take each path's CI1 from the mismatch sample and, once drawn, from the extraction, and CI1 is to be split into symmetrically placed units, enlarged if the line needs it.
+     - The model rows with mismatch samples; the drawn first integrator.
+     - not built yet, on the pending list
+   * - C2
+     - The half-slice settling budget leaves no time for the switches and gate drivers in series with the op-amp, so the residue of int2 at the comparator strobe can reach about 0.32 while a model that takes alpha0 from the loop frequency over the full 1.25 ns reports 0.2.
+     - int2_step measures the packet step of the second integrator at the real strobe, timed from the phase source edge, so switch and driver delay count. The model must take alpha0 from the half slice less the measured switch and driver delay.
+     - int2_settling row of the project's own configuration, every corner; the model's rule is on the pending list.
+     - run; the model is not built yet
+   * - C3
+     - A bias that stays in its zero-current state reads a start time of 0 against its own final current, so the start-up row passes for a dead bias.
+     - bias_startup prints start_us only when the final current lies within 10 % of the operating point found with a nodeset, and a second case holds the core at zero current with the supply up, so only the start-up branch can start it.
+     - bias_startup rows; the planted fault tests/faults/bias_startup_open.patch, which must fail the bias_startup row.
+     - done
+
+SNDR budget with path mismatch
+------------------------------
+
+The plan's SNDR budget at -6 dBFS gets one more line. Unequal CI1 fold a share of about 0.11 sigma^2 of the signal power into the band, where sigma is the relative mismatch of one path's CI1 including its wiring.
+
+.. list-table::
+   :header-rows: 1
+
+   * - contributor
+     - in-band power against the signal
+   * - quantization, alpha0 at most 0.2 in both integrators, eight comparator offsets of 2 mV sigma
+     - -68 to -69 dB
+   * - kT/C of CI1 and op-amp noise
+     - -73 dB
+   * - vin sampling distortion
+     - -80 dBc
+   * - CI1 mismatch between paths, sigma 0.1 %
+     - -69.6 dB
+   * - CI1 mismatch between paths, sigma 0.05 %
+     - -75.6 dB
+   * - total with sigma 0.1 %
+     - about 65.4 dB, which fails the 66 dB row
+   * - total with sigma 0.05 %
+     - about 67 dB
+
+A CI1 matched to 0.05 % between paths is therefore a requirement on the drawn first integrator, which will split each CI1 into common-centroid units.
