@@ -6,6 +6,12 @@ vsupply vdd 0 {vdd}
 vphase phase_source 0 pulse({vdd} 0 8.7n 100p 100p 11.15n 20n)
 rphase phase_source ph 50
 
+* ph1 load of the two branches of the path, their local inverters
+xbranch1_n ph1_branch1 ph 0 0 sg13_lv_nmos w=0.5u l=0.13u ng=1
+xbranch1_p ph1_branch1 ph vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1
+xbranch2_n ph1_branch2 ph 0 0 sg13_lv_nmos w=0.5u l=0.13u ng=1
+xbranch2_p ph1_branch2 ph vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1
+
 * input, one decision of each sign after the opposite one
 vinput_p inp_source 0 pwl(0 0.5995 22n 0.5995 22.1n 0.6005 42n 0.6005 42.1n 0.5995)
 vinput_m inm_source 0 pwl(0 0.6005 22n 0.6005 22.1n 0.5995 42n 0.5995 42.1n 0.6005)
@@ -32,20 +38,20 @@ rswitch_3 dac plate_3 600
 xcapacitor_3 plate_3 vcmi cap_cmim w=5.4u l=5.4u
 
 .control
-save v(vdd) v(ph) v(q) v(dac) i(vsupply) i(vinput_p)
+save v(vdd) v(phase_source) v(q) v(dac) i(vsupply) i(vinput_p)
 tran 5p 60n
 let half = v(vdd)[0] / 2
 
-* decision, ph falling to q at half supply
-meas tran delay_pos trig v(ph) val=$&half fall=2 targ v(q) val=$&half rise=1 td=25n
-meas tran delay_neg trig v(ph) val=$&half fall=3 targ v(q) val=$&half fall=1 td=45n
+* decision, from the phase source edge (the timing reference of the path) to q at half supply
+meas tran delay_pos trig v(phase_source) val=$&half fall=2 targ v(q) val=$&half rise=1 td=25n
+meas tran delay_neg trig v(phase_source) val=$&half fall=3 targ v(q) val=$&half fall=1 td=45n
 let delay_pos_ns = delay_pos * 1e9
 let delay_neg_ns = delay_neg * 1e9
 let delay_ns = max(delay_pos_ns, delay_neg_ns)
 
-* dac within 8 mV of its level, from ph falling
-meas tran dac_pos trig v(ph) val=$&half fall=2 targ v(dac) val=0.992 rise=1 td=25n
-meas tran dac_neg trig v(ph) val=$&half fall=3 targ v(dac) val=0.208 fall=1 td=45n
+* dac within 8 mV of its level, from the same edge
+meas tran dac_pos trig v(phase_source) val=$&half fall=2 targ v(dac) val=0.992 rise=1 td=25n
+meas tran dac_neg trig v(phase_source) val=$&half fall=3 targ v(dac) val=0.208 fall=1 td=45n
 let dac_ns = max(dac_pos, dac_neg) * 1e9
 
 * charge drawn from inp during the decision

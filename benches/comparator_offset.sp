@@ -24,11 +24,11 @@ xload dac 0 cap_cmim w=12.5u l=12.5u
 .control
 save v(vdd) v(q)
 
-* search over +-20 mV to 1 uV
+* search over +-20 mV to 10 uV
 let low = -0.02
 let high = 0.02
 let step = 0
-while step < 16
+while step < 12
   let middle = (low + high) / 2
   alterparam difference = $&middle
   reset
@@ -42,7 +42,12 @@ while step < 16
   let step = step + 1
 end
 
+* an offset at the edge of the range is no measurement
 let offset_mv = (low + high) / 2 * 1e3
-echo offset_mv = $&offset_mv
+if abs(offset_mv) lt 19.9
+  echo offset_mv = $&offset_mv
+else
+  echo "offset outside the search range"
+end
 .endc
 .end
