@@ -81,13 +81,102 @@ cy5 y5 0 5f
 cy6 y6 0 5f
 cy7 y7 0 5f
 
+* comparator decisions
+* a dc solution leaves a strobed latch metastable, with a false path from x2 to the dac, so every
+* comparator is held at the decision for x2 above vcm; the holds carry no current once it is decided
+rq0 y0 vdd 10k
+rqb0 yb0 0 10k
+rq1 y1 vdd 10k
+rqb1 yb1 0 10k
+rq2 y2 vdd 10k
+rqb2 yb2 0 10k
+rq3 y3 vdd 10k
+rqb3 yb3 0 10k
+rq4 y4 vdd 10k
+rqb4 yb4 0 10k
+rq5 y5 vdd 10k
+rqb5 yb5 0 10k
+rq6 y6 vdd 10k
+rqb6 yb6 0 10k
+rq7 y7 vdd 10k
+rqb7 yb7 0 10k
+rset0 xcomp0.set_n 0 10k
+rreset0 xcomp0.reset_n vdd 10k
+rset1 xcomp1.set_n 0 10k
+rreset1 xcomp1.reset_n vdd 10k
+rset2 xcomp2.set_n 0 10k
+rreset2 xcomp2.reset_n vdd 10k
+rset3 xcomp3.set_n 0 10k
+rreset3 xcomp3.reset_n vdd 10k
+
+* boost capacitor charge
+* a dc solution leaves the boost capacitor of a closed bootstrapped switch floating, so each one
+* holds 0.92 vdd through 1 meg, the share it keeps once the gate load is on
+vboost1_0 boost1_0 xint1.xb0.xs1.bottom {0.92*vdd}
+rboost1_0 boost1_0 xint1.xb0.xs1.top 1meg
+vboost1_1 boost1_1 xint1.xb1.xs1.bottom {0.92*vdd}
+rboost1_1 boost1_1 xint1.xb1.xs1.top 1meg
+vboost1_2 boost1_2 xint1.xb2.xs1.bottom {0.92*vdd}
+rboost1_2 boost1_2 xint1.xb2.xs1.top 1meg
+vboost1_3 boost1_3 xint1.xb3.xs1.bottom {0.92*vdd}
+rboost1_3 boost1_3 xint1.xb3.xs1.top 1meg
+vboost1_4 boost1_4 xint1.xb4.xs1.bottom {0.92*vdd}
+rboost1_4 boost1_4 xint1.xb4.xs1.top 1meg
+vboost1_5 boost1_5 xint1.xb5.xs1.bottom {0.92*vdd}
+rboost1_5 boost1_5 xint1.xb5.xs1.top 1meg
+vboost1_6 boost1_6 xint1.xb6.xs1.bottom {0.92*vdd}
+rboost1_6 boost1_6 xint1.xb6.xs1.top 1meg
+vboost1_7 boost1_7 xint1.xb7.xs1.bottom {0.92*vdd}
+rboost1_7 boost1_7 xint1.xb7.xs1.top 1meg
+vboost2_0_1 boost2_0_1 xint2.xb0.xs1.bottom {0.92*vdd}
+rboost2_0_1 boost2_0_1 xint2.xb0.xs1.top 1meg
+vboost2_0_2 boost2_0_2 xint2.xb0.xs2.bottom {0.92*vdd}
+rboost2_0_2 boost2_0_2 xint2.xb0.xs2.top 1meg
+vboost2_1_1 boost2_1_1 xint2.xb1.xs1.bottom {0.92*vdd}
+rboost2_1_1 boost2_1_1 xint2.xb1.xs1.top 1meg
+vboost2_1_2 boost2_1_2 xint2.xb1.xs2.bottom {0.92*vdd}
+rboost2_1_2 boost2_1_2 xint2.xb1.xs2.top 1meg
+vboost2_2_1 boost2_2_1 xint2.xb2.xs1.bottom {0.92*vdd}
+rboost2_2_1 boost2_2_1 xint2.xb2.xs1.top 1meg
+vboost2_2_2 boost2_2_2 xint2.xb2.xs2.bottom {0.92*vdd}
+rboost2_2_2 boost2_2_2 xint2.xb2.xs2.top 1meg
+vboost2_3_1 boost2_3_1 xint2.xb3.xs1.bottom {0.92*vdd}
+rboost2_3_1 boost2_3_1 xint2.xb3.xs1.top 1meg
+vboost2_3_2 boost2_3_2 xint2.xb3.xs2.bottom {0.92*vdd}
+rboost2_3_2 boost2_3_2 xint2.xb3.xs2.top 1meg
+vboost2_4_1 boost2_4_1 xint2.xb4.xs1.bottom {0.92*vdd}
+rboost2_4_1 boost2_4_1 xint2.xb4.xs1.top 1meg
+vboost2_4_2 boost2_4_2 xint2.xb4.xs2.bottom {0.92*vdd}
+rboost2_4_2 boost2_4_2 xint2.xb4.xs2.top 1meg
+vboost2_5_1 boost2_5_1 xint2.xb5.xs1.bottom {0.92*vdd}
+rboost2_5_1 boost2_5_1 xint2.xb5.xs1.top 1meg
+vboost2_5_2 boost2_5_2 xint2.xb5.xs2.bottom {0.92*vdd}
+rboost2_5_2 boost2_5_2 xint2.xb5.xs2.top 1meg
+vboost2_6_1 boost2_6_1 xint2.xb6.xs1.bottom {0.92*vdd}
+rboost2_6_1 boost2_6_1 xint2.xb6.xs1.top 1meg
+vboost2_6_2 boost2_6_2 xint2.xb6.xs2.bottom {0.92*vdd}
+rboost2_6_2 boost2_6_2 xint2.xb6.xs2.top 1meg
+vboost2_7_1 boost2_7_1 xint2.xb7.xs1.bottom {0.92*vdd}
+rboost2_7_1 boost2_7_1 xint2.xb7.xs1.top 1meg
+vboost2_7_2 boost2_7_2 xint2.xb7.xs2.bottom {0.92*vdd}
+rboost2_7_2 boost2_7_2 xint2.xb7.xs2.top 1meg
+
+* dc holds
+* capacitive feedback leaves each virtual ground without a dc path, so 1 meg from the output side holds
+* x1 at 0.6 V and x2 at 0.65 V, clear of the comparator threshold; the hold corner near 0.1 MHz lies
+* three decades below the crossover
+vhold2 fb2 hold2 0.35
+rhold2 hold2 xint2.vg 1meg
+vhold1 x1 hold1 0.3
+rhold1 hold1 xint1.vg 1meg
+
 * tian probe, voltage and current injection
 vprobe x2 fb2 dc 0 ac 1
 iprobe 0 x2 dc 0 ac 0
 
 .control
-op
-let supply = v(vdd)
+save x2 vprobe#branch
+let supply = @vsup[dc]
 set level = $&supply
 
 * four branches on the virtual ground
@@ -125,6 +214,9 @@ meas ac phase_four find phase_deg at=ugf_four
 let pm_four = 180 + phase_four
 
 * three branches on
+* path 3 leaves the virtual ground and its comparator resets, so its decision hold is lifted
+alter rset3 = 1e12
+alter rreset3 = 1e12
 alter vph2_0 dc=$level
 alter vph1_0 dc=0
 alter vph2_1 dc=$level
