@@ -2,8 +2,8 @@
 * junction areas are left to the kit model (as=0)
 
 * tail and input pair
-xmt tail vbp vdd vdd sg13_lv_pmos w=25.6u l=0.35u ng=32 $ 32 bias fingers, 200 ua at tt; l 0.35 matches the bias mirror
-xm1 mirror inm tail tail sg13_lv_pmos w=60u l=0.25u ng=12 $ gm/id 14 at 100 ua for gbw; w l 15 um2 for offset
+xmt tail vbp vdd vdd sg13_lv_pmos w=32u l=0.35u ng=40 $ 40 bias fingers, 250 ua at tt, so int2 crosses above 205 mhz at ss_cold; l 0.35 matches the bias mirror
+xm1 mirror inm tail tail sg13_lv_pmos w=60u l=0.25u ng=12 $ gm/id 14 at 125 ua for gbw (gm/id table); w l 15 um2 for offset
 xm2 first inp tail tail sg13_lv_pmos w=60u l=0.25u ng=12 $ as xm1, bulk on tail for headroom at ss_cold
 
 * mirror load
