@@ -7,8 +7,8 @@ xm1 mirror inm tail tail sg13_lv_pmos w=60u l=0.25u ng=12 $ gm/id 14 at 125 ua f
 xm2 first inp tail tail sg13_lv_pmos w=60u l=0.25u ng=12 $ as xm1, bulk on tail for headroom at ss_cold
 
 * mirror load
-xm3 mirror mirror vss vss sg13_lv_nmos w=12u l=0.75u ng=4 $ gm/id 9, l 0.75 for offset, pole above 1 ghz
-xm4 first mirror vss vss sg13_lv_nmos w=12u l=0.75u ng=4 $ as xm3
+xm3 mirror mirror vss vss sg13_lv_nmos w=15u l=0.75u ng=5 $ gm/id 9 at 125 ua (gm/id table), l 0.75 for offset; density keeps its vgs near xm6's
+xm4 first mirror vss vss sg13_lv_nmos w=15u l=0.75u ng=5 $ as xm3
 
 * second stage
 xm6 drive first vss vss sg13_lv_nmos w=64u l=0.25u ng=32 $ gm/id 11 at 750 ua, vgs near the mirror's at tt
