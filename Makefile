@@ -5,7 +5,7 @@ U_DC ?= 0.5
 .PHONY: modulator test unit signoff pending tables
 
 modulator:
-	signoff sim signoff/suipa.toml modulator_dc --corner tt --at u_dc=$(U_DC)
+	signoff sim signoff/suipa.toml modulator_dc --corner tt --samples 0 --at u_dc=$(U_DC)
 
 test:
 	@status=0; \

@@ -71,8 +71,9 @@ cy7 y7 0 5f
 vudc udc 0 {u_dc}
 rudc udc 0 1meg
 
-* step control for the whole-modulator run, about 3x fewer points than reltol 1e-4
-.option reltol=1e-3 trtol=20 klu
+* step control cuts the time points about threefold against reltol 1e-4
+* sparse rather than klu, which stopped at ss_cold on a timestep too small
+.option reltol=1e-3 trtol=20
 
 .control
 save v(vdd) i(vsup) v(udc) v(xdut.x1) v(xdut.x2) v(y0) v(y1) v(y2) v(y3) v(y4) v(y5) v(y6) v(y7)

@@ -52,8 +52,16 @@ Op-amp and bias
 - The gain fell to 43 dB at ff_hot with a plain second stage. An NMOS cascode in the second stage, biased from vbn, brought it to 52 dB.
 - The cascode driver went into triode. A replica cascode bias in suipa_bias now sets its gate.
 - The systematic offset of the first cut was several millivolts. The driver width was matched to the mirror's current density, leaving 2.6 mV at tt.
-- The second integrator's loop reached only 172 MHz at ss_cold. Cc was cut to 0.3 pF with a 1.2 kohm nulling resistor and the tail raised to 200 uA.
+- The second integrator's loop reached only 172 MHz at ss_cold. Cc was set to 0.3 pF with a 1.2 kohm nulling resistor and the tail raised to 200 uA.
 - A DC loop closed by an inductor in the AC bench stopped with a timestep failure in transient. It was replaced by 1 Mohm and 1 F.
+
+Loop benches
+~~~~~~~~~~~~
+
+- The loop benches had no operating point. Capacitive feedback leaves each virtual ground without a DC path, a DC solve cannot know the charge of the boost capacitors, and the strobed comparators came out metastable with y equal to yb, which made a false high-gain path from x2 through the DACs. The benches now hold each virtual ground through 1 Mohm, each boost capacitor at 0.92 vdd through 1 Mohm, and each strobed comparator at its decided levels through 10 kohm. None of these holds carries current at the intended state.
+- With the fixed benches the second integrator reached only 194 MHz at ss_cold, because its feedback factor is about 0.37. The op-amp tail was raised from 200 to 250 uA, which gives 227 MHz.
+- The higher tail current moved the systematic offset at ff_hot from -1.6 to -5.9 mV. The mirror load was widened from 12 to 15 um to keep its current density matched to the second stage.
+- Reset is not the worst case for phase margin. The 1.6 pF feedback capacitor is about 200 ohm at the crossover against the 3.2 kohm reset switch, so the loop stays capacitive, and x1 at 0.3 V lowers the crossover.
 
 Switches and integrators
 ~~~~~~~~~~~~~~~~~~~~~~~~
@@ -64,6 +72,13 @@ Switches and integrators
 - A stand-in amplifier in the first step benches clamped at ff_hot. The benches use the real op-amp and bias.
 - A negative settling time came from an edge taken too early. The time constant is measured from 4.9 ns.
 - The bulk of the bootstrapped NMOS saw vin plus vdd against its gate. The switch and its lift device now sit in an isolated p-well whose body follows the input while on.
+
+Comparator and bias start-up
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+- The offset sigma is 2.84 mV over 30 mismatch samples at tt (comparator_offset), against a 2 mV target. A sensitivity run of each device put 1.76 mV on the input pair (9.8 um2) and about 1.2 mV on the length mismatch of the PMOS cross pair at L 0.13 um. Doubling the input pair to 56/0.35 um and lengthening the cross pairs reaches 1.94 mV with 0.99 ns at ss_cold, but doubles the comparator load on x2 to about 1.2 pF, beyond the second integrator's 1.0 pF budget. The resize waits for the second integrator, and the row stays open.
+- The start-up test was blind: the core started itself during the ramp from 0 V, so a bench with the start-up device removed still passed. bias_startup now adds a case that starts from the zero-current state with the supply already up, where only the start-up branch can start the core. With the pull-down removed the row then fails at tt and ss_cold.
+- At ff_hot the core leaves its zero-current state by leakage within 0.13 us, so no bench can show a dead start-up branch at that corner. The planted fault is caught at tt and ss_cold.
 
 Whole modulator
 ~~~~~~~~~~~~~~~
