@@ -40,6 +40,11 @@ xw_high out_high 0 cparasitic c=6f
 
 .save i(vg_source) v(out_low) v(out_mid) v(out_high)
 
+* each packet is the integral of a current made of sharp switch spikes. At reltol 1e-4 the integration
+* error alone reads as -67 dBc hd3 at ff_hot; the harmonics still fall by a few dB from 1e-6 to 1e-7,
+* so the figures are upper bounds
+.options reltol=1e-7
+
 .control
 tran 10p 1.03u
 
