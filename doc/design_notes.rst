@@ -68,8 +68,11 @@ Switches and integrators
 
 - Distortion was first measured as the plate voltage, which includes the held charge error of the right plate. sampler_hd now takes the charge transferred to the virtual ground.
 - The dummies were driven one stage early, so they injected before their switch opened. They now take the next, later stage of the driver chain.
-- The first step benches preset the plates through an ideal switch and the operating point failed with floating plates. They start with ph1 high, so every plate is defined.
-- A stand-in amplifier in the first step benches clamped at ff_hot. The benches use the real op-amp and bias.
+- The first step benches preset the plates through an ideal switch with a stand-in amplifier, and the operating point failed with floating plates. int1_step and int2_step now use the real integrators, op-amps, bias, DACs and comparators, start with every ph1 high and the tested integrator in reset, and lift the state to mid-scale with eight real packets before the measured one.
+- A first version of the new step benches let later dumps happen at different levels in the two runs of opposite packets, so the level-dependent response of the op-amp left 1 to 2 % in the final value. No clock edge now follows the strobe of the measured packet.
+- The second integrator leaves 0.26 (tt) and 0.62 (ss_cold) of a packet at the strobe, against 0.2 (int2_step). At ss_cold the left-plate drive comes on about 0.3 ns after the source edge, the 200 fF CI1 on the shared dac node bumps it by about 70 mV and slows the CI3 plates (about 0.45 ns), and x2 starts about 0.65 ns after the edge and then settles with about 0.66 ns. Giving int1 its own DACs brought 0.617 to 0.511, and closing the CI3 plates with the right plate brought 0.531. A faster second loop with less excess delay is needed, and the row stays open.
+- At ss_cold the CI1 left plate of int1 settles with 0.35 to 0.4 ns, because the DAC switch (about 450 ohm) and the CI1 transmission gate (about 600 ohm) are in series on 200 fF, beyond the 0.15 ns budget. The int1 packet step misses its expectation there.
+- sampler_hd read -67 dBc HD3 at ff_hot, which was integration error. HD3 at ff_hot reads -67, -77, -86 and -91 dBc at reltol 1e-4 to 1e-7, and the voltage held across CI1 shows -95 dBc or better. The bench runs at reltol 1e-7, and its figures are upper bounds.
 - A negative settling time came from an edge taken too early. The time constant is measured from 4.9 ns.
 - The bulk of the bootstrapped NMOS saw vin plus vdd against its gate. The switch and its lift device now sit in an isolated p-well whose body follows the input while on.
 

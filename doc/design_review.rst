@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed once before any circuit existed, by reading and hand calculation (SUIPA design review of the plan). A second reading of the plan and the specification added three cases, listed after the first fourteen. Each finding below names its failing case, its severity, the fix carried by the design and the test or run that covers it. The status says what was run in this release. Figures are in the results table of the README, each with the run that made it.
+The plan was reviewed once before any circuit existed, by reading and hand calculation (Design review of the SUIPA plan). A second reading of the plan and the specification added three cases, listed after the first fourteen. Each finding below names its failing case, its severity, the fix carried by the design and the test or run that covers it. The status says what was run in this release. Figures are in the results table of the README, each with the run that made it.
 
 Findings of the plan review
 ---------------------------
@@ -27,7 +27,7 @@ Findings of the plan review
      - blocker
      - NMOS StrongARM pair of 28/0.35 um (W L 9.8 um2), eight comparator inputs in the second integrator's load.
      - comparator_offset_sigma row of the project's own configuration (mismatch samples); int2_loop, whose netlist is the whole modulator.
-     - run; the model rows are not built yet
+     - open: 2.84 mV sigma over 30 samples; the model rows are not built yet
    * - DR3
      - One whole-modulator transient can take 20 to 145 min, so CI overruns.
      - blocker
@@ -39,13 +39,13 @@ Findings of the plan review
      - major
      - Loop unity-gain frequency of at least 205 MHz at every corner in both integrators, four branches on.
      - int1_loop and int2_loop print ugf_mhz.
-     - run
+     - done, the lowest is 227 MHz (int2, ss_cold)
    * - DR5
      - The paper's settling filter has a DC gain of 0.90 to 0.94 with this timing, which alone breaks model_match.
      - major
      - The model is to use W = (1 - a)(1 + a z^-1)/(1 - a^2 z^-1).
      - int1_step (residue at 1.25 ns after the ph2 source edge); model_match.
-     - int1_step run; the model is not built yet
+     - open: int1_step misses at ss_cold and, by 0.005, at tt; the model is not built yet
    * - DR6
      - With replayed decisions a constant error of 0.2 mV a slice grows to 5 mV RMS of x1.
      - major
@@ -57,7 +57,7 @@ Findings of the plan review
      - major
      - Bootstrapped NMOS with PMOS for vin and x1, packet switches sized for 0.15 ns from the Ron tables.
      - Ron tables at every corner; int1_step; sampler_hd.
-     - run; sampler_hd misses -80 dBc at ff_hot (see the README)
+     - open: sampler_hd meets -80 dBc and 30 ps at every corner, but the DAC switch and CI1 gate in series miss 0.15 ns at ss_cold
    * - DR8
      - A plain gate at 0.6 V is off at ss_cold, and CI2 carries a packet through its vcm switch.
      - major
@@ -81,25 +81,25 @@ Findings of the plan review
      - major
      - Half-size dummies on every right-plate and virtual-ground switch, turned on one stage after their switch opens.
      - dc_transfer rows at every corner and under mismatch.
-     - run
+     - done
    * - DR12
      - The comparator row of 1.2 ns leaves no time for the latch, the DAC and the dac node before ph2.
      - minor
      - Design target 0.95 ns at 1 mV at ss_cold.
      - comparator bench, delay from the ph source edge to q.
-     - run
+     - done, 0.940 ns at ss_cold
    * - DR13
      - In reset each loop runs at a feedback factor near 1, where the margin is lower, and the op-amps clip after reset.
      - minor
      - Reset kept, margin in reset at least 45 degrees, recovery shown in a waveform.
      - pm_reset_deg in int1_loop and int2_loop; the modulator_dc waveform in doc/modulator_dc.png.
-     - run
+     - done, the lowest is 65.7 degrees (int2, ff_hot)
    * - DR14
      - The start-up row cannot see a start-up branch that stays on.
      - minor
      - The start-up branch current once started is budgeted at under 1 % of the bias current.
      - startup_pct printed by bias_startup.
-     - run
+     - done, at most 0.31 % (ss_cold)
 
 Cases of the second reading
 ---------------------------
@@ -122,7 +122,7 @@ Cases of the second reading
      - The half-slice settling budget leaves no time for the switches and gate drivers in series with the op-amp, so the residue of int2 at the comparator strobe can reach about 0.32 while a model that takes alpha0 from the loop frequency over the full 1.25 ns reports 0.2.
      - int2_step measures the packet step of the second integrator at the real strobe, timed from the phase source edge, so switch and driver delay count. The model must take alpha0 from the half slice less the measured switch and driver delay.
      - int2_settling row of the project's own configuration, every corner; the model's rule is on the pending list.
-     - run; the model is not built yet
+     - open: the case holds, with 0.204 (tt) and 0.566 (ss_cold) against 0.2, while the loop alone would leave 0.168 at ss_cold
    * - C3
      - A bias that stays in its zero-current state reads a start time of 0 against its own final current, so the start-up row passes for a dead bias.
      - bias_startup prints start_us only when the final current lies within 10 % of the operating point found with a nodeset, and a second case holds the core at zero current with the supply up, so only the start-up branch can start it.
