@@ -2,12 +2,15 @@ PYTHON ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 U_DC ?= 0.5
 
-.PHONY: modulator test unit signoff pending tables
+.PHONY: packages modulator test unit signoff pending tables
 
-modulator:
+packages:
+	$(PYTHON) -m pip install -q --disable-pip-version-check -r requirements.txt
+
+modulator: packages
 	signoff sim signoff/suipa.toml modulator_dc --corner tt --samples 0 --at u_dc=$(U_DC)
 
-test:
+test: packages
 	@status=0; \
 	$(MAKE) --no-print-directory pending || status=1; \
 	$(MAKE) --no-print-directory unit || status=1; \

@@ -1,0 +1,114 @@
+# SUIPA
+
+SUIPA is a second-order, single-bit K-Delta-1-Sigma modulator for the IF channel of an FMCW radar receiver on IHP SG13G2. Eight time-interleaved paths at fs = 50 MHz share one switched-capacitor integrator per stage, so the loop runs at an effective 400 MS/s while each path and each op-amp is clocked at 50 MHz. The signal band is 3.125 MHz (OSR 64) and the target is 66 dB SNDR at -6 dBFS. The circuit is single-ended, uses sg13_lv devices, cap_cmim and rppd, and runs from one 1.2 V supply.
+
+This release is the whole modulator on transistors as first-cut schematics, converting a DC input. The error-and-noise model, the path adder and the layout are not built yet (see signoff/pending).
+
+## Block diagram
+
+```
+               +-------------+         +-------------+         +----------------+
+  vin -------->| suipa_int1  |---x1--->| suipa_int2  |---x2--->| 8 comparators  |---> y0..y7
+               | op-amp, CF1 |         | op-amp, CF2 |    |    | strobed by     |
+               | 8 branch1   |<---x2---| 8 branch2   |<---+    | ph1_k falling  |
+               +------^------+         +------^------+         +-------+--------+
+                      |                       |                        |
+                      +------- dac0..7 -------+--------------- +-------v--------+
+                                                               | 8 path DACs    |<--- vrefp, vrefn
+                                                               +----------------+
+  suipa_bias: vbp and vbn for both op-amps
+```
+
+Path k samples vin on CI1 and x1 on CI2 while ph1_k is high. Comparator k strobes on x2 when ph1_k falls, and its DAC drives dac_k to vrefp (y_k = 1) or vrefn. When ph2_k rises, path k dumps (CI1/CF1)(vin - dac_k) into the first integrator and (CI2/CF2)(x1 - vcm) - (CI3/CF2)(dac_k - vcm) into the second. Paths are 2.5 ns apart.
+
+| cell | ports |
+|---|---|
+| suipa_bias | vbp vbn vdd vss |
+| suipa_opamp | inp inm out vbp vbn vdd vss |
+| suipa_bootswitch | in out ph vdd vss |
+| suipa_branch1 | vin dac x2 vcm vcmi vg ph1 ph2 vdd vss |
+| suipa_branch2 | x1 dac vcm vrefp vrefn vcmi vg ph1 ph2 vdd vss |
+| suipa_int1 | vin x2 vcm vcmi rst dac0..7 ph1_0..7 ph2_0..7 x1 fb1 vbp vbn vdd vss |
+| suipa_int2 | x1 vcm vrefp vrefn vcmi rst dac0..7 ph1_0..7 ph2_0..7 x2 fb2 vbp vbn vdd vss |
+| suipa_comparator | inp inm ph q qb vdd vss |
+| suipa_dac | q qb vrefp vrefn dac vdd vss |
+| suipa_modulator | vin vcm vcmi vrefp vrefn rst ph1_0..7 ph2_0..7 y0..y7 vdd vss |
+
+The bench supplies vcm = 0.6 V and vcmi = 0.3 V through 50 ohm, vrefp = 1.0 V and vrefn = 0.2 V through 20 ohm, vin through 100 ohm and every phase through 50 ohm with 100 ps edges. The right plates sit at vcmi, so every op-amp input runs at 0.3 V. The vin, x1 and CI2-to-vcm switches have a bootstrapped NMOS gate beside their PMOS, since a plain transmission gate at mid-rail is off at 1.08 V and -40 C.
+
+## Results
+
+Every figure below was printed by `signoff sim signoff/suipa.toml BENCH --corner CORNER` on the schematic (first-cut transistors with estimated wire loads), with the cells of this release unless a note says otherwise. No block is drawn yet and the model does not exist, so no figure is extracted or from the model. `make test` runs every row again through `signoff run`.
+
+Locked rows:
+
+| row | figure | limit | tt | ss_cold | ff_hot | status |
+|---|---|---|---|---|---|---|
+| dc_transfer_typical | modulator_dc.dc_error, u_dc = +0.5 / -0.5 (FS) | at most 0.02, tt | 0.0137 / 0.0137 | | | met |
+| dc_transfer | modulator_dc.dc_error, u_dc = +0.5 / -0.5 (FS) | at most 0.02 | 0.0137 / 0.0137 | 0.0137 / 0.0156 | 0.0020 / 0 | met |
+| dc_transfer_mismatch | modulator_dc.dc_error, u_dc = +0.5, 2 samples (FS) | at most 0.02, tt | 0.0098 to 0.0137 (1) | | | met |
+| power | modulator_dc.power_mw, u_dc = +0.5 / -0.5 (mW) | at most 6, tt | 2.79 / 2.81 | | | met |
+| opamp_gain | opamp_ac.gain_db (dB) | at least 50 | 58.7 | 59.6 | 52.2 | met |
+| opamp_psrr | opamp_ac.psrr_db at 1 MHz (dB) | at least 35 | 59.3 | 62.6 | 48.6 | met |
+| int1_ugf | int1_loop.ugf_mhz, four branches on (MHz) | at least 150 | 520 | 376 | 643 | met |
+| int1_pm | int1_loop.pm_deg, three branches on (deg) | at least 60 | 62.0 | 68.7 | 62.1 | met |
+| int2_pm | int2_loop.pm_deg, three branches on (deg) | at least 60 | 82.1 | 86.3 | 80.7 | met |
+| comparator_delay | comparator.delay_ns at 1 mV, worse polarity (ns) | at most 1.2, ss_cold | 0.603 | 0.940 | 0.530 | met |
+| bias_startup | bias_startup.start_us, ramps of 1 and 100 us and a held zero state (us) | at most 5 | 0.037 | 0.032 | 0.032 | met |
+| sndr, sndr_stretch, supply_ripple, model_agreement, published_sndr, published_umax | model figures | | | | | model not built |
+| adder_bench, adder_reset, adder_routed, adder_setup, adder_hold | logic figures | | | | | adder not built |
+
+(1) Two mismatch samples, run before the op-amp tail was raised from 200 to 250 uA. With the earlier op-amp the nominal tt run read 0.0137 FS and 2.67 mW. The power at ss_cold and ff_hot, which no row judges, is 1.52 and 5.49 mW at u_dc = +0.5.
+
+![modulator_dc at tt](doc/modulator_dc.png)
+
+The waveform above is the first 400 ns of `signoff sim signoff/suipa.toml modulator_dc --corner tt --at u_dc=0.5` (schematic), drawn by `tools/plot_modulator.py`. The bench powers on from zero with rst high for two cycles. While the bias and the op-amps start in the first cycle, x2 passes above vcm once and one comparator decides 1. x1 and x2 then sit near vcmi until rst falls at 38.75 ns. Both integrators swing out to about 0.95 V and 0.83 V, and the loop settles within about 60 ns, well before cycle 33 where dc_error starts.
+
+Rows of the project's own configuration:
+
+| row | figure | target | tt | ss_cold | ff_hot | status |
+|---|---|---|---|---|---|---|
+| comparator_offset_sigma | comparator_offset.offset_mv, sigma of 30 samples (mV) | at most 2 | 2.84 | | | missed |
+| int2_settling | int2_step.residue at the comparator strobe | at most 0.2 | 0.204 | 0.566 | 0.120 | missed at tt and ss_cold |
+
+Printed figures without a row:
+
+| figure | target | tt | ss_cold | ff_hot |
+|---|---|---|---|---|
+| int1_loop.ugf_mhz (MHz) and pm_reset_deg (deg) | 205 MHz, 45 deg | 520, 67.0 | 376, 68.9 | 643, 71.2 |
+| int2_loop.ugf_mhz (MHz) and pm_reset_deg (deg) | 205 MHz, 45 deg | 302, 69.9 | 227, 81.2 | 368, 65.7 |
+| alpha0 = exp(-pi f_loop / 400 MHz) from ugf_mhz, int1 and int2 | at most 0.2 | 0.017, 0.094 | 0.052, 0.168 | 0.006, 0.055 |
+| int1_step.residue at 1.25 ns | alpha0 of int1 within 0.03 | -0.018 | 0.322 | -0.003 |
+| sampler_hd.hd2_dbc, hd3_dbc (dBc), reltol 1e-7 | -80 | -81.9, -92.5 | -90.7, -96.3 | -82.5, -90.9 |
+| sampler_hd.vin_tau_ns (ns), vin_tau_spread_ps (ps) | 0.15 ns, 30 ps | 0.065, 10 | 0.095, 19 | 0.062, 13 |
+| comparator.dac_ns, dac within 8 mV of its level from the strobe (ns) | | 1.59 | 2.34 | 1.33 |
+| bias_startup.startup_pct, start-up branch once started (%) | under 1 | 0.23 | 0.31 | 0.16 |
+| opamp_ac.offset_mv, systematic (mV) | | 2.77 | 4.15 | -1.58 |
+
+The op-amp offset sigma is a figure of a plain ngspice run of 150 seeds of the kit's mismatch section on the opamp_ac operating point, not of signoff: 1.53 mV at tt against a 1.5 mV budget. The comparator offset sigma misses 2 mV, and doubling the input pair to meet it would double the comparators' load on x2, which the second integrator cannot take at ss_cold yet. The second integrator's residue at the strobe shows that the settling budget of the plan leaves no time for the switches, the gate drivers and the shared dac node: at ss_cold its loop alone would leave 0.168, while the packet leaves 0.566. The first integrator's packet misses its expectation at ss_cold because the DAC switch and the CI1 gate in series settle with 0.35 to 0.4 ns on 200 fF. signoff/pending lists every miss with its cause.
+
+## Set-up
+
+The project needs ngspice, the IHP SG13G2 kit under `$PDK_ROOT` (default `/opt/pdk`), Python 3 and the sign-off tool `signoff`, which judges every row of `signoff/suipa.toml` against the locked limits. Only a last line of `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is on the pending list, which is the verdict of this release. Both commands below first install numpy and pytest from requirements.txt.
+
+```
+make modulator      # the whole modulator at tt on u_dc = 0.5 (U_DC=-0.5 for the other input)
+make test           # unit tests, signoff run on each configuration, the pending list (about an hour on 8 cores)
+```
+
+`.ci/run` installs what the tests use and runs `make test`. `make tables` rebuilds the gm/ID and delay tables. `tools/plot_modulator.py RUN_FOLDER` draws doc/modulator_dc.png from a modulator_dc run folder (it needs matplotlib).
+
+## CPU time
+
+`python3 tools/cpu_time.py CORNER` runs the modulator_dc deck for reset plus 10 cycles (240 ns) on one core and scales its CPU time by 16.
+
+| corner | CPU of reset plus 10 cycles | times 16 |
+|---|---|---|
+| ss_cold | 154.5 s | 41.2 min |
+| ff_hot | 179.5 s | 47.9 min |
+
+Both were measured with six to eight other ngspice runs on the machine's eight cores, which is also the load of CI. A whole modulator_dc run took 33 to 36 min (tt), 39 to 40 min (ss_cold) and 38 to 40 min (ff_hot) of wall time on one core under the same load. This is over the plan's 25 min budget but under its 50 min bound, after step control alone: reltol 1e-3, trtol 20 and a 500 ps step ceiling in the modulator benches, and a power-on from zero with uic in place of the operating point. The same deck at reltol 1e-4 with a 50 ps ceiling would take about two hours. No device has been cut yet. The largest cut in the plan, one driver set a path, removes 128 of the 1124 MOS devices and would not reach 25 min alone. The configuration sets patience = 2, so a run can take up to 100 min of wall time under the load of CI.
+
+## Documents
+
+doc/design_notes.rst holds the tables, the switch choice and every design failure with its cause and fix. doc/design_review.rst holds the review table with the status of each finding.
