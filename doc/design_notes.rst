@@ -40,7 +40,7 @@ The Ron tables settle the mid-rail conduction risk of the plan. A plain transmis
 CPU time of one run
 -------------------
 
-``tools/cpu_time.py CORNER`` runs the modulator_dc deck for reset plus 10 cycles (240 ns) on one core and scales its CPU time by 16. The results are in the README. The first deck, with reltol 1e-4, a 50 ps step ceiling and an operating point, took about 2.3 s of CPU a nanosecond after a 51 s operating point, which is about two hours a run. The modulator benches now set reltol 1e-3, trtol 20 and KLU, let the step grow to 500 ps between edges, and start from zero with uic, so no operating point is needed. This cut the time points about threefold.
+``tools/cpu_time.py CORNER`` runs the modulator_dc deck for reset plus 10 cycles (240 ns) on one core and scales its CPU time by 16. The results are in the README. Short plain ngspice runs of the deck on the schematic at tt (20 to 80 ns, not part of the benches) set the step control. The first deck, with reltol 1e-4, a 50 ps step ceiling and an operating point, took about 2.3 s of CPU a nanosecond after a 51 s operating point, which is about two hours a run. The modulator bench now sets reltol 1e-3 and trtol 20, lets the step grow to 500 ps between edges, and starts from zero with uic, so no operating point is needed. Over the first 60 ns this takes 926 time points where reltol 1e-4 takes 3130, and x1 and x2 stay within 7 mV of the reltol 1e-4 waveform over the first 80 ns. The KLU solver saved about 15 % but stopped in a 1.3 us run at ss_cold on a timestep too small at 1.16 us, where the default sparse solver runs on, so the bench keeps the sparse solver.
 
 Design failures
 ---------------
