@@ -88,3 +88,4 @@ Whole modulator
 
 - The operating point of the whole modulator failed under mismatch samples (gmin and source stepping, then the transient operating point, stopped with a timestep too small), so the dc_transfer_mismatch runs produced nothing. The bench now powers on from zero with uic and holds rst for two cycles, so every state starts from reset.
 - The first modulator_dc deck took about two hours of CPU, against 25 min in the plan. See CPU time above.
+- The DC error at tt is 0.0137 FS at both inputs, an offset of about 5.5 mV referred to vin, and one of the two mismatch samples of signoff run reads 0.0215 FS. The right plates sit at vcmi in ph1 and at the virtual ground in ph2, so the op-amp's systematic offset of 2.8 mV enters in full. The remaining 2.7 mV is taken to be switch charge, which was not measured on its own. A lower systematic offset in the op-amp, or a right-plate level taken from the virtual ground, is needed before the random share fits, and the row stays open.

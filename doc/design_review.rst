@@ -81,7 +81,7 @@ Findings of the plan review
      - major
      - Half-size dummies on every right-plate and virtual-ground switch, turned on one stage after their switch opens.
      - dc_transfer rows at every corner and under mismatch.
-     - done
+     - open: met at every corner, but one of two mismatch samples reads 0.0215 FS
    * - DR12
      - The comparator row of 1.2 ns leaves no time for the latch, the DAC and the dac node before ph2.
      - minor
