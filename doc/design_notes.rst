@@ -48,10 +48,12 @@ Design failures
 Op-amp and bias
 ~~~~~~~~~~~~~~~
 
+The gain and offset figures below come from opamp_ac on the schematic of each earlier cut. The 172 MHz came from a scratch loop run that used the earlier loop deck, which was not committed.
+
 - The PMOS input pair went into triode at ff_hot. The NMOS mirror was widened to 12/0.75 um and the pair's bulk tied to the tail.
 - The gain fell to 43 dB at ff_hot with a plain second stage. An NMOS cascode in the second stage, biased from vbn, brought it to 52 dB.
 - The cascode driver went into triode. A replica cascode bias in suipa_bias now sets its gate.
-- The systematic offset of the first cut was several millivolts. The driver width was matched to the mirror's current density, leaving 2.6 mV at tt.
+- The systematic offset of the first cut was several millivolts. The driver width was matched to the mirror's current density, leaving 2.6 mV at tt (2.77 mV after the later tail change).
 - The second integrator's loop reached only 172 MHz at ss_cold. Cc was set to 0.3 pF with a 1.2 kohm nulling resistor and the tail raised to 200 uA.
 - A DC loop closed by an inductor in the AC bench stopped with a timestep failure in transient. It was replaced by 1 Mohm and 1 F.
 
