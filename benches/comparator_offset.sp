@@ -2,24 +2,21 @@ comparator input offset by binary search
 
 .param difference=0
 vsupply vdd 0 {vdd}
+.include stimulus.inc
 
-* one strobe a run
-vphase phase_source 0 pulse({vdd} 0 8.7n 100p 100p 11.15n 20n)
-rphase phase_source ph 50
-
+* one strobe a run, the first fall of ph1_0
 vinput_p inp_source 0 {0.6 + difference / 2}
 vinput_m inm_source 0 {0.6 - difference / 2}
 rinput_p inp_source inp 50
 rinput_m inm_source inm 50
 
-xcomparator inp inm ph q qb vdd 0 suipa_comparator
+xcomparator inp inm ph1_0 q qb vdd 0 suipa_comparator
 
-vreference_p vrefp_source 0 1.0
-vreference_n vrefn_source 0 0.2
-rreference_p vrefp_source vrefp 20
-rreference_n vrefn_source vrefn 20
-xdac q qb vrefp vrefn dac vdd 0 suipa_dac
-xload dac 0 cap_cmim w=12.5u l=12.5u
+* both path dacs as load
+xdac1 q qb vrefp vrefn dac1 vdd 0 suipa_dac
+xdac2 q qb vrefp vrefn dac2 vdd 0 suipa_dac
+xload1 dac1 0 cap_cmim w=11.5u l=11.5u
+xload2 dac2 0 cap_cmim w=5.4u l=5.4u
 
 .control
 save v(vdd) v(q)
@@ -32,7 +29,7 @@ while step < 12
   let middle = (low + high) / 2
   alterparam difference = $&middle
   reset
-  tran 10p 11n
+  tran 10p 12n
   let last = length(v(q)) - 1
   if v(q)[last] > v(vdd)[last] / 2
     let high = middle

@@ -4,56 +4,16 @@ suipa modulator, dc input
 
 .param u_dc=0.5
 
-* supply and levels
+* supply, levels and phase pairs
 vsup vdd 0 {vdd}
-vvcm vcms 0 0.6
-rvcm vcms vcm 50
-vvcmi vcmis 0 0.3
-rvcmi vcmis vcmi 50
-vrefp refps 0 1.0
-rrefp refps vrefp 20
-vrefn refns 0 0.2
-rrefn refns vrefn 20
+.include stimulus.inc
+
 vin vins 0 {0.6 + 0.4*u_dc}
 rin vins vin 100
 
 * reset for two cycles
 vrst rsts 0 pwl(0 {vdd} 38.7n {vdd} 38.8n 0)
 rrst rsts rst 50
-
-* phase pairs, 100 ps edges through 50 ohm
-vph1_0 ph1s_0 0 pulse(0 {vdd} 0.0n 100p 100p 8.65n 20n)
-rph1_0 ph1s_0 ph1_0 50
-vph1_1 ph1s_1 0 pulse(0 {vdd} 2.5n 100p 100p 8.65n 20n)
-rph1_1 ph1s_1 ph1_1 50
-vph1_2 ph1s_2 0 pulse(0 {vdd} 5.0n 100p 100p 8.65n 20n)
-rph1_2 ph1s_2 ph1_2 50
-vph1_3 ph1s_3 0 pulse(0 {vdd} 7.5n 100p 100p 8.65n 20n)
-rph1_3 ph1s_3 ph1_3 50
-vph1_4 ph1s_4 0 pulse(0 {vdd} 10.0n 100p 100p 8.65n 20n)
-rph1_4 ph1s_4 ph1_4 50
-vph1_5 ph1s_5 0 pulse(0 {vdd} 12.5n 100p 100p 8.65n 20n)
-rph1_5 ph1s_5 ph1_5 50
-vph1_6 ph1s_6 0 pulse(0 {vdd} 15.0n 100p 100p 8.65n 20n)
-rph1_6 ph1s_6 ph1_6 50
-vph1_7 ph1s_7 0 pulse(0 {vdd} 17.5n 100p 100p 8.65n 20n)
-rph1_7 ph1s_7 ph1_7 50
-vph2_0 ph2s_0 0 pulse(0 {vdd} 10.0n 100p 100p 8.65n 20n)
-rph2_0 ph2s_0 ph2_0 50
-vph2_1 ph2s_1 0 pulse(0 {vdd} 12.5n 100p 100p 8.65n 20n)
-rph2_1 ph2s_1 ph2_1 50
-vph2_2 ph2s_2 0 pulse(0 {vdd} 15.0n 100p 100p 8.65n 20n)
-rph2_2 ph2s_2 ph2_2 50
-vph2_3 ph2s_3 0 pulse(0 {vdd} 17.5n 100p 100p 8.65n 20n)
-rph2_3 ph2s_3 ph2_3 50
-vph2_4 ph2s_4 0 pulse(0 {vdd} 0.0n 100p 100p 8.65n 20n)
-rph2_4 ph2s_4 ph2_4 50
-vph2_5 ph2s_5 0 pulse(0 {vdd} 2.5n 100p 100p 8.65n 20n)
-rph2_5 ph2s_5 ph2_5 50
-vph2_6 ph2s_6 0 pulse(0 {vdd} 5.0n 100p 100p 8.65n 20n)
-rph2_6 ph2s_6 ph2_6 50
-vph2_7 ph2s_7 0 pulse(0 {vdd} 7.5n 100p 100p 8.65n 20n)
-rph2_7 ph2s_7 ph2_7 50
 
 xdut vin vcm vcmi vrefp vrefn rst ph1_0 ph1_1 ph1_2 ph1_3 ph1_4 ph1_5 ph1_6 ph1_7 ph2_0 ph2_1 ph2_2 ph2_3 ph2_4 ph2_5 ph2_6 ph2_7 y0 y1 y2 y3 y4 y5 y6 y7 vdd 0 suipa_modulator
 

@@ -3,34 +3,24 @@ sampler_hd: vin network of one first-integrator branch sampling a 1 MHz, -6 dBFS
 
 vsupply vdd 0 {vdd}
 
-* levels
-vcm_source vcm_s 0 0.6
-rcm vcm_s vcm 50
-vcmi_source vcmi_s 0 0.3
-rcmi vcmi_s vcmi 50
+* levels and phase pairs; the branch takes path 0's and sits at vrefn
+.include stimulus.inc
 vg_source vg_s 0 0.3
 rg vg_s vg 50
-vref_source dac_s 0 0.2
-rref dac_s dac 20
 
 * input, one period over 50 samples
 vin_source vin_s 0 sin(0.6 0.2 1meg)
 rin vin_s vin 100
 
-* one path, 50 MHz
-vph1 ph1_s 0 pulse(0 {vdd} 0 100p 100p 8.65n 20n)
-rph1 ph1_s ph1 50
-vph2 ph2_s 0 pulse(0 {vdd} 10n 100p 100p 8.65n 20n)
-rph2 ph2_s ph2 50
-xbranch vin dac vcm vcm vcmi vg ph1 ph2 vdd 0 suipa_branch1
+xbranch vin vrefn vcm vcm vcmi vg ph1_0 ph2_0 vdd 0 suipa_branch1
 
 * time constant of the same switch at three input levels
 vstep_low low 0 pwl(0 0.24 5n 0.24 5.001n 0.25)
 vstep_mid mid 0 pwl(0 0.6 5n 0.6 5.001n 0.61)
 vstep_high high 0 pwl(0 0.96 5n 0.96 5.001n 0.97)
-xs_low low out_low ph1 vdd 0 suipa_bootswitch
-xs_mid mid out_mid ph1 vdd 0 suipa_bootswitch
-xs_high high out_high ph1 vdd 0 suipa_bootswitch
+xs_low low out_low ph1_0 vdd 0 suipa_bootswitch
+xs_mid mid out_mid ph1_0 vdd 0 suipa_bootswitch
+xs_high high out_high ph1_0 vdd 0 suipa_bootswitch
 xc_low out_low 0 cap_cmim w=11.49u l=11.49u
 xc_mid out_mid 0 cap_cmim w=11.49u l=11.49u
 xc_high out_high 0 cap_cmim w=11.49u l=11.49u

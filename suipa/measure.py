@@ -19,7 +19,7 @@ class MeasureError(Exception):
 class Timing:
     period_ns: float = 20.0
     slice_ns: float = 2.5
-    ph2_middle_ns: float = 14.425
+    ph2_middle_ns: float = 14.8
     reset_cycles: int = 2
     first_cycle: int = 33
     last_cycle: int = 160

@@ -8,10 +8,8 @@ The CPU time of this run, times 16, estimates one whole modulator_dc run.
 
 import argparse
 import re
-import resource
-import subprocess
-import tempfile
 import time
+import tomllib
 from pathlib import Path
 
 import kit
@@ -21,7 +19,7 @@ STOP_NS = 240
 
 
 def inline(path):
-    """The text of a cell file with its .include lines replaced by the files they name."""
+    """The text of a deck or cell file with its .include lines replaced by the files they name."""
     lines = []
     for line in path.read_text().splitlines():
         match = re.match(r"\.include\s+(\S+)", line)
@@ -29,32 +27,27 @@ def inline(path):
     return "\n".join(lines)
 
 
+def leaves():
+    """The leaf cells that signoff puts in front of the bench, from the sign-off configuration."""
+    library = tomllib.loads((ROOT / "signoff/suipa.toml").read_text())["library"]
+    return [ROOT / library["schematic"].format(cell=cell) for cell in library["cells"]]
+
+
 def deck(corner):
-    leaves = [ROOT / f"cells/suipa_{name}.sp" for name in ("bias", "opamp", "bootswitch", "comparator", "dac")]
-    bench = (ROOT / "benches/modulator_dc.sp").read_text()
-    body = bench.split("\n", 1)[1]
-    body = body.replace(".include ../cells/suipa_modulator.sp", inline(ROOT / "cells/suipa_modulator.sp"))
+    body = inline(ROOT / "benches/modulator_dc.sp").split("\n", 1)[1]
     tran = re.search(r"^tran (\S+) \S+(.*)$", body, re.M)
-    control = f".control\nsave v(xdut.x1) v(xdut.x2)\ntran {tran.group(1)} {STOP_NS}n{tran.group(2)}\nprint length(time)\n.endc\n.end\n"
+    control = f".control\nsave v(xdut.x1) v(xdut.x2)\ntran {tran.group(1)} {STOP_NS}n{tran.group(2)}\n.endc\n.end\n"
     body = body[:body.index(".control")] + control
-    return "\n".join([f"cpu time of the modulator at {corner}", kit.header(corner), *[leaf.read_text() for leaf in leaves], body])
+    return "\n".join([f"cpu time of the modulator at {corner}", kit.header(corner), *[leaf.read_text() for leaf in leaves()], body])
 
 
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("corner", choices=sorted(kit.CORNERS))
     corner = parser.parse_args().corner
-    with tempfile.TemporaryDirectory(prefix="suipa-cpu-") as folder:
-        Path(folder, ".spiceinit").write_text(kit.spiceinit())
-        Path(folder, "deck.sp").write_text(deck(corner))
-        before = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
-        start = time.monotonic()
-        result = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, capture_output=True, text=True)
-        cpu = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime - before
-        wall = time.monotonic() - start
-        log = result.stdout + result.stderr
-        if result.returncode != 0 or "simulation(s) aborted" in log or "timestep too small" in log:
-            raise SystemExit(f"ngspice failed at {corner}:\n{log[-3000:]}")
+    start = time.monotonic()
+    cpu = kit.run(deck(corner), timeout=None, failures=("timestep too small",))["cpu_s"]
+    wall = time.monotonic() - start
     print(f"corner = {corner}")
     print(f"stop_ns = {STOP_NS}")
     print(f"cpu_s = {cpu:.1f}")

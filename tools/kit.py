@@ -1,6 +1,7 @@
 """Model loading and batch runs of ngspice for the project's own table generators."""
 
 import os
+import resource
 import subprocess
 import tempfile
 from pathlib import Path
@@ -39,16 +40,19 @@ def spiceinit():
     return "\n".join(["set num_threads=1", "set ng_nomodcheck", *[f"osdi {path}" for path in osdi]]) + "\n"
 
 
-def run(deck, files=()):
-    """Run a deck in a scratch folder and return the text of each named output file."""
+def run(deck, files=(), timeout=600, failures=()):
+    """Run a deck in a scratch folder; return the text of each named output file and the CPU time of ngspice."""
     with tempfile.TemporaryDirectory(prefix="suipa-") as folder:
         Path(folder, ".spiceinit").write_text(spiceinit())
         Path(folder, "deck.sp").write_text(deck)
-        result = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, capture_output=True, text=True, timeout=600)
+        before = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
+        result = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, capture_output=True, text=True, timeout=timeout)
+        cpu = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime - before
         log = result.stdout + result.stderr
-        if result.returncode != 0 or "Error" in log and "simulation(s) aborted" in log:
+        failed = result.returncode != 0 or "Error" in log and "simulation(s) aborted" in log
+        if failed or any(text in log for text in failures):
             raise RuntimeError(f"ngspice failed:\n{log[-3000:]}")
-        outputs = {}
+        outputs = {"cpu_s": cpu}
         for name in files:
             path = Path(folder, name)
             if not path.exists():
