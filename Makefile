@@ -2,7 +2,7 @@ PYTHON ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 U_DC ?= 0.5
 
-.PHONY: packages modulator test unit signoff pending tables
+.PHONY: packages modulator test unit signoff pending tables crossings
 
 packages:
 	$(PYTHON) -m pip install -q --disable-pip-version-check -r requirements.txt
@@ -30,3 +30,6 @@ pending:
 
 tables:
 	cd tools && $(PYTHON) gmid.py --out ../data/gmid
+
+crossings: packages
+	$(PYTHON) tools/crossings.py
