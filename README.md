@@ -13,13 +13,26 @@ This release is the whole modulator on transistors as first-cut schematics, conv
                | 8 branch1   |<---x2---| 8 branch2   |<---+    | ph1_k falling  |
                +------^------+         +------^------+         +-------+--------+
                       |                       |                        |
-                      +------- dac0..7 -------+--------------- +-------v--------+
-                                                               | 8 path DACs    |<--- vrefp, vrefn
+                      +--- dac1_0..7          +--- dac2_0..7   +-------v--------+
+                      |                       |                | 16 path DACs,  |<--- vrefp, vrefn
+                      +-----------------------+----------------| two a path     |
                                                                +----------------+
   suipa_bias: vbp and vbn for both op-amps
 ```
 
-Path k samples vin on CI1 and x1 on CI2 while ph1_k is high. Comparator k strobes on x2 when ph1_k falls, and its DAC drives dac_k to vrefp (y_k = 1) or vrefn. When ph2_k rises, path k dumps (CI1/CF1)(vin - dac_k) into the first integrator and (CI2/CF2)(x1 - vcm) - (CI3/CF2)(dac_k - vcm) into the second. Paths are 2.5 ns apart.
+Path k samples vin on CI1 and x1 on CI2 while ph1_k is high. Comparator k strobes on x2 when ph1_k falls. When ph2_k rises 0.5 ns later, path k's plates join the virtual grounds with its DAC nodes still at the previous decision, so the state packet (CI1/CF1)(vin - dac_old) into the first integrator and (CI2/CF2)(x1 - vcm) - (CI3/CF2)(dac_old - vcm) into the second starts at once. When the decision lands, the path's two DACs move dac1_k and dac2_k to vrefp (y_k = 1) or vrefn, and the toggle (dac_old - dac_new) follows. The two DACs of a path are driven by the same latch, so that the 200 fF of CI1 does not slow the CI3 plates.
+
+Phase timing of path k, in ns modulo 20 from the rising edge of ph1_0 (every edge 100 ps, times at the start of the edge):
+
+| event | time |
+|---|---|
+| ph1_k rises, CI1 tracks vin and CI2 tracks x1 | 2.5k |
+| ph1_k falls, comparator k strobes | 2.5k + 9.5 |
+| ph2_k rises, together with ph1_k+4 | 2.5k + 10 |
+| comparator k+1 strobes, 2.0 ns after the dump | 2.5k + 12 |
+| ph2_k falls, together with ph1_k+4 | 2.5k + 19.5 |
+
+Both gaps are 0.5 ns and both phases 9.5 ns, so a cycle has 16 edge instants. benches/stimulus.inc holds the phase pairs, the levels and their source impedances, and every clocked bench takes it.
 
 | cell | ports |
 |---|---|
