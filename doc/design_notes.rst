@@ -91,3 +91,30 @@ Whole modulator
 - The operating point of the whole modulator failed under mismatch samples (gmin and source stepping, then the transient operating point, stopped with a timestep too small), so the dc_transfer_mismatch runs produced nothing. The bench now powers on from zero with uic and holds rst for two cycles, so every state starts from reset.
 - The first modulator_dc deck took about two hours of CPU, against 25 min in the plan. See CPU time above.
 - The DC error at tt is 0.0137 FS at both inputs, an offset of about 5.5 mV referred to vin, and one of the two mismatch samples of signoff run reads 0.0215 FS. The right plates sit at vcmi in ph1 and at the virtual ground in ph2, so the op-amp's systematic offset of 2.8 mV enters in full. The remaining 2.7 mV is taken to be switch charge, which was not measured on its own. A lower systematic offset in the op-amp, or a right-plate level taken from the virtual ground, is needed before the random share fits, and the row stays open.
+
+Layout
+------
+
+The first integrator is drawn by ``layout/suipa_int1.py`` with gdstk. Every transistor, tap, MIM capacitor and isolated well comes from the kit's PCells, each made alone by KLayout in batch mode (``layout/pcell.py``) and kept under ``build/layout/pcells``. The script places them and draws the wires as straight metal. Device sizes are set once, in the table at the top of the script, and must follow the schematic cells.
+
+Isolated p-well
+~~~~~~~~~~~~~~~
+
+The bootstrapped NMOS (2.5/0.13 um) was drawn alone in the kit's isolbox, an isolated p-well over nBuLay inside a contacted NWell ring tied to vdd, with its body on a ptap1 inside the well and the substrate tapped to vss outside. The isolbox's diode mark (99/31) is left out, because the kit's LVS deck would take it for an isolbox device that the schematic does not hold. With the mark gone the cell is extracted by Magic, which takes nBuLay as DNWELL and gives the p-well above it a net of its own.
+
+.. list-table::
+   :header-rows: 1
+
+   * - check
+     - result
+   * - KLayout DRC, kit deck
+     - no violation
+   * - LVS (Magic and netgen)
+     - 1 device and 6 ports match, body on its own net
+   * - same layout without nBuLay
+     - fails with the ports body and vss shorted
+
+The commands were ``signoff run layout/trial/pwell.toml --only drc,lvs`` and ``signoff extract layout/trial/pwell.toml`` on ``build/gds/suipa_pwell_test.gds`` (``python3 layout/suipa_int1.py suipa_pwell_test``). The body therefore stays a separate net and the schematic cell needs no change. Note that Magic extracts no junction between the p-well and nBuLay or between nBuLay and the substrate. In the extracted netlist the well appears only as 0.30 fF of wiring capacitance from body to vdd, while the junction of the 5.3 by 4.2 um well is several femtofarads, so the wire estimate on the body in the schematic (1 fF) should stay as a separate load on the body until the junctions are modelled.
+
+- The first trial failed the kit's rule nmosi.b, which asks 1.24 um of nBuLay around any active area in an isolated p-well. The isolbox's nBuLay reaches only 0.65 um past the inner edge of its ring, so every device and tap inside keeps 0.65 um from the ring.
+- The PCell transistor has its gate poly only as wide as the channel. A contact on it failed Cnt.g and a 0.26 um square of Metal1 failed M1.d, so the gate bar is 0.3 um of poly and its Metal1 is 0.36 um long.
