@@ -15,7 +15,23 @@ KLAYOUT_PATH = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2" / "li
 
 # device sizes: w, l (um) and fingers, as in the schematic cells
 SIZES = {
+    "boot.m1": ("nmos", 0.5, 0.13, 1),
+    "boot.m2": ("pmos", 1, 0.13, 1),
     "boot.m3": ("nmos", 2.5, 0.13, 1),
+    "boot.m4": ("pmos", 2.5, 0.13, 1),
+    "boot.m5": ("nmos", 0.3, 0.13, 1),
+    "boot.m6": ("nmos", 0.3, 0.13, 1),
+    "boot.m7": ("nmos", 0.5, 0.13, 1),
+    "boot.m8": ("pmos", 0.6, 0.13, 1),
+    "boot.m9": ("nmos", 0.6, 0.13, 1),
+    "boot.m10": ("pmos", 1, 0.13, 1),
+    "boot.m11": ("pmos", 0.3, 0.13, 1),
+    "boot.m12": ("nmos", 0.3, 0.13, 1),
+    "boot.m13": ("nmos", 0.3, 0.13, 1),
+    "boot.m14": ("nmos", 0.5, 0.13, 1),
+    "boot.m15": ("nmos", 0.5, 0.13, 1),
+    "boot.m16": ("pmos", 0.3, 0.13, 1),
+    "boot.c1": ("cmim", 7.25, 7.25, 1),
 }
 
 ACTIV, POLY, CONT, NSD, PSD, NWELL, NBULAY = (1, 0), (5, 0), (6, 0), (7, 0), (14, 0), (31, 0), (32, 0)
@@ -44,6 +60,9 @@ def via(cell, bottom, top, x, y):
         rect(cell, VIA[level], x - 0.095, y - 0.095, x + 0.095, y + 0.095)
         rect(cell, METAL[level], x - 0.145, y - 0.105, x + 0.145, y + 0.105)
         rect(cell, METAL[level + 1], x - 0.145, y - 0.1, x + 0.145, y + 0.1)
+    # a landing pad alone would be under the minimum metal area
+    for level in range(bottom + 1, top):
+        rect(cell, METAL[level], x - 0.26, y - 0.15, x + 0.26, y + 0.15)
 
 
 # kit PCells
@@ -64,9 +83,12 @@ def pcell(library, kind, **params):
             sys.exit(f"KLayout failed on the PCell {kind} {params}:\n{done.stdout[-2000:]}{done.stderr[-2000:]}")
     drawn = gdstk.read_gds(str(path)).cells[0]
     cell = gdstk.Cell(name)
-    # the PCells' texts would name nets, and their substrate marks would tie an isolated well to vss
+    # the PCells' texts would name nets, and Magic reads their substrate pin marks (40/0) as taps,
+    # which would tie a PMOS drain or an isolated well to the substrate; the nBuLay under an ntap1 leaves a
+    # sliver beside the nBuLay that the deck derives from a wide NWell (NBL.a)
+    dropped = {(40, 0)} | ({NBULAY} if kind == "ntap1" else set())
     for polygon in drawn.polygons:
-        if (polygon.layer, polygon.datatype) != (40, 0) or kind != "ptap1":
+        if (polygon.layer, polygon.datatype) not in dropped:
             cell.add(polygon.copy())
     library.add(cell)
     return cell
@@ -88,7 +110,7 @@ class Mos:
         self.cell = gdstk.Cell(f"{key.replace('.', '_')}_{device.name}")
         self.cell.add(gdstk.Reference(device))
         library.add(self.cell)
-        stripes = [box for box in boxes(device, METAL[1]) if box[1] <= 0.001]
+        stripes = sorted({box for box in boxes(device, METAL[1]) if box[1] <= 0.001})
         gates = boxes(device, POLY)
         self.stripes = [((x0 + x1) / 2) for x0, _, x1, _ in stripes]
         top, self.left, self.right = width, stripes[0][0], stripes[-1][2]
@@ -134,27 +156,140 @@ def isolated_well(library, cell, x0, y0, x1, y1):
     return plain
 
 
+# one row of devices over horizontal Metal3 tracks, one a net
+TRACK_TOP, TRACK_PITCH = -2.4, 0.5
+GAP = 0.6
+
+
+class Row:
+    """Devices side by side, diffusion from y = 0 up. Every terminal drops to its net's track below the row:
+    sources, drains and taps in Metal2, gates in Metal4, so that no two drops share a layer and a place."""
+
+    def __init__(self, library, name, nets):
+        self.library, self.cell = library, gdstk.Cell(name)
+        self.tracks = {net: TRACK_TOP - TRACK_PITCH * n for n, net in enumerate(nets)}
+        self.reach = {net: [] for net in nets}
+        self.x = 0.0
+        library.add(self.cell)
+
+    def drop(self, net, x, y, metal):
+        track = self.tracks[net]
+        if metal == 2:
+            via(self.cell, 1, 2, x, y)
+            rect(self.cell, METAL[1], x - 0.145, y - 0.16, x + 0.145, y + 0.16)
+            rect(self.cell, METAL[2], x - 0.1, track, x + 0.1, y)
+            via(self.cell, 2, 3, x, track)
+        else:
+            via(self.cell, 1, 4, x, y)
+            rect(self.cell, METAL[4], x - 0.1, track, x + 0.1, y)
+            via(self.cell, 3, 4, x, track)
+        self.reach[net].append(x)
+
+    def mos(self, key, drain, gate, source):
+        device = Mos(self.library, key)
+        x = self.x - device.left + 0.07
+        self.cell.add(gdstk.Reference(device.cell, (snap(x), 0)))
+        if len(device.stripes) > 2:
+            self.drop(source, x + device.stripes[0], device.source_y, 2)
+            self.drop(drain, x + device.stripes[1], device.drain_y, 2)
+        else:
+            self.drop(source, x + device.stripes[0], 0.15, 2)
+            self.drop(drain, x + device.stripes[1], 0.15, 2)
+        self.drop(gate, x + device.gate_x, device.gate_y, 4)
+        self.x = x + device.right + 0.07 + GAP
+        self.pmos_end = self.x - GAP
+        return device
+
+    def tap(self, kind, net):
+        size = 1.0 if kind == "ntap1" else 0.78
+        tap = pcell(self.library, kind, w=f"{size:g}u", l=f"{size:g}u")
+        self.cell.add(gdstk.Reference(tap, (snap(self.x), 0)))
+        self.drop(net, self.x + size / 2, size / 2, 2)
+        self.x += size + GAP
+
+    def group(self, well, body, build):
+        """Devices that share a well: the substrate, an NWell on body, or an isolated p-well on body."""
+        start = self.x = self.x + (1.2 if well != "substrate" and self.x > 0 else 0)
+        if well == "isolated":
+            self.x += 0.65
+        top = build()
+        self.tap("ntap1" if well == "nwell" else "ptap1", body)
+        if well == "nwell":
+            rect(self.cell, NWELL, start - 0.31, -0.31, self.x - GAP + 0.31, top + 0.31)
+            rect(self.cell, PSD, start - 0.18, -0.3, self.pmos_end + 0.18, top)
+            self.x += 0.6
+        elif well == "isolated":
+            self.x += 0.65 - GAP
+            isolated_well(self.library, self.cell, start + 0.0, -0.65, self.x, top + 0.65)
+            ring = start - 0.54
+            self.drop("vdd", ring, -0.65 - 0.54, 2)
+            self.x += 1.05 + 1.2
+        return top
+
+    def finish(self, ports):
+        for net, places in self.reach.items():
+            if places:
+                right = max(max(places) + 0.145, min(places) + 0.8)
+                rect(self.cell, METAL[3], min(places) - 0.145, self.tracks[net] - 0.1, right, self.tracks[net] + 0.1)
+        for net in ports:
+            label(self.cell, net, 3, min(self.reach[net]), self.tracks[net])
+        return self.cell
+
+
+def devices(row, entries):
+    """entries: (size key, drain, gate, source); returns the height of the tallest."""
+    return max(row.mos(key, *nets).width + 0.5 for key, *nets in entries)
+
+
+def capacitor(row, key, top, bottom):
+    """A MIM capacitor below the tracks, right of the devices, wired up to the tracks in Metal4."""
+    _, width, length, _ = SIZES[key]
+    device = pcell(row.library, "cmim", w=f"{width:g}u", l=f"{length:g}u")
+    x, y = row.x + 0.6, min(row.tracks.values()) - 1.5 - length
+    row.cell.add(gdstk.Reference(device, (snap(x), snap(y))))
+    # bottom plate from the Metal5 margin above the MIM
+    plate = x + 0.9
+    via(row.cell, 4, 5, plate, y + length + 0.3)
+    rect(row.cell, METAL[4], plate - 0.1, y + length + 0.3, plate + 0.1, row.tracks[bottom])
+    via(row.cell, 3, 4, plate, row.tracks[bottom])
+    row.reach[bottom].append(plate)
+    # top plate out over the margin to a Metal5 island
+    lead = x + width - 1.5
+    rect(row.cell, METAL[6], lead - 0.9, y + width - 1.0, lead + 0.9, y + length + 2.4)
+    rect(row.cell, METAL[5], lead - 0.5, y + length + 1.0, lead + 0.5, y + length + 2.0)
+    rect(row.cell, (125, 0), lead - 0.21, y + length + 1.29, lead + 0.21, y + length + 1.71)
+    via(row.cell, 4, 5, lead, y + length + 1.5)
+    rect(row.cell, METAL[4], lead - 0.1, y + length + 1.5, lead + 0.1, row.tracks[top])
+    via(row.cell, 3, 4, lead, row.tracks[top])
+    row.reach[top].append(lead)
+    row.x = x + width + 1.2
+
+
+BOOT_PORTS = ["in", "out", "ph", "vdd", "vss"]
+
+
+def bootswitch(library):
+    row = Row(library, "suipa_bootswitch", [*BOOT_PORTS, "phb", "gate", "body", "top", "bottom", "control", "middle"])
+    row.group("substrate", "vss", lambda: devices(row, [
+        ("boot.m1", "phb", "ph", "vss"), ("boot.m6", "body", "phb", "vss"), ("boot.m7", "bottom", "phb", "vss"),
+        ("boot.m12", "control", "ph", "bottom"), ("boot.m15", "middle", "phb", "vss")]))
+    row.group("isolated", "body", lambda: devices(row, [("boot.m3", "out", "gate", "in"), ("boot.m5", "body", "gate", "in")]))
+    row.group("isolated", "bottom", lambda: devices(row, [("boot.m9", "bottom", "gate", "in"), ("boot.m13", "control", "gate", "bottom")]))
+    row.group("isolated", "middle", lambda: devices(row, [("boot.m14", "gate", "vdd", "middle")]))
+    row.group("nwell", "vdd", lambda: devices(row, [
+        ("boot.m2", "phb", "ph", "vdd"), ("boot.m4", "out", "phb", "in"), ("boot.m11", "control", "ph", "vdd"),
+        ("boot.m16", "middle", "phb", "vdd")]))
+    row.group("nwell", "top", lambda: devices(row, [("boot.m8", "top", "gate", "vdd"), ("boot.m10", "gate", "control", "top")]))
+    capacitor(row, "boot.c1", "top", "bottom")
+    return row.finish(BOOT_PORTS)
+
+
 # trial of one bootstrapped switch device in its own well
 def pwell_test(library):
-    cell = gdstk.Cell("suipa_pwell_test")
-    switch = Mos(library, "boot.m3")
-    cell.add(gdstk.Reference(switch.cell, (0, 0)))
-
-    tap = pcell(library, "ptap1", w="0.78u", l="0.78u")
-    cell.add(gdstk.Reference(tap, (switch.right + 0.5, 0.6)))
-    isolated_well(library, cell, -0.65, -1.05, switch.right + 0.5 + 0.78 + 0.65, switch.width + 1.15)
-
-    outside = pcell(library, "ptap1", w="0.78u", l="0.78u")
-    cell.add(gdstk.Reference(outside, (switch.right + 4.0, 0.6)))
-
-    label(cell, "in", 1, switch.source, 1.0)
-    label(cell, "out", 1, switch.drain, 1.0)
-    label(cell, "gate", 1, switch.gate_x, switch.gate_y)
-    label(cell, "body", 1, switch.right + 0.89, 0.99)
-    label(cell, "vdd", 1, -1.19, 1.0)
-    label(cell, "vss", 1, switch.right + 4.39, 0.99)
-    library.add(cell)
-    return cell
+    row = Row(library, "suipa_pwell_test", ["in", "out", "gate", "body", "vdd", "vss"])
+    row.group("isolated", "body", lambda: devices(row, [("boot.m3", "out", "gate", "in")]))
+    row.group("substrate", "vss", lambda: 0)
+    return row.finish(["in", "out", "gate", "body", "vdd", "vss"])
 
 
 def write(library, top, path):
@@ -170,7 +305,7 @@ def main():
     parser.add_argument("--out", default=str(ROOT / "build" / "gds"))
     parser.add_argument("cells", nargs="*", default=["suipa_pwell_test"])
     args = parser.parse_args()
-    makers = {"suipa_pwell_test": pwell_test}
+    makers = {"suipa_pwell_test": pwell_test, "suipa_bootswitch": bootswitch}
     for name in args.cells:
         library = gdstk.Library("suipa", unit=1e-6, precision=1e-9)
         write(library, makers[name](library), Path(args.out) / f"{name}.gds")
