@@ -32,6 +32,35 @@ SIZES = {
     "boot.m15": ("nmos", 0.5, 0.13, 1),
     "boot.m16": ("pmos", 0.3, 0.13, 1),
     "boot.c1": ("cmim", 7.25, 7.25, 1),
+    "branch.m1": ("nmos", 0.5, 0.13, 1),
+    "branch.m2": ("pmos", 1, 0.13, 1),
+    "branch.m3": ("nmos", 1, 0.13, 1),
+    "branch.m4": ("pmos", 2, 0.13, 1),
+    "branch.m5": ("nmos", 1, 0.13, 1),
+    "branch.m6": ("pmos", 2, 0.13, 1),
+    "branch.m7": ("nmos", 0.5, 0.13, 1),
+    "branch.m8": ("pmos", 1, 0.13, 1),
+    "branch.m9": ("nmos", 0.5, 0.13, 1),
+    "branch.m10": ("pmos", 1, 0.13, 1),
+    "branch.m11": ("nmos", 1, 0.13, 1),
+    "branch.m12": ("pmos", 2, 0.13, 1),
+    "branch.m13": ("nmos", 1, 0.13, 1),
+    "branch.m14": ("pmos", 2, 0.13, 1),
+    "branch.m15": ("nmos", 0.5, 0.13, 1),
+    "branch.m16": ("pmos", 1, 0.13, 1),
+    "branch.m17": ("nmos", 3, 0.13, 1),
+    "branch.m18": ("pmos", 5, 0.13, 1),
+    "branch.m19": ("nmos", 1.5, 0.35, 1),
+    "branch.m20": ("pmos", 1.5, 0.35, 1),
+    "branch.m21": ("nmos", 1.5, 0.35, 1),
+    "branch.m22": ("pmos", 1.5, 0.35, 1),
+    "branch.m23": ("nmos", 5, 0.18, 1),
+    "branch.m24": ("nmos", 2.5, 0.18, 1),
+    "branch.m25": ("nmos", 5, 0.18, 1),
+    "branch.m26": ("nmos", 2.5, 0.18, 1),
+    "branch.c2": ("cmim", 1.95, 1.95, 1),
+    # CI1 is two units and CF1 sixteen, from the common-centroid array
+    "unit": ("cmim", 8.13, 8.13, 1),
 }
 
 ACTIV, POLY, CONT, NSD, PSD, NWELL, NBULAY = (1, 0), (5, 0), (6, 0), (7, 0), (14, 0), (31, 0), (32, 0)
@@ -158,6 +187,7 @@ def isolated_well(library, cell, x0, y0, x1, y1):
 
 # one row of devices over horizontal Metal3 tracks, one a net
 TRACK_TOP, TRACK_PITCH = -2.4, 0.5
+PORTS = {}
 GAP = 0.6
 
 
@@ -169,7 +199,8 @@ class Row:
         self.library, self.cell = library, gdstk.Cell(name)
         self.tracks = {net: TRACK_TOP - TRACK_PITCH * n for n, net in enumerate(nets)}
         self.reach = {net: [] for net in nets}
-        self.x = 0.0
+        self.x, self.body, self.tapped = 0.0, None, 0.0
+        self.ports = {}
         library.add(self.cell)
 
     def drop(self, net, x, y, metal):
@@ -187,6 +218,9 @@ class Row:
 
     def mos(self, key, drain, gate, source):
         device = Mos(self.library, key)
+        # no channel more than 20 um from its well tie (LU.a, LU.b)
+        if self.x - self.tapped > 12:
+            self.tap(self.tap_kind, self.body)
         x = self.x - device.left + 0.07
         self.cell.add(gdstk.Reference(device.cell, (snap(x), 0)))
         if len(device.stripes) > 2:
@@ -206,12 +240,14 @@ class Row:
         self.cell.add(gdstk.Reference(tap, (snap(self.x), 0)))
         self.drop(net, self.x + size / 2, size / 2, 2)
         self.x += size + GAP
+        self.tapped = self.x
 
     def group(self, well, body, build):
         """Devices that share a well: the substrate, an NWell on body, or an isolated p-well on body."""
         start = self.x = self.x + (1.2 if well != "substrate" and self.x > 0 else 0)
         if well == "isolated":
             self.x += 0.65
+        self.body, self.tap_kind, self.tapped = body, "ntap1" if well == "nwell" else "ptap1", self.x
         top = build()
         self.tap("ntap1" if well == "nwell" else "ptap1", body)
         if well == "nwell":
@@ -233,6 +269,8 @@ class Row:
                 rect(self.cell, METAL[3], min(places) - 0.145, self.tracks[net] - 0.1, right, self.tracks[net] + 0.1)
         for net in ports:
             label(self.cell, net, 3, min(self.reach[net]), self.tracks[net])
+            self.ports[net] = min(self.reach[net]) - 0.145
+        PORTS[self.cell.name] = self.ports
         return self.cell
 
 
@@ -254,8 +292,10 @@ def capacitor(row, key, top, bottom):
     via(row.cell, 3, 4, plate, row.tracks[bottom])
     row.reach[bottom].append(plate)
     # top plate out over the margin to a Metal5 island
-    lead = x + width - 1.5
-    rect(row.cell, METAL[6], lead - 0.9, y + width - 1.0, lead + 0.9, y + length + 2.4)
+    lead = x + max(width - 1.5, 1.6)
+    # a small capacitor's own TopMetal1 is under the minimum width, so the lead covers all of it
+    small = width < 4
+    rect(row.cell, METAL[6], min(lead - 0.9, x + 0.285), y + (0.285 if small else width - 1.0), lead + 0.9, y + length + 2.4)
     rect(row.cell, METAL[5], lead - 0.5, y + length + 1.0, lead + 0.5, y + length + 2.0)
     rect(row.cell, (125, 0), lead - 0.21, y + length + 1.29, lead + 0.21, y + length + 1.71)
     via(row.cell, 4, 5, lead, y + length + 1.5)
@@ -284,6 +324,49 @@ def bootswitch(library):
     return row.finish(BOOT_PORTS)
 
 
+BRANCH_PORTS = ["vin", "dac", "x2", "vcm", "vcmi", "vg", "ph1", "ph2", "vdd", "vss"]
+
+
+def branch(library, capacitors=True):
+    """suipa_branch1; without capacitors, the core that the integrator places beside its capacitor array."""
+    name = "suipa_branch1" if capacitors else "suipa_branch1_core"
+    # the bootstrapped switch's ports take the same tracks as in its own cell
+    nets = ["vin", "left", "right1", "vdd", "vss", "dac", "x2", "vcm", "vcmi", "vg", "ph1", "ph2", "a1", "left1b", "left1",
+            "a2", "right2", "left2b", "left2", "right", "gleft"]
+    row = Row(library, name, nets)
+    row.group("substrate", "vss", lambda: devices(row, [
+        ("branch.m1", "a1", "ph1", "vss"), ("branch.m3", "right1", "a1", "vss"), ("branch.m5", "left1b", "right1", "vss"),
+        ("branch.m7", "left1", "left1b", "vss"), ("branch.m9", "a2", "ph2", "vss"), ("branch.m11", "right2", "a2", "vss"),
+        ("branch.m13", "left2b", "right2", "vss"), ("branch.m15", "left2", "left2b", "vss"), ("branch.m17", "left", "left2", "dac"),
+        ("branch.m19", "gleft", "left1", "vcm"), ("branch.m21", "gleft", "left2", "x2"), ("branch.m23", "right", "right1", "vcmi"),
+        ("branch.m24", "right", "left1b", "right"), ("branch.m25", "right", "right2", "vg"), ("branch.m26", "right", "left2b", "right")]))
+    row.group("nwell", "vdd", lambda: devices(row, [
+        ("branch.m2", "a1", "ph1", "vdd"), ("branch.m4", "right1", "a1", "vdd"), ("branch.m6", "left1b", "right1", "vdd"),
+        ("branch.m8", "left1", "left1b", "vdd"), ("branch.m10", "a2", "ph2", "vdd"), ("branch.m12", "right2", "a2", "vdd"),
+        ("branch.m14", "left2b", "right2", "vdd"), ("branch.m16", "left2", "left2b", "vdd"), ("branch.m18", "left", "left2b", "dac"),
+        ("branch.m20", "gleft", "left1b", "vcm"), ("branch.m22", "gleft", "left2b", "x2")]))
+
+    switch = library_cell(library, "suipa_bootswitch", bootswitch)
+    x = row.x + 1.2
+    row.cell.add(gdstk.Reference(switch, (snap(x), 0)))
+    for net, port in zip(nets, BOOT_PORTS):
+        row.reach[net].append(x + PORTS["suipa_bootswitch"][port] + 0.3)
+    row.x = x + switch.bounding_box()[1][0] + 1.2
+
+    if capacitors:
+        capacitor(row, "unit", "right", "left")
+        capacitor(row, "unit", "right", "left")
+        capacitor(row, "branch.c2", "right", "gleft")
+    return row.finish(BRANCH_PORTS)
+
+
+def library_cell(library, name, maker):
+    for cell in library.cells:
+        if cell.name == name:
+            return cell
+    return maker(library)
+
+
 # trial of one bootstrapped switch device in its own well
 def pwell_test(library):
     row = Row(library, "suipa_pwell_test", ["in", "out", "gate", "body", "vdd", "vss"])
@@ -305,7 +388,7 @@ def main():
     parser.add_argument("--out", default=str(ROOT / "build" / "gds"))
     parser.add_argument("cells", nargs="*", default=["suipa_pwell_test"])
     args = parser.parse_args()
-    makers = {"suipa_pwell_test": pwell_test, "suipa_bootswitch": bootswitch}
+    makers = {"suipa_pwell_test": pwell_test, "suipa_bootswitch": bootswitch, "suipa_branch1": branch}
     for name in args.cells:
         library = gdstk.Library("suipa", unit=1e-6, precision=1e-9)
         write(library, makers[name](library), Path(args.out) / f"{name}.gds")
