@@ -360,6 +360,64 @@ def branch(library, capacitors=True):
     return row.finish(BRANCH_PORTS)
 
 
+# capacitor array: CI1 of each path and CF1 from one unit, common centroid, in a ring of dummies
+COLUMNS, ROWS = 8, 4
+CHANNEL, ROW_GAP = 7.0, 2.0
+LANE_PITCH = 0.5
+
+
+def array_plan():
+    """{(column, row): (top net, bottom net)} over the core. Each path's two units mirror each other through
+    the centre, in the outer core rows; CF1 fills the two middle rows the same way."""
+    plan = {}
+    for column in range(COLUMNS):
+        plan[column, 0] = (f"right{column}", f"left{column}")
+        plan[COLUMNS - 1 - column, ROWS - 1] = (f"right{column}", f"left{column}")
+        for row in range(1, ROWS - 1):
+            plan[column, row] = ("vg", "fb1")
+    return plan
+
+
+def capacitor_array(library):
+    size = SIZES["unit"][1]
+    # right and left plates keep apart in tracks and lanes, so that wiring adds nothing between the plates of a path
+    nets = [*(f"right{k}" for k in range(8)), "vg", "vss", "fb1", *(f"left{k}" for k in range(8))]
+    array = Row(library, "suipa_ci_array", nets)
+    unit = pcell(library, "cmim", w=f"{size:g}u", l=f"{size:g}u")
+    plan = array_plan()
+    pitch_x, pitch_y = size + CHANNEL, size + ROW_GAP
+    bottom_y = TRACK_TOP + 2.0
+    reach_y = {}
+
+    for column in range(COLUMNS + 2):
+        x = CHANNEL + column * pitch_x
+        own = [plan.get((column - 1, row - 1), ("vss", "vss")) for row in range(ROWS + 2)]
+        # the same lane for the same role in every column, so that every path sees the same wiring
+        roles = [own[1][0], own[ROWS][0], "vg", "vss", "fb1", own[1][1], own[ROWS][1]]
+        lanes = {net: x - 1.31 - LANE_PITCH * n for n, net in reversed(list(enumerate(roles)))}
+        for row, (top, bottom) in enumerate(own):
+            y = bottom_y + row * pitch_y
+            array.cell.add(gdstk.Reference(unit, (snap(x), snap(y))))
+            # bottom plate: Metal5 stub out of the margin to its lane
+            lane = lanes[bottom]
+            rect(array.cell, METAL[5], lane - 0.145, y + 0.85, x - 0.3, y + 1.15)
+            via(array.cell, 4, 5, lane, y + 1.0)
+            reach_y[bottom, lane] = max(reach_y.get((bottom, lane), -1e9), y + 1.0)
+            # top plate: TopMetal1 lead to a Metal5 island on its lane
+            lane = lanes[top]
+            rect(array.cell, METAL[6], lane - 0.9, y + size - 2.3, x + 1.0, y + size - 0.3)
+            rect(array.cell, METAL[5], lane - 0.5, y + size - 1.8, lane + 0.5, y + size - 0.8)
+            rect(array.cell, (125, 0), lane - 0.21, y + size - 1.51, lane + 0.21, y + size - 1.09)
+            via(array.cell, 4, 5, lane, y + size - 1.3)
+            reach_y[top, lane] = max(reach_y.get((top, lane), -1e9), y + size - 1.3)
+
+    for (net, lane), top in reach_y.items():
+        rect(array.cell, METAL[4], lane - 0.1, array.tracks[net], lane + 0.1, top)
+        via(array.cell, 3, 4, lane, array.tracks[net])
+        array.reach[net].append(lane)
+    return array.finish(nets)
+
+
 def library_cell(library, name, maker):
     for cell in library.cells:
         if cell.name == name:
@@ -388,7 +446,8 @@ def main():
     parser.add_argument("--out", default=str(ROOT / "build" / "gds"))
     parser.add_argument("cells", nargs="*", default=["suipa_pwell_test"])
     args = parser.parse_args()
-    makers = {"suipa_pwell_test": pwell_test, "suipa_bootswitch": bootswitch, "suipa_branch1": branch}
+    makers = {"suipa_pwell_test": pwell_test, "suipa_bootswitch": bootswitch, "suipa_branch1": branch,
+              "suipa_ci_array": capacitor_array}
     for name in args.cells:
         library = gdstk.Library("suipa", unit=1e-6, precision=1e-9)
         write(library, makers[name](library), Path(args.out) / f"{name}.gds")
