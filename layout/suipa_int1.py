@@ -59,6 +59,20 @@ SIZES = {
     "branch.m25": ("nmos", 5, 0.18, 1),
     "branch.m26": ("nmos", 2.5, 0.18, 1),
     "branch.c2": ("cmim", 1.95, 1.95, 1),
+    # op-amp: a large device is split into copies, each within reach of a well tie
+    "amp.mt": ("pmos", 16, 0.35, 20, 2),
+    "amp.m1": ("pmos", 5, 0.25, 1, 12),
+    "amp.m2": ("pmos", 5, 0.25, 1, 12),
+    "amp.m3": ("nmos", 3, 0.75, 1, 5),
+    "amp.m4": ("nmos", 3, 0.75, 1, 5),
+    "amp.m6": ("nmos", 32, 0.25, 16, 2),
+    "amp.m5": ("nmos", 40, 0.13, 20, 1),
+    "amp.m7": ("pmos", 24, 0.35, 30, 4),
+    "amp.rz": ("rppd", 2, 9, 0),
+    "amp.cc": ("cmim", 14.1, 14.1, 1),
+    "amp.dummy_pair": ("pmos", 5, 0.25, 1, 2),
+    "amp.dummy_mirror": ("nmos", 3, 0.75, 1, 2),
+    "reset.m1": ("nmos", 1, 0.13, 1),
     # CI1 is two units and CF1 sixteen, from the common-centroid array
     "unit": ("cmim", 8.13, 8.13, 1),
 }
@@ -67,6 +81,7 @@ ACTIV, POLY, CONT, NSD, PSD, NWELL, NBULAY = (1, 0), (5, 0), (6, 0), (7, 0), (14
 METAL = {1: (8, 0), 2: (10, 0), 3: (30, 0), 4: (50, 0), 5: (67, 0), 6: (126, 0)}
 VIA = {1: (19, 0), 2: (29, 0), 3: (49, 0), 4: (66, 0)}
 LABEL_TYPE = 25
+NET_LAYERS = {1, 5, 8, 10, 30, 31, 40, 46, 50, 67, 126, 134}
 GRID = 0.005
 
 
@@ -119,6 +134,9 @@ def pcell(library, kind, **params):
     for polygon in drawn.polygons:
         if (polygon.layer, polygon.datatype) not in dropped:
             cell.add(polygon.copy())
+    for text in drawn.labels:
+        if text.layer not in NET_LAYERS:
+            cell.add(gdstk.Label(text.text, text.origin, layer=text.layer, texttype=text.texttype))
     library.add(cell)
     return cell
 
@@ -133,8 +151,9 @@ class Mos:
     Sources are the even stripes, joined below the device in Metal1; drains are the odd ones, joined in Metal2."""
 
     def __init__(self, library, key):
-        kind, width, length, fingers = SIZES[key]
-        self.kind, self.width, self.fingers = kind, width, fingers
+        kind, width, length, fingers, *_ = SIZES[key]
+        # the PCell's w is the total of its fingers
+        self.kind, self.width, self.fingers = kind, width / fingers, fingers
         device = pcell(library, kind, w=f"{width:g}u", l=f"{length:g}u", ng=str(fingers))
         self.cell = gdstk.Cell(f"{key.replace('.', '_')}_{device.name}")
         self.cell.add(gdstk.Reference(device))
@@ -142,7 +161,7 @@ class Mos:
         stripes = sorted({box for box in boxes(device, METAL[1]) if box[1] <= 0.001})
         gates = boxes(device, POLY)
         self.stripes = [((x0 + x1) / 2) for x0, _, x1, _ in stripes]
-        top, self.left, self.right = width, stripes[0][0], stripes[-1][2]
+        top, self.left, self.right = self.width, stripes[0][0], stripes[-1][2]
 
         # gate bar
         self.gate_y = top + 0.33
@@ -154,7 +173,7 @@ class Mos:
         self.gate_x = (middle[0] + middle[-1]) / 2
 
         # source bar below, drain bar across the middle
-        self.source_y, self.drain_y = -0.37, width / 2
+        self.source_y, self.drain_y = -0.37, self.width / 2
         if len(self.stripes) > 2:
             for x in self.stripes[::2]:
                 rect(self.cell, METAL[1], x - 0.08, self.source_y, x + 0.08, 0.01)
@@ -199,7 +218,7 @@ class Row:
         self.library, self.cell = library, gdstk.Cell(name)
         self.tracks = {net: TRACK_TOP - TRACK_PITCH * n for n, net in enumerate(nets)}
         self.reach = {net: [] for net in nets}
-        self.x, self.body, self.tapped = 0.0, None, 0.0
+        self.x, self.body, self.tapped, self.psd = 0.0, None, 0.0, None
         self.ports = {}
         library.add(self.cell)
 
@@ -231,10 +250,26 @@ class Row:
             self.drop(drain, x + device.stripes[1], 0.15, 2)
         self.drop(gate, x + device.gate_x, device.gate_y, 4)
         self.x = x + device.right + 0.07 + GAP
-        self.pmos_end = self.x - GAP
+        # one pSD over the PMOS between two ties, since separate implants would leave notches (pSD.b)
+        if device.kind == "pmos":
+            left, top = self.psd or (x - 0.18, 0)
+            self.psd = (left, max(top, device.width + 0.3))
+            self.psd_end = self.x - GAP + 0.18
         return device
 
+    def resistor(self, key, bottom, top):
+        _, width, length, bends = SIZES[key]
+        device = pcell(self.library, "rppd", w=f"{width:g}u", l=f"{length:g}u", b=str(bends))
+        self.cell.add(gdstk.Reference(device, (snap(self.x + 0.2), 0.5)))
+        self.drop(bottom, self.x + 0.2 + width * 0.2, 0.22, 2)
+        self.drop(top, self.x + 0.2 + width * 0.8, length + 0.78, 2)
+        self.x += width + 0.4 + GAP
+        return length + 1.0
+
     def tap(self, kind, net):
+        if self.psd:
+            rect(self.cell, PSD, self.psd[0], -0.3, self.psd_end, self.psd[1])
+            self.psd = None
         size = 1.0 if kind == "ntap1" else 0.78
         tap = pcell(self.library, kind, w=f"{size:g}u", l=f"{size:g}u")
         self.cell.add(gdstk.Reference(tap, (snap(self.x), 0)))
@@ -244,7 +279,7 @@ class Row:
 
     def group(self, well, body, build):
         """Devices that share a well: the substrate, an NWell on body, or an isolated p-well on body."""
-        start = self.x = self.x + (1.2 if well != "substrate" and self.x > 0 else 0)
+        start = self.x = self.x + (1.5 if well != "substrate" and self.x > 0 else 0)
         if well == "isolated":
             self.x += 0.65
         self.body, self.tap_kind, self.tapped = body, "ntap1" if well == "nwell" else "ptap1", self.x
@@ -252,7 +287,6 @@ class Row:
         self.tap("ntap1" if well == "nwell" else "ptap1", body)
         if well == "nwell":
             rect(self.cell, NWELL, start - 0.31, -0.31, self.x - GAP + 0.31, top + 0.31)
-            rect(self.cell, PSD, start - 0.18, -0.3, self.pmos_end + 0.18, top)
             self.x += 0.6
         elif well == "isolated":
             self.x += 0.65 - GAP
@@ -283,7 +317,7 @@ def capacitor(row, key, top, bottom):
     """A MIM capacitor below the tracks, right of the devices, wired up to the tracks in Metal4."""
     _, width, length, _ = SIZES[key]
     device = pcell(row.library, "cmim", w=f"{width:g}u", l=f"{length:g}u")
-    x, y = row.x + 0.6, min(row.tracks.values()) - 1.5 - length
+    x, y = row.x + 0.6, min(row.tracks.values()) - 2.5 - length
     row.cell.add(gdstk.Reference(device, (snap(x), snap(y))))
     # bottom plate from the Metal5 margin above the MIM
     plate = x + 0.9
@@ -418,6 +452,35 @@ def capacitor_array(library):
     return array.finish(nets)
 
 
+def copies(key):
+    return SIZES[key][4] if len(SIZES[key]) > 4 else 1
+
+
+def opamp(library):
+    nets = ["inp", "inm", "out", "vbp", "vbn", "vdd", "vss", "tail", "mirror", "first", "drive", "zero"]
+    row = Row(library, "suipa_opamp", nets)
+
+    # mirror in ABBA order, a dummy at each end
+    mirror = [("amp.m3", "mirror", "mirror", "vss"), ("amp.m4", "first", "mirror", "vss")]
+    order = [mirror[(n + n // 2) % 2] for n in range(copies("amp.m3") + copies("amp.m4"))]
+    ends = [("amp.dummy_mirror", "vss", "vss", "vss")]
+    row.group("substrate", "vss", lambda: max(
+        devices(row, ends + order + ends),
+        devices(row, [("amp.m6", "drive", "first", "vss")] * copies("amp.m6") + [("amp.m5", "out", "vbn", "drive")]),
+        row.resistor("amp.rz", "first", "zero")))
+
+    # input pair in ABBA order on its own well at the tail, a dummy at each end
+    pair = [("amp.m1", "mirror", "inm", "tail"), ("amp.m2", "first", "inp", "tail")]
+    order = [pair[(n + n // 2) % 2] for n in range(copies("amp.m1") + copies("amp.m2"))]
+    ends = [("amp.dummy_pair", "tail", "tail", "tail")]
+    row.group("nwell", "tail", lambda: devices(row, ends + order + ends))
+
+    row.group("nwell", "vdd", lambda: devices(
+        row, [("amp.mt", "tail", "vbp", "vdd")] * copies("amp.mt") + [("amp.m7", "out", "vbp", "vdd")] * copies("amp.m7")))
+    capacitor(row, "amp.cc", "zero", "out")
+    return row.finish(nets[:7])
+
+
 def library_cell(library, name, maker):
     for cell in library.cells:
         if cell.name == name:
@@ -447,7 +510,7 @@ def main():
     parser.add_argument("cells", nargs="*", default=["suipa_pwell_test"])
     args = parser.parse_args()
     makers = {"suipa_pwell_test": pwell_test, "suipa_bootswitch": bootswitch, "suipa_branch1": branch,
-              "suipa_ci_array": capacitor_array}
+              "suipa_ci_array": capacitor_array, "suipa_opamp": opamp}
     for name in args.cells:
         library = gdstk.Library("suipa", unit=1e-6, precision=1e-9)
         write(library, makers[name](library), Path(args.out) / f"{name}.gds")
