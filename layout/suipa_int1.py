@@ -206,7 +206,7 @@ def isolated_well(library, cell, x0, y0, x1, y1):
 
 # one row of devices over horizontal Metal3 tracks, one a net
 TRACK_TOP, TRACK_PITCH = -2.4, 0.5
-PORTS = {}
+PORTS, TRACKS = {}, {}
 GAP = 0.6
 
 
@@ -390,8 +390,13 @@ def branch(library, capacitors=True):
     if capacitors:
         capacitor(row, "unit", "right", "left")
         capacitor(row, "unit", "right", "left")
-        capacitor(row, "branch.c2", "right", "gleft")
-    return row.finish(BRANCH_PORTS)
+    capacitor(row, "branch.c2", "right", "gleft")
+    if not capacitors:
+        # both plates of CI1 leave at the right-hand side for the array
+        for net in ("right", "left"):
+            row.reach[net].append(row.x)
+    TRACKS[name] = row.tracks
+    return row.finish(BRANCH_PORTS + ([] if capacitors else ["right", "left"]))
 
 
 # capacitor array: CI1 of each path and CF1 from one unit, common centroid, in a ring of dummies
@@ -449,6 +454,7 @@ def capacitor_array(library):
         rect(array.cell, METAL[4], lane - 0.1, array.tracks[net], lane + 0.1, top)
         via(array.cell, 3, 4, lane, array.tracks[net])
         array.reach[net].append(lane)
+    TRACKS[array.cell.name] = array.tracks
     return array.finish(nets)
 
 
@@ -478,7 +484,97 @@ def opamp(library):
     row.group("nwell", "vdd", lambda: devices(
         row, [("amp.mt", "tail", "vbp", "vdd")] * copies("amp.mt") + [("amp.m7", "out", "vbp", "vdd")] * copies("amp.m7")))
     capacitor(row, "amp.cc", "zero", "out")
+    TRACKS[row.cell.name] = row.tracks
     return row.finish(nets[:7])
+
+
+def reset_switch(library):
+    row = Row(library, "suipa_int1_reset", ["vg", "rst", "fb1", "vss"])
+    row.group("substrate", "vss", lambda: devices(row, [("reset.m1", "vg", "rst", "fb1")]))
+    TRACKS[row.cell.name] = row.tracks
+    return row.finish(["vg", "rst", "fb1", "vss"])
+
+
+# the integrator: op-amp at the bottom, reset switch above it, the eight branches stacked above that and the
+# capacitor array to their right; shared nets run in Metal4 lanes at the left, the plates in lanes at the right
+INT1_PORTS = ["vin", "x2", "vcm", "vcmi", "rst", *(f"dac{k}" for k in range(8)), *(f"ph1_{k}" for k in range(8)),
+              *(f"ph2_{k}" for k in range(8)), "x1", "fb1", "vbp", "vbn", "vdd", "vss"]
+BRANCH_PITCH = 26.0
+
+
+def integrator(library):
+    cell = gdstk.Cell("suipa_int1")
+    library.add(cell)
+    core = branch(library, capacitors=False)
+    array, amp, reset = capacitor_array(library), opamp(library), reset_switch(library)
+
+    left_nets = ["vin", "x2", "vcm", "vcmi", "vg", "vdd", "vss"]
+    left = {net: -1.0 - 0.6 * n for n, net in enumerate(left_nets)}
+    edge = min(left.values()) - 1.2
+    spans = {}
+
+    def hline(y, x0, x1):
+        rect(cell, METAL[3], x0, y - 0.1, x1, y + 0.1)
+
+    def lane(x, y, net, lanes):
+        via(cell, 3, 4, x, y)
+        spans.setdefault((net, x), []).append(y)
+
+    def to_left(origin, name, local, net):
+        """From the start of a placed cell's track to its lane at the left, or to a port at the left edge."""
+        x, y = origin[0] + PORTS[name][local] + 0.3, origin[1] + TRACKS[name][local]
+        if net in left:
+            hline(y, left[net] - 0.145, x)
+            lane(left[net], y, net, left)
+        else:
+            hline(y, edge, x)
+            label(cell, net, 3, edge + 0.2, y)
+
+    # op-amp and reset switch
+    amp_at = (0.0, 0.0)
+    cell.add(gdstk.Reference(amp, amp_at))
+    for local, net in zip(["inp", "inm", "out", "vbp", "vbn", "vdd", "vss"], ["vcmi", "vg", "x1", "vbp", "vbn", "vdd", "vss"]):
+        to_left(amp_at, "suipa_opamp", local, net)
+    reset_at = (0.0, 20.0)
+    cell.add(gdstk.Reference(reset, reset_at))
+    for net in ["vg", "rst", "vss"]:
+        to_left(reset_at, "suipa_int1_reset", net, net)
+
+    # branches
+    base = 44.0
+    for k in range(8):
+        at = (0.0, base + BRANCH_PITCH * k)
+        cell.add(gdstk.Reference(core, at))
+        for local in BRANCH_PORTS:
+            net = {"dac": f"dac{k}", "ph1": f"ph1_{k}", "ph2": f"ph2_{k}"}.get(local, local)
+            to_left(at, "suipa_branch1_core", local, net)
+
+    # plates to the array
+    end = core.bounding_box()[1][0]
+    right_nets = [*(f"right{k}" for k in range(8)), *(f"left{k}" for k in range(8)), "vg", "fb1", "vss"]
+    right = {net: end + 2.0 + 0.6 * n for n, net in enumerate(right_nets)}
+    array_at = (max(right.values()) + 2.0, base + 12.0)
+    cell.add(gdstk.Reference(array, array_at))
+    for net in right_nets:
+        y = array_at[1] + TRACKS["suipa_ci_array"][net]
+        hline(y, right[net] - 0.145, array_at[0] + PORTS["suipa_ci_array"][net] + 0.3)
+        lane(right[net], y, net, right)
+    for k in range(8):
+        for plate in ("right", "left"):
+            y = base + BRANCH_PITCH * k + TRACKS["suipa_branch1_core"][plate]
+            hline(y, end - 0.3, right[f"{plate}{k}"] + 0.145)
+            lane(right[f"{plate}{k}"], y, f"{plate}{k}", right)
+    for net in ["vg", "fb1", "vss"]:
+        y = reset_at[1] + TRACKS["suipa_int1_reset"][net]
+        hline(y, reset_at[0] + PORTS["suipa_int1_reset"][net] + 0.3, right[net] + 0.145)
+        lane(right[net], y, net, right)
+    label(cell, "fb1", 3, right["fb1"] - 0.3, reset_at[1] + TRACKS["suipa_int1_reset"]["fb1"])
+
+    for (net, x), ys in spans.items():
+        rect(cell, METAL[4], x - 0.1, min(ys), x + 0.1, max(ys))
+    for net in ["vin", "x2", "vcm", "vcmi", "vdd", "vss"]:
+        label(cell, net, 4, left[net], max(spans[net, left[net]]))
+    return cell
 
 
 def library_cell(library, name, maker):
@@ -510,7 +606,7 @@ def main():
     parser.add_argument("cells", nargs="*", default=["suipa_pwell_test"])
     args = parser.parse_args()
     makers = {"suipa_pwell_test": pwell_test, "suipa_bootswitch": bootswitch, "suipa_branch1": branch,
-              "suipa_ci_array": capacitor_array, "suipa_opamp": opamp}
+              "suipa_ci_array": capacitor_array, "suipa_opamp": opamp, "suipa_int1": integrator}
     for name in args.cells:
         library = gdstk.Library("suipa", unit=1e-6, precision=1e-9)
         write(library, makers[name](library), Path(args.out) / f"{name}.gds")
