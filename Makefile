@@ -2,7 +2,7 @@ PYTHON ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 U_DC ?= 0.5
 
-.PHONY: packages modulator test unit signoff pending tables
+.PHONY: packages modulator test unit signoff pending tables layout layout-trial layout-png
 
 packages:
 	$(PYTHON) -m pip install -q --disable-pip-version-check -r requirements.txt
@@ -30,3 +30,17 @@ pending:
 
 tables:
 	cd tools && $(PYTHON) gmid.py --out ../data/gmid
+
+# layout of the first integrator; the kit's PCells are made by KLayout under build/layout/pcells
+layout: packages
+	$(PYTHON) layout/suipa_int1.py
+
+# DRC and LVS of the drawn cells against the schematic cells less their estimated wire loads
+layout-trial: layout
+	mkdir -p build/layout/schematic
+	for cell in cells/*.sp; do sed '/cparasitic/d' $$cell > build/layout/schematic/$$(basename $$cell); done
+	signoff run layout/trial/pwell.toml --only drc,lvs
+	signoff run layout/trial/cells.toml --only drc,lvs
+
+layout-png: layout
+	KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz -rd gds=build/gds/suipa_int1.gds -rd png=doc/suipa_int1.png -rd width=900 -r layout/png.py

@@ -603,7 +603,8 @@ def write(library, top, path):
 def main():
     parser = argparse.ArgumentParser()
     parser.add_argument("--out", default=str(ROOT / "build" / "gds"))
-    parser.add_argument("cells", nargs="*", default=["suipa_pwell_test"])
+    parser.add_argument("cells", nargs="*", default=["suipa_int1", "suipa_opamp", "suipa_branch1", "suipa_bootswitch",
+                                                     "suipa_ci_array", "suipa_pwell_test"])
     args = parser.parse_args()
     makers = {"suipa_pwell_test": pwell_test, "suipa_bootswitch": bootswitch, "suipa_branch1": branch,
               "suipa_ci_array": capacitor_array, "suipa_opamp": opamp, "suipa_int1": integrator}
