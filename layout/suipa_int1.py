@@ -214,9 +214,9 @@ class Row:
     """Devices side by side, diffusion from y = 0 up. Every terminal drops to its net's track below the row:
     sources, drains and taps in Metal2, gates in Metal4, so that no two drops share a layer and a place."""
 
-    def __init__(self, library, name, nets):
+    def __init__(self, library, name, nets, skip=0):
         self.library, self.cell = library, gdstk.Cell(name)
-        self.tracks = {net: TRACK_TOP - TRACK_PITCH * n for n, net in enumerate(nets)}
+        self.tracks = {net: TRACK_TOP - TRACK_PITCH * (n + skip) for n, net in enumerate(nets)}
         self.reach = {net: [] for net in nets}
         self.x, self.body, self.tapped, self.psd = 0.0, None, 0.0, None
         self.ports = {}
@@ -343,7 +343,8 @@ BOOT_PORTS = ["in", "out", "ph", "vdd", "vss"]
 
 
 def bootswitch(library):
-    row = Row(library, "suipa_bootswitch", [*BOOT_PORTS, "phb", "gate", "body", "top", "bottom", "control", "middle"])
+    # the first track is left to the branch's right plate
+    row = Row(library, "suipa_bootswitch", [*BOOT_PORTS, "phb", "gate", "body", "top", "bottom", "control", "middle"], skip=1)
     row.group("substrate", "vss", lambda: devices(row, [
         ("boot.m1", "phb", "ph", "vss"), ("boot.m6", "body", "phb", "vss"), ("boot.m7", "bottom", "phb", "vss"),
         ("boot.m12", "control", "ph", "bottom"), ("boot.m15", "middle", "phb", "vss")]))
@@ -364,9 +365,10 @@ BRANCH_PORTS = ["vin", "dac", "x2", "vcm", "vcmi", "vg", "ph1", "ph2", "vdd", "v
 def branch(library, capacitors=True):
     """suipa_branch1; without capacitors, the core that the integrator places beside its capacitor array."""
     name = "suipa_branch1" if capacitors else "suipa_branch1_core"
-    # the bootstrapped switch's ports take the same tracks as in its own cell
-    nets = ["vin", "left", "right1", "vdd", "vss", "dac", "x2", "vcm", "vcmi", "vg", "ph1", "ph2", "a1", "left1b", "left1",
-            "a2", "right2", "left2b", "left2", "right", "gleft"]
+    # the bootstrapped switch's ports take the same tracks as in its own cell; the right plate above the left,
+    # so that at the level above their lanes need not cross
+    nets = ["right", "vin", "left", "right1", "vdd", "vss", "dac", "x2", "vcm", "vcmi", "vg", "ph1", "ph2", "a1", "left1b",
+            "left1", "a2", "right2", "left2b", "left2", "gleft"]
     row = Row(library, name, nets)
     row.group("substrate", "vss", lambda: devices(row, [
         ("branch.m1", "a1", "ph1", "vss"), ("branch.m3", "right1", "a1", "vss"), ("branch.m5", "left1b", "right1", "vss"),
@@ -383,7 +385,7 @@ def branch(library, capacitors=True):
     switch = library_cell(library, "suipa_bootswitch", bootswitch)
     x = row.x + 1.2
     row.cell.add(gdstk.Reference(switch, (snap(x), 0)))
-    for net, port in zip(nets, BOOT_PORTS):
+    for net, port in zip(nets[1:], BOOT_PORTS):
         row.reach[net].append(x + PORTS["suipa_bootswitch"][port] + 0.3)
     row.x = x + switch.bounding_box()[1][0] + 1.2
 
@@ -551,18 +553,23 @@ def integrator(library):
 
     # plates to the array
     end = core.bounding_box()[1][0]
-    right_nets = [*(f"right{k}" for k in range(8)), *(f"left{k}" for k in range(8)), "vg", "fb1", "vss"]
-    right = {net: end + 2.0 + 0.6 * n for n, net in enumerate(right_nets)}
-    array_at = (max(right.values()) + 2.0, base + 12.0)
+    # every plate lane rises from the array's tracks, below the lowest branch, to its branch; left lanes come first,
+    # so that no wire of a path's right plate crosses or runs beside one of its left plate
+    # the two groups keep further apart than Magic's 8 um coupling halo
+    right_nets = [*(f"left{k}" for k in range(8)), *(f"right{k}" for k in range(8)), "vg", "fb1", "vss"]
+    right = {net: end + 2.0 + 0.6 * n + (9.0 if n >= 8 else 0) for n, net in enumerate(right_nets)}
+    array_at = (max(right.values()) + 2.0, base - 3.0)
     cell.add(gdstk.Reference(array, array_at))
     for net in right_nets:
         y = array_at[1] + TRACKS["suipa_ci_array"][net]
         hline(y, right[net] - 0.145, array_at[0] + PORTS["suipa_ci_array"][net] + 0.3)
         lane(right[net], y, net, right)
+    # every left-plate wire runs on to the last left lane, so that it lies beside its right-plate wire
+    # for the same length in every path
     for k in range(8):
         for plate in ("right", "left"):
             y = base + BRANCH_PITCH * k + TRACKS["suipa_branch1_core"][plate]
-            hline(y, end - 0.3, right[f"{plate}{k}"] + 0.145)
+            hline(y, end - 0.3, max(right[f"{plate}{k}"], right["left7"]) + 0.145)
             lane(right[f"{plate}{k}"], y, f"{plate}{k}", right)
     for net in ["vg", "fb1", "vss"]:
         y = reset_at[1] + TRACKS["suipa_int1_reset"][net]
