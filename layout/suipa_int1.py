@@ -61,8 +61,8 @@ SIZES = {
     "branch.c2": ("cmim", 1.95, 1.95, 1),
     # op-amp: a large device is split into copies, each within reach of a well tie
     "amp.mt": ("pmos", 16, 0.35, 20, 2),
-    "amp.m1": ("pmos", 5, 0.25, 1, 12),
-    "amp.m2": ("pmos", 5, 0.25, 1, 12),
+    "amp.m1": ("pmos", 10, 0.25, 2, 6),
+    "amp.m2": ("pmos", 10, 0.25, 2, 6),
     "amp.m3": ("nmos", 3, 0.75, 1, 5),
     "amp.m4": ("nmos", 3, 0.75, 1, 5),
     "amp.m6": ("nmos", 32, 0.25, 16, 2),
@@ -70,7 +70,7 @@ SIZES = {
     "amp.m7": ("pmos", 24, 0.35, 30, 4),
     "amp.rz": ("rppd", 2, 9, 0),
     "amp.cc": ("cmim", 14.1, 14.1, 1),
-    "amp.dummy_pair": ("pmos", 5, 0.25, 1, 2),
+    "amp.dummy_pair": ("pmos", 10, 0.25, 2, 2),
     "amp.dummy_mirror": ("nmos", 3, 0.75, 1, 2),
     "reset.m1": ("nmos", 1, 0.13, 1),
     # CI1 is two units and CF1 sixteen, from the common-centroid array
@@ -214,9 +214,9 @@ class Row:
     """Devices side by side, diffusion from y = 0 up. Every terminal drops to its net's track below the row:
     sources, drains and taps in Metal2, gates in Metal4, so that no two drops share a layer and a place."""
 
-    def __init__(self, library, name, nets, skip=0):
+    def __init__(self, library, name, nets, skip=0, pitch=TRACK_PITCH):
         self.library, self.cell = library, gdstk.Cell(name)
-        self.tracks = {net: TRACK_TOP - TRACK_PITCH * (n + skip) for n, net in enumerate(nets)}
+        self.tracks = {net: TRACK_TOP - pitch * (n + skip) for n, net in enumerate(nets)}
         self.reach = {net: [] for net in nets}
         self.x, self.body, self.tapped, self.psd = 0.0, None, 0.0, None
         self.ports = {}
@@ -238,7 +238,7 @@ class Row:
     def mos(self, key, drain, gate, source):
         device = Mos(self.library, key)
         # no channel more than 20 um from its well tie (LU.a, LU.b)
-        if self.x - self.tapped > 12:
+        if self.x + device.right - self.tapped > 18:
             self.tap(self.tap_kind, self.body)
         x = self.x - device.left + 0.07
         self.cell.add(gdstk.Reference(device.cell, (snap(x), 0)))
@@ -465,17 +465,14 @@ def copies(key):
 
 
 def opamp(library):
-    nets = ["inp", "inm", "out", "vbp", "vbn", "vdd", "vss", "tail", "mirror", "first", "drive", "zero"]
-    row = Row(library, "suipa_opamp", nets)
+    # the inner nodes take the first tracks, so that the drops of a source and a drain run side by side only
+    # briefly, and supplies sit between them; the pitch is wider than elsewhere against coupling along the row
+    nets = ["mirror", "vss", "tail", "vdd", "first", "drive", "zero", "out", "vbp", "vbn", "inp", "inm"]
+    ports = ["inp", "inm", "out", "vbp", "vbn", "vdd", "vss"]
+    row = Row(library, "suipa_opamp", nets, pitch=0.8)
 
-    # mirror in ABBA order, a dummy at each end
-    mirror = [("amp.m3", "mirror", "mirror", "vss"), ("amp.m4", "first", "mirror", "vss")]
-    order = [mirror[(n + n // 2) % 2] for n in range(copies("amp.m3") + copies("amp.m4"))]
-    ends = [("amp.dummy_mirror", "vss", "vss", "vss")]
-    row.group("substrate", "vss", lambda: max(
-        devices(row, ends + order + ends),
-        devices(row, [("amp.m6", "drive", "first", "vss")] * copies("amp.m6") + [("amp.m5", "out", "vbn", "drive")]),
-        row.resistor("amp.rz", "first", "zero")))
+    # left to right, each stage beside the one it feeds: tail source, input pair, mirror, second stage
+    row.group("nwell", "vdd", lambda: devices(row, [("amp.mt", "tail", "vbp", "vdd")] * copies("amp.mt")))
 
     # input pair in ABBA order on its own well at the tail, a dummy at each end
     pair = [("amp.m1", "mirror", "inm", "tail"), ("amp.m2", "first", "inp", "tail")]
@@ -483,11 +480,19 @@ def opamp(library):
     ends = [("amp.dummy_pair", "tail", "tail", "tail")]
     row.group("nwell", "tail", lambda: devices(row, ends + order + ends))
 
-    row.group("nwell", "vdd", lambda: devices(
-        row, [("amp.mt", "tail", "vbp", "vdd")] * copies("amp.mt") + [("amp.m7", "out", "vbp", "vdd")] * copies("amp.m7")))
+    # mirror in ABBA order, a dummy at each end
+    mirror = [("amp.m3", "mirror", "mirror", "vss"), ("amp.m4", "first", "mirror", "vss")]
+    order = [mirror[(n + n // 2) % 2] for n in range(copies("amp.m3") + copies("amp.m4"))]
+    ends = [("amp.dummy_mirror", "vss", "vss", "vss")]
+    row.group("substrate", "vss", lambda: max(
+        devices(row, ends + order + ends),
+        row.resistor("amp.rz", "first", "zero"),
+        devices(row, [("amp.m6", "drive", "first", "vss")] * copies("amp.m6") + [("amp.m5", "out", "vbn", "drive")])))
+
+    row.group("nwell", "vdd", lambda: devices(row, [("amp.m7", "out", "vbp", "vdd")] * copies("amp.m7")))
     capacitor(row, "amp.cc", "zero", "out")
     TRACKS[row.cell.name] = row.tracks
-    return row.finish(nets[:7])
+    return row.finish(ports)
 
 
 def reset_switch(library):
@@ -525,7 +530,10 @@ def integrator(library):
     def to_left(origin, name, local, net):
         """From the start of a placed cell's track to its lane at the left, or to a port at the left edge."""
         x, y = origin[0] + PORTS[name][local] + 0.3, origin[1] + TRACKS[name][local]
-        if net in left:
+        if net == "x1":
+            # the output keeps its short track and is labelled where it starts
+            label(cell, net, 3, x, y)
+        elif net in left:
             hline(y, left[net] - 0.145, x)
             lane(left[net], y, net, left)
         else:
