@@ -21,7 +21,7 @@ test: packages
 unit:
 	$(PYTHON) -m pytest -q tests
 
-signoff:
+signoff: layout
 	@status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; exit $$status
 
 pending:
