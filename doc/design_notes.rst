@@ -95,12 +95,43 @@ Whole modulator
 Layout
 ------
 
-The first integrator is drawn by ``layout/suipa_int1.py`` with gdstk. Every transistor, tap, MIM capacitor and isolated well comes from the kit's PCells, each made alone by KLayout in batch mode (``layout/pcell.py``) and kept under ``build/layout/pcells``. The script places them and draws the wires as straight metal. Device sizes are set once, in the table at the top of the script, and must follow the schematic cells.
+The first integrator is drawn by ``layout/suipa_int1.py`` with gdstk, and ``make layout`` writes ``build/gds/suipa_int1.gds`` with its parts (suipa_opamp, suipa_branch1, suipa_bootswitch and the capacitor array suipa_ci_array) beside it. Every transistor, tap, MIM capacitor, resistor and isolated well comes from the kit's PCells, each made alone by KLayout in batch mode (``layout/pcell.py``) and kept under ``build/layout/pcells``. Device sizes are set once, in the table at the top of the script, and must follow the schematic cells. A device that the schematic writes with many fingers may be drawn as several copies in parallel, which LVS merges. ``doc/suipa_int1.png`` is made by ``make layout-png``.
+
+Each cell is one row of devices, diffusion up, over horizontal Metal3 tracks, one track a net. Sources, drains and taps drop to their tracks in Metal2 and gates in Metal4, so no two drops share a layer at one place. Each well group ends in a tie, and a further tie is placed before any device that would lie more than 18 um from the last one. The integrator stacks the eight branch cells above the reset switch and the op-amp, with the capacitor array to their right. Shared nets run in Metal4 lanes left of the stack, and the plates of CI1 run in lanes between the stack and the array.
+
+.. list-table::
+   :header-rows: 1
+
+   * - cell
+     - size (um)
+     - devices
+   * - suipa_int1
+     - 291 x 257 (75,272 um2 with its outline)
+     - 372
+   * - suipa_branch1 (with its own CI1)
+     - 3,736 um2
+     - 45
+   * - suipa_bootswitch
+     - 57 x 24
+     - 17
+   * - suipa_opamp
+     - 9,804 um2, one row about 270 um long
+     - 10
+   * - suipa_ci_array
+     - 147 x 71
+     - 32 and 28 dummies
+
+Capacitor array
+~~~~~~~~~~~~~~~
+
+CI1 and CF1 are built from one unit of 8.13 by 8.13 um (about 100 fF). Each CI1 takes two units and CF1 sixteen, in a core of eight columns and four rows inside a ring of dummies whose plates are tied to vss. The two units of a path mirror each other through the centre of the array, one in the bottom and one in the top core row, and CF1 fills the two middle rows the same way, so every path and CF1 share one centroid. Every column has the same lane for the same role, and the tracks and lanes of the right plates are kept apart from those of the left plates. CG1 stays in each branch cell beside its switches.
+
+The wiring that extraction adds between the two plates of a path is 3.79 to 3.85 fF, a spread of 0.062 fF or 0.031 % of CI1, against the 0.05 % that the path-mismatch line of the SNDR budget allows. This is from ``signoff extract layout/trial/cells.toml suipa_int1`` (extracted, Magic). The drawn CF1 has 0.55 % less MIM area than the schematic's single 1.6 pF device, which LVS accepts within its 1 %, and the added perimeter keeps the capacitance within about 0.3 %.
 
 Isolated p-well
 ~~~~~~~~~~~~~~~
 
-The bootstrapped NMOS (2.5/0.13 um) was drawn alone in the kit's isolbox, an isolated p-well over nBuLay inside a contacted NWell ring tied to vdd, with its body on a ptap1 inside the well and the substrate tapped to vss outside. The isolbox's diode mark (99/31) is left out, because the kit's LVS deck would take it for an isolbox device that the schematic does not hold. With the mark gone the cell is extracted by Magic, which takes nBuLay as DNWELL and gives the p-well above it a net of its own.
+The bootstrapped NMOS (2.5/0.13 um) was drawn alone in the kit's isolbox, an isolated p-well over nBuLay inside a contacted NWell ring tied to vdd, with its body on a ptap1 inside the well and the substrate tapped to vss outside. The isolbox's diode mark (99/31) is left out, because the kit's LVS deck would take it for an isolbox device that the schematic does not hold. With the mark gone the cell is extracted by Magic, which takes nBuLay as DNWELL and gives the p-well above it a net of its own. The switch cell has three such wells, on body, bottom and middle.
 
 .. list-table::
    :header-rows: 1
@@ -114,7 +145,40 @@ The bootstrapped NMOS (2.5/0.13 um) was drawn alone in the kit's isolbox, an iso
    * - same layout without nBuLay
      - fails with the ports body and vss shorted
 
-The commands were ``signoff run layout/trial/pwell.toml --only drc,lvs`` and ``signoff extract layout/trial/pwell.toml`` on ``build/gds/suipa_pwell_test.gds`` (``python3 layout/suipa_int1.py suipa_pwell_test``). The body therefore stays a separate net and the schematic cell needs no change. Note that Magic extracts no junction between the p-well and nBuLay or between nBuLay and the substrate. In the extracted netlist the well appears only as 0.30 fF of wiring capacitance from body to vdd, while the junction of the 5.3 by 4.2 um well is several femtofarads, so the wire estimate on the body in the schematic (1 fF) should stay as a separate load on the body until the junctions are modelled.
+The commands were ``signoff run layout/trial/pwell.toml --only drc,lvs`` and ``signoff extract layout/trial/pwell.toml`` on ``build/gds/suipa_pwell_test.gds``. The body therefore stays a separate net and the schematic cell needs no change. Note that Magic extracts no junction between the p-well and nBuLay or between nBuLay and the substrate, so the extracted netlist carries the well only as wiring capacitance (0.30 fF from body to vdd in the trial cell) and leaves out the junction capacitance of the well.
 
-- The first trial failed the kit's rule nmosi.b, which asks 1.24 um of nBuLay around any active area in an isolated p-well. The isolbox's nBuLay reaches only 0.65 um past the inner edge of its ring, so every device and tap inside keeps 0.65 um from the ring.
+Checks
+~~~~~~
+
+``make layout-trial`` runs the kit's DRC and LVS on every drawn cell against the schematic cells less their estimated wire loads (``layout/trial/cells.toml``). Every cell is free of DRC violations and matches. LVS refuses the schematic cells as they are, with "the schematic holds ideal elements, which can't be drawn", because it takes each cparasitic instance for an ideal element, while the extraction for simulation goes ahead. ``signoff/int1.toml`` therefore fails its LVS until the wire loads leave the drawn cells.
+
+The loop of the extracted first integrator inside the modulator (int1_ac, the int1_loop deck, ``signoff sim signoff/int1.toml int1_ac --corner CORNER``, int1 extracted and the other blocks from their schematics) gives the figures below, against the schematic's in the README.
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - ugf_mhz, four branches
+     - pm_deg, three branches
+     - schematic
+   * - tt
+     - 380.6
+     - 58.1
+     - 520, 62.0
+   * - ss_cold
+     - 290.1
+     - 63.3
+     - 376, 68.7
+   * - ff_hot
+     - 481.3
+     - 58.1
+     - 643, 62.1
+
+The crossover falls because the drawn virtual ground carries about 355 fF of wiring and each right plate 70 to 110 fF. The phase margin misses 60 deg at tt and ff_hot, and the row stays open.
+
+- The first trial of the isolated well failed the kit's rule nmosi.b, which asks 1.24 um of nBuLay around any active area in an isolated p-well. The isolbox's nBuLay reaches only 0.65 um past the inner edge of its ring, so every device and tap inside keeps 0.65 um from the ring. The planted layout fault undoes this.
 - The PCell transistor has its gate poly only as wide as the channel. A contact on it failed Cnt.g and a 0.26 um square of Metal1 failed M1.d, so the gate bar is 0.3 um of poly and its Metal1 is 0.36 um long.
+- Magic read the kit PCells' substrate pin shapes (40/0) as taps, which shorted every PMOS drain to its well. The script drops that layer from every PCell. It also drops the nBuLay under an ntap1, which left a sliver beside the nBuLay that the kit's deck derives from a wide NWell (NBL.a).
+- The ties in the middle of a PMOS group lay under a pSD drawn over the whole group, so they became p+ and LU.a failed. pSD is now drawn between two ties only.
+- The first array routed the right and left plates in neighbouring tracks and lanes, and the extracted wiring between the plates of a path ranged from 11.0 to 12.2 fF. Separate groups of tracks and lanes brought it within 0.02 fF in the array. At the level above, the lanes of the two plates ran closer than Magic's 8 um coupling halo and the branch wires of the two plates lay side by side for lengths that grew with the path number, which gave a spread of 0.15 fF. The two lane groups are now 9 um apart, and every left-plate wire runs on to the last left lane.
+- The first drawn op-amp gave 52.2 deg at tt. Removing the wiring capacitance of the op-amp's inner nodes from the extracted netlist brought 60.3 deg, and that of the mirror and tail nodes alone 57.2 deg. The inner nodes now take the first tracks, so that source and drain drops run side by side only briefly, supplies sit between the inner tracks, the input pair is drawn as two-finger units with shared drains, and the output is labelled where its track starts instead of running to the edge. This gave 58.1 deg.
