@@ -106,7 +106,7 @@ Each cell is one row of devices, diffusion up, over horizontal Metal3 tracks, on
      - size (um)
      - devices
    * - suipa_int1
-     - 291 x 257 (75,272 um2 with its outline)
+     - 289 x 260 (75,272 um2)
      - 372
    * - suipa_branch1 (with its own CI1)
      - 3,736 um2
@@ -115,7 +115,7 @@ Each cell is one row of devices, diffusion up, over horizontal Metal3 tracks, on
      - 57 x 24
      - 17
    * - suipa_opamp
-     - 9,804 um2, one row about 270 um long
+     - 255 x 39, one row
      - 10
    * - suipa_ci_array
      - 147 x 71
