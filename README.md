@@ -89,12 +89,16 @@ The op-amp offset sigma is a figure of a plain ngspice run of 150 seeds of the k
 
 ## Set-up
 
-The project needs ngspice, the IHP SG13G2 kit under `$PDK_ROOT` (default `/opt/pdk`), Python 3 and the sign-off tool `signoff`, which judges every row of `signoff/suipa.toml` against the locked limits. Only a last line of `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is on the pending list, which is the verdict of this release. Both commands below first install numpy and pytest from requirements.txt.
+The project needs ngspice, the IHP SG13G2 kit under `$PDK_ROOT` (default `/opt/pdk`), Python 3 and the sign-off tool `signoff`, which judges every row of `signoff/suipa.toml` against the locked limits. Only a last line of `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is on the pending list, which is the verdict of this release. The commands below first install numpy, pytest and gdstk from requirements.txt.
 
 ```
 make modulator      # the whole modulator at tt on u_dc = 0.5 (U_DC=-0.5 for the other input)
+make layout         # build/gds/suipa_int1.gds and its parts, with the kit's PCells made by KLayout
+make layout-trial   # DRC and LVS of every drawn cell against the schematic cells less their wire loads
 make test           # unit tests, signoff run on each configuration, the pending list (about an hour on 8 cores)
 ```
+
+The drawn first integrator has its own configuration, `signoff/int1.toml`, whose rows run on its extracted netlist. Its layout, checks and extracted figures are described in the design notes (section Layout).
 
 `.ci/run` installs what the tests use and runs `make test`. `make tables` rebuilds the gm/ID and delay tables. `tools/plot_modulator.py RUN_FOLDER` draws doc/modulator_dc.png from a modulator_dc run folder (it needs matplotlib).
 
