@@ -38,7 +38,7 @@ The bench supplies vcm = 0.6 V and vcmi = 0.3 V through 50 ohm, vrefp = 1.0 V an
 
 ## Results
 
-Every figure below was printed by `signoff sim signoff/suipa.toml BENCH --corner CORNER` on the schematic (first-cut transistors with estimated wire loads), with the cells of this release unless a note says otherwise. No block is drawn yet and the model does not exist, so no figure is extracted or from the model. `make test` runs every row again through `signoff run`.
+Every figure below was printed by `signoff sim signoff/suipa.toml BENCH --corner CORNER` on the schematic (first-cut transistors with estimated wire loads), with the cells of this release unless a note says otherwise. The model does not exist yet, so no figure here is from the model, and the extracted figures of the drawn first integrator are in the design notes. `make test` runs every row again through `signoff run`.
 
 Locked rows:
 
