@@ -57,6 +57,18 @@ The gain and offset figures below come from opamp_ac on the schematic of each ea
 - The second integrator's loop reached only 172 MHz at ss_cold. Cc was set to 0.3 pF with a 1.2 kohm nulling resistor and the tail raised to 200 uA.
 - A DC loop closed by an inductor in the AC bench stopped with a timestep failure in transient. It was replaced by 1 Mohm and 1 F.
 
+The figures below are schematic. Offset, gain and PSRR come from ``signoff sim signoff/suipa.toml opamp_ac --corner C`` at tt, ss_cold and ff_hot, and with ``--corner ff_hot --at vdd=1.08`` for the crossing. The offset sigma comes from the same command with ``--corner tt --samples 30``, and the loop figures from int1_loop and int2_loop.
+
+- The systematic offset of 2.77, 4.15, -1.58 and -0.36 mV (tt, ss_cold, ff_hot, ff_hot at 1.08 V) came from the gap between the first-stage output and the mirror, 48, 81, -18 and -5 mV, divided by a first-stage gain of only 11 to 20. The mirror at L 0.75 um and the driver at L 0.25 um shift their thresholds differently over the corners, so no driver width holds the gap at every corner.
+- A cascoded mirror on vbn with the second-stage current still from vbp left 2.5 mV at every corner with a 80 um driver and 1.3, 1.8, -1.2 and -0.5 mV with a 120 um driver. At ff_hot the cascodes were within 0.1 V of triode and the first-stage gain fell to about 14.
+- A replica of the mirror setting the second-stage current (a replica of the driver on the replica mirror voltage, copied into the output source by a PMOS diode) held the offset within 0.36 mV at every corner. Because the short driver's threshold moves more than the mirror's, its current then fell to about 0.3 of tt at ss_cold and rose to about 3 times at ff_hot. The first-stage gain collapsed at ff_hot (43 dB), and with a driver small enough for the loop the int1 phase margin stayed at 45 to 50 deg. The replica was dropped.
+- A driver at the mirror's length and density would track by construction, but at L 0.75 um its gate capacitance (about 0.6 pF at 1 mA) puts the second pole near the int1 crossover, and a mirror short enough for the driver misses the random offset (1.39 mV with a 24/0.5 um mirror).
+- The mirror is now four L 0.25 um devices in series on each side. It matches like one 40/1 um device, while its gate voltage follows the L 0.25 um driver over the corners once the driver runs at the matching density. With a 72 um driver, the offset is 0.28, 0.46, -0.43 and 0.03 mV. A stack of three devices, or a denser stack at a 450 uA tail, tracked worse (up to -4 mV at ff_hot).
+- The offset at ff_hot moved by 0.64 mV between 1.08 V and 1.32 V, because the bias current rises 13 to 18 % with the supply there. Longer PMOS sources (L 0.75 um for the bias, the tail and xm7) reduced the move. The beta multiplier has no room for an NMOS cascode at ss_cold and 1.08 V, so its supply dependence stays.
+- The gain at ff_hot and 1.08 V was 50.05 dB. The pair at L 0.35 um, the stacked mirror, a cascode at L 0.25 um with the bias replica at L 0.25 um, and PMOS source fingers twice as wide (drain margin of the tail and xm7) bring it to 51.9 dB, still 0.1 dB short of 52 dB.
+- The random offset sigma was 1.44 mV over 30 samples (1.53 mV over 150 seeds). A pair of 80/0.35 um and the 40 um2 stacks give 1.13 mV over 30 samples.
+- The larger mirror and pair lower the mirror pole and raise the node capacitances. With Cc 0.38 pF and 0.95 kohm the int1 phase margin is 60.6, 66.0 and 60.1 deg with three branches on (ugf 431, 342 and 503 MHz with four), against 62.2, 68.7 and 62.1 deg before. The int2 loop at ss_cold reaches 206 MHz, below the 227 MHz of the first release, since gm1 over Cc is lower. A larger tail (450 uA) lifted the margin by about 4 deg in a reduced loop deck, but broke the offset tracking at ff_hot. Neither the 65 deg aim nor the 270 to 290 MHz target of int2 is met, and the op-amp needs a faster mirror (smaller stack with more of the random offset in the pair) or a compensation that does not load the first stage, before extraction.
+
 Loop benches
 ~~~~~~~~~~~~
 
