@@ -69,6 +69,7 @@ The figures below are schematic. Offset, gain and PSRR come from ``signoff sim s
 - The random offset sigma was 1.44 mV over 30 samples (1.53 mV over 150 seeds). A pair of 80/0.35 um and the 40 um2 stacks give 1.13 mV over 30 samples.
 - The larger mirror and pair lower the mirror pole and raise the node capacitances. With Cc 0.38 pF and 0.95 kohm the int1 phase margin is 60.6, 66.0 and 60.1 deg with three branches on (ugf 431, 342 and 503 MHz with four), against 62.2, 68.7 and 62.1 deg before. At ff_hot and 1.08 V the margin is 60.5 deg (451 MHz). The int2 loop reaches 259, 206 and 301 MHz (tt, ss_cold, ff_hot) with 78.0, 81.6 and 76.5 deg, below the 302, 227 and 368 MHz of the first release, since gm1 over Cc is lower. A larger tail (450 uA) lifted the margin by about 4 deg in a reduced loop deck, but broke the offset tracking at ff_hot. Neither the 65 deg aim nor the 270 to 290 MHz target of int2 is met, and the op-amp needs a faster mirror (smaller stack with more of the random offset in the pair) or a compensation that does not load the first stage, before extraction.
 - The switch-charge share of the DC error is printed by int1_charge (``signoff sim signoff/suipa.toml int1_charge --corner C``, schematic, about 3 min a corner). int1 runs with every path clocked, vin and the dac nodes at vcm, x2 held at vcm and the second integrator in reset as load. It powers on from zero with uic, one cycle of vin at 0.9 V lifts x1 to mid-scale, and the drift of x1 over five cycles gives the error per packet referred to vin. The op-amp offset is v(vg) - v(vcmi) 1.95 ns after each rising edge in the same run. The share is 0.21 mV at tt (error 0.42 mV, offset 0.21 mV) and 1.35 mV at ss_cold (error 1.93 mV, offset 0.58 mV), within the 2 mV budget, but -4.00 mV at ff_hot (error -4.16 mV, offset -0.16 mV). The same deck at ff and 27 C gives 0.34 mV, and a reset switch of 0.15/0.5 um changes ff_hot only to -3.80 mV, so the ff_hot share is not charge injection of the switches. The same ff_hot deck with the first-release op-amp and bias reads an error of -0.91 mV, an offset of -1.59 mV and a share of +0.69 mV, so the -4 mV comes with the stacked-mirror op-amp (its input current at 125 C or its settling at ff_hot, with the vg samples spread over 2.4 mV), not with the switches. These figures were run with the stacked-mirror op-amp except where stated.
+- With the first-release op-amp, which the cells now hold, int1_charge reads an error of 4.45 mV, an offset of 2.95 mV and a share of 1.49 mV at tt, and 6.19, 4.06 and 2.13 mV at ss_cold, so the share is over the 2 mV budget at ss_cold. The share differs between the two op-amps (0.21 against 1.49 mV at tt), so it holds the op-amp's finite gain and unsettled residue as well as switch charge, and the bench can't yet tell them apart.
 - Because that op-amp adds about 3 mV to the DC error at ff_hot, lowers the int1 margin to 60.1 deg and slows int2, it is not kept, and the cells hold the first-release op-amp and bias. Its sizes were: tail 89.6/0.75 um (56 fingers), pair 80/0.35 um, each mirror side four 40/0.25 um devices in series, driver 72/0.25 um, cascode 96/0.25 um, xm7 281.6/0.75 um (176 fingers), 0.95 kohm and 0.38 pF, with the bias PMOS at 12.8/0.75 um (xmp1, xmp2) and 6.4/0.75 um (xmp3) and the replica cascode xmn3 at 4.8/0.25 um and xmn4 at 0.35/0.25 um. The opamp_offset and opamp_offset_sigma rows are therefore not met.
 
 Loop benches
