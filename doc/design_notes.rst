@@ -77,6 +77,12 @@ Switches and integrators
 - sampler_hd read -67 dBc HD3 at ff_hot, which was integration error. HD3 at ff_hot reads -67, -77, -86 and -91 dBc at reltol 1e-4 to 1e-7, and the voltage held across CI1 shows -95 dBc or better. The bench runs at reltol 1e-7, and its figures are upper bounds.
 - A negative settling time came from an edge taken too early. The time constant is measured from 4.9 ns.
 - The bulk of the bootstrapped NMOS saw vin plus vdd against its gate. The switch and its lift device now sit in an isolated p-well whose body follows the input while on.
+- The first-release step benches did not fit the 0.5 ns gap, and int2_step reached its operating point only through ngspice's transient fallback. int1_step and int2_step now share benches/step.inc: the phases of stimulus.inc, the whole modulator netlist and a power-on from zero with uic, both integrators in reset for two cycles, so no operating point is solved. Only the input that path 0 samples differs between runs, set by a pulse between the samples of paths 7 and 0. Comparator 0 decides on a bench overdrive and drives both DACs of path 0, and a ninth comparator strobed with it keeps eight inputs on x2.
+- Reset does not hold x1 at vcmi. At ss_cold the 3.2 kohm reset switch against CF1 (about 5 ns) lets the packets of the lifting level build up about 0.2 V on CF1, so the first version of int1_step started the measured packet at 0.77 V and the worst sequence drove x1 past the 0.85 V swing. The lifting level is now 0.47 V, and x1 starts at 0.53 V.
+- A departing path kept a charge that depended on the decision time. Without retiming, the settled int1 packet moved by 1.78 mV referred to vin between decisions at 1 mV and 100 mV at ss_cold (plain ngspice run of the int1_step deck with the ph2 port of path 0's int1 DAC at vdd), against 0.5 mV. The int1 DACs now move on an enable 0.70 ns after the ph2 source edge at ss_cold (1.2 ns after the strobe), which gives 0.405 mV (int1_step, ss_cold). The int2 DACs keep their ph2 port at vdd and follow the decision at once.
+- The retimed DAC was slow on the 200 fF of CI1 behind the transmission gate. The reference switches were doubled to 16 um (PMOS) and 8 um (NMOS) with their drivers, which cut the time from the enable to within 8 mV of the level at ss_cold from about 1.26 ns to 1.05 ns (plain ngspice run of the DAC alone on 600 ohm and 200 fF).
+- The first integrator leaves 0.350 of the toggle and 0.337 of the state packet at ss_cold in the worst sequence (int1_step), against 0.2, while it leaves 0.015 at tt. At ss_cold the op-amp slews: x1 moves at about 62 V/us with the virtual ground 50 mV off for about 0.6 ns, against 150 V/us in the plan, and the CI1 left plate needs about 1 ns to go from vin to the DAC level (plain ngspice run of the int1_step deck, vin 0.96 V). The fixed DAC instant then leaves the toggle about 1.0 ns before the next strobe. More op-amp current for slew is needed, and the row stays open.
+- The second integrator leaves 0.259 of the toggle at 10 mV (0.283 at 1 mV) and 0.187 of the state packet at ss_cold (int2_step), against 0.2, and 0.069 at tt. The retimed DAC cell adds its gated latch to the int2 path as well, so dac2 comes within 8 mV of its level 1.51 ns after the strobe at ss_cold against 1.46 ns before, although its switches are twice as wide. Driving both switch gates from the latch output with skewed drivers saved about 50 ps on the rising edge but left the falling edge 20 ps make-before-break at ss_cold, so it was not kept. The row waits for the faster op-amp.
 
 Comparator and bias start-up
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -84,6 +90,7 @@ Comparator and bias start-up
 - The offset sigma is 2.84 mV over 30 mismatch samples at tt (comparator_offset), against a 2 mV target. A sensitivity run of each device put 1.76 mV on the input pair (9.8 um2) and about 1.2 mV on the length mismatch of the PMOS cross pair at L 0.13 um. Doubling the input pair to 56/0.35 um and lengthening the cross pairs reaches 1.94 mV with 0.99 ns at ss_cold, but doubles the comparator load on x2 to about 1.2 pF, beyond the second integrator's 1.0 pF budget. The resize waits for the second integrator, and the row stays open.
 - The start-up test was blind: the core started itself during the ramp from 0 V, so a bench with the start-up device removed still passed. bias_startup now adds a case that starts from the zero-current state with the supply already up, where only the start-up branch can start the core. With the pull-down removed the row then fails at tt and ss_cold.
 - At ff_hot the core leaves its zero-current state by leakage within 0.13 us, so no bench can show a dead start-up branch at that corner. The planted fault is caught at tt and ss_cold.
+- Lengthening the PMOS cross pair from 4/0.13 um to 6/0.25 um, which leaves the load on x2 unchanged, brought the offset sigma from 2.84 mV to 2.55 mV (comparator_offset, tt, 30 samples) but the delay at ss_cold from 0.96 ns to 1.05 ns (comparator), past the 0.95 ns design target, and the second integrator already misses its toggle at ss_cold. It was not kept. A larger input pair adds load on x2, which the second integrator can't take until its op-amp is faster, so the row stays open.
 
 Whole modulator
 ~~~~~~~~~~~~~~~
