@@ -55,7 +55,8 @@ let toggle_step = (tran1.x2_final - tran3.x2_final) - (tran1.x2_start - tran3.x2
 let toggle_residue = ((tran1.x2_final - tran3.x2_final) - (tran1.x2_strobe - tran3.x2_strobe)) / toggle_step
 let toggle_step_1mv = (tran4.x2_final - tran3.x2_final) - (tran4.x2_start - tran3.x2_start)
 let toggle_residue_1mv = ((tran4.x2_final - tran3.x2_final) - (tran4.x2_strobe - tran3.x2_strobe)) / toggle_step_1mv
-let residue = max(state_residue, toggle_residue)
+* an overshoot is as unsettled as an undershoot
+let residue = max(abs(state_residue), abs(toggle_residue))
 let state_step_mv = 1000 * state_step
 let toggle_step_mv = 1000 * toggle_step
 let level_mv = 1000 * tran1.x2_start
