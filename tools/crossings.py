@@ -21,8 +21,6 @@ FIGURES = {
     "comparator": ["delay_ns", "step_delay_ns"],
     "int1_loop": ["ugf_mhz", "pm_deg", "pm_reset_deg"],
     "int2_loop": ["ugf_mhz", "pm_deg", "pm_reset_deg"],
-    "int1_step": ["residue"],
-    "int2_step": ["residue"],
 }
 
 
