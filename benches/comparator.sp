@@ -22,8 +22,8 @@ rinput_m inm_source inm 50
 xcomparator inp inm ph1_0 q qb vdd 0 suipa_comparator
 
 * path dacs
-xdac1 q qb ph2_0 vrefp vrefn dac1 vdd 0 suipa_dac
-xdac2 q qb vrefp vrefn dac2 vdd 0 suipa_dac_direct
+xdac1 q qb vrefp vrefn dac1 vdd 0 suipa_dac
+xdac2 q qb vrefp vrefn dac2 vdd 0 suipa_dac
 
 * dac loads
 * ci1 (200 fF) and the ci3 halves (2 x 22.5 fF) stay connected through 600 ohm, the on-resistance allowed

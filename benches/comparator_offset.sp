@@ -13,8 +13,8 @@ rinput_m inm_source inm 50
 xcomparator inp inm ph1_0 q qb vdd 0 suipa_comparator
 
 * both path dacs as load
-xdac1 q qb ph2_0 vrefp vrefn dac1 vdd 0 suipa_dac
-xdac2 q qb vrefp vrefn dac2 vdd 0 suipa_dac_direct
+xdac1 q qb vrefp vrefn dac1 vdd 0 suipa_dac
+xdac2 q qb vrefp vrefn dac2 vdd 0 suipa_dac
 xload1 dac1 0 cap_cmim w=11.5u l=11.5u
 xload2 dac2 0 cap_cmim w=5.4u l=5.4u
 

@@ -20,22 +20,22 @@ xcomp5 x2 vcm ph1_5 y5 yb5 vdd 0 suipa_comparator
 xcomp6 x2 vcm ph1_6 y6 yb6 vdd 0 suipa_comparator
 xcomp7 x2 vcm ph1_7 y7 yb7 vdd 0 suipa_comparator
 * every dac follows its comparator at once (ph2 at vdd), since its timing plays no part here
-xdac1_0 y0 yb0 vdd vrefp vrefn dac1_0 vdd 0 suipa_dac
-xdac2_0 y0 yb0 vrefp vrefn dac2_0 vdd 0 suipa_dac_direct
-xdac1_1 y1 yb1 vdd vrefp vrefn dac1_1 vdd 0 suipa_dac
-xdac2_1 y1 yb1 vrefp vrefn dac2_1 vdd 0 suipa_dac_direct
-xdac1_2 y2 yb2 vdd vrefp vrefn dac1_2 vdd 0 suipa_dac
-xdac2_2 y2 yb2 vrefp vrefn dac2_2 vdd 0 suipa_dac_direct
-xdac1_3 y3 yb3 vdd vrefp vrefn dac1_3 vdd 0 suipa_dac
-xdac2_3 y3 yb3 vrefp vrefn dac2_3 vdd 0 suipa_dac_direct
-xdac1_4 y4 yb4 vdd vrefp vrefn dac1_4 vdd 0 suipa_dac
-xdac2_4 y4 yb4 vrefp vrefn dac2_4 vdd 0 suipa_dac_direct
-xdac1_5 y5 yb5 vdd vrefp vrefn dac1_5 vdd 0 suipa_dac
-xdac2_5 y5 yb5 vrefp vrefn dac2_5 vdd 0 suipa_dac_direct
-xdac1_6 y6 yb6 vdd vrefp vrefn dac1_6 vdd 0 suipa_dac
-xdac2_6 y6 yb6 vrefp vrefn dac2_6 vdd 0 suipa_dac_direct
-xdac1_7 y7 yb7 vdd vrefp vrefn dac1_7 vdd 0 suipa_dac
-xdac2_7 y7 yb7 vrefp vrefn dac2_7 vdd 0 suipa_dac_direct
+xdac1_0 y0 yb0 vrefp vrefn dac1_0 vdd 0 suipa_dac
+xdac2_0 y0 yb0 vrefp vrefn dac2_0 vdd 0 suipa_dac
+xdac1_1 y1 yb1 vrefp vrefn dac1_1 vdd 0 suipa_dac
+xdac2_1 y1 yb1 vrefp vrefn dac2_1 vdd 0 suipa_dac
+xdac1_2 y2 yb2 vrefp vrefn dac1_2 vdd 0 suipa_dac
+xdac2_2 y2 yb2 vrefp vrefn dac2_2 vdd 0 suipa_dac
+xdac1_3 y3 yb3 vrefp vrefn dac1_3 vdd 0 suipa_dac
+xdac2_3 y3 yb3 vrefp vrefn dac2_3 vdd 0 suipa_dac
+xdac1_4 y4 yb4 vrefp vrefn dac1_4 vdd 0 suipa_dac
+xdac2_4 y4 yb4 vrefp vrefn dac2_4 vdd 0 suipa_dac
+xdac1_5 y5 yb5 vrefp vrefn dac1_5 vdd 0 suipa_dac
+xdac2_5 y5 yb5 vrefp vrefn dac2_5 vdd 0 suipa_dac
+xdac1_6 y6 yb6 vrefp vrefn dac1_6 vdd 0 suipa_dac
+xdac2_6 y6 yb6 vrefp vrefn dac2_6 vdd 0 suipa_dac
+xdac1_7 y7 yb7 vrefp vrefn dac1_7 vdd 0 suipa_dac
+xdac2_7 y7 yb7 vrefp vrefn dac2_7 vdd 0 suipa_dac
 cy0 y0 0 5f
 cy1 y1 0 5f
 cy2 y2 0 5f

@@ -46,22 +46,22 @@ cy6 y6 0 5f
 cy7 y7 0 5f
 
 * reference dacs
-xdac1_0 y0 yb0 ph2_0 vrefp vrefn dac1_0 vdd 0 suipa_dac
-xdac2_0 y0 yb0 vrefp vrefn dac2_0 vdd 0 suipa_dac_direct
-xdac1_1 y1 yb1 ph2_1 vrefp vrefn dac1_1 vdd 0 suipa_dac
-xdac2_1 y1 yb1 vrefp vrefn dac2_1 vdd 0 suipa_dac_direct
-xdac1_2 y2 yb2 ph2_2 vrefp vrefn dac1_2 vdd 0 suipa_dac
-xdac2_2 y2 yb2 vrefp vrefn dac2_2 vdd 0 suipa_dac_direct
-xdac1_3 y3 yb3 ph2_3 vrefp vrefn dac1_3 vdd 0 suipa_dac
-xdac2_3 y3 yb3 vrefp vrefn dac2_3 vdd 0 suipa_dac_direct
-xdac1_4 y4 yb4 ph2_4 vrefp vrefn dac1_4 vdd 0 suipa_dac
-xdac2_4 y4 yb4 vrefp vrefn dac2_4 vdd 0 suipa_dac_direct
-xdac1_5 y5 yb5 ph2_5 vrefp vrefn dac1_5 vdd 0 suipa_dac
-xdac2_5 y5 yb5 vrefp vrefn dac2_5 vdd 0 suipa_dac_direct
-xdac1_6 y6 yb6 ph2_6 vrefp vrefn dac1_6 vdd 0 suipa_dac
-xdac2_6 y6 yb6 vrefp vrefn dac2_6 vdd 0 suipa_dac_direct
-xdac1_7 y7 yb7 ph2_7 vrefp vrefn dac1_7 vdd 0 suipa_dac
-xdac2_7 y7 yb7 vrefp vrefn dac2_7 vdd 0 suipa_dac_direct
+xdac1_0 y0 yb0 vrefp vrefn dac1_0 vdd 0 suipa_dac
+xdac2_0 y0 yb0 vrefp vrefn dac2_0 vdd 0 suipa_dac
+xdac1_1 y1 yb1 vrefp vrefn dac1_1 vdd 0 suipa_dac
+xdac2_1 y1 yb1 vrefp vrefn dac2_1 vdd 0 suipa_dac
+xdac1_2 y2 yb2 vrefp vrefn dac1_2 vdd 0 suipa_dac
+xdac2_2 y2 yb2 vrefp vrefn dac2_2 vdd 0 suipa_dac
+xdac1_3 y3 yb3 vrefp vrefn dac1_3 vdd 0 suipa_dac
+xdac2_3 y3 yb3 vrefp vrefn dac2_3 vdd 0 suipa_dac
+xdac1_4 y4 yb4 vrefp vrefn dac1_4 vdd 0 suipa_dac
+xdac2_4 y4 yb4 vrefp vrefn dac2_4 vdd 0 suipa_dac
+xdac1_5 y5 yb5 vrefp vrefn dac1_5 vdd 0 suipa_dac
+xdac2_5 y5 yb5 vrefp vrefn dac2_5 vdd 0 suipa_dac
+xdac1_6 y6 yb6 vrefp vrefn dac1_6 vdd 0 suipa_dac
+xdac2_6 y6 yb6 vrefp vrefn dac2_6 vdd 0 suipa_dac
+xdac1_7 y7 yb7 vrefp vrefn dac1_7 vdd 0 suipa_dac
+xdac2_7 y7 yb7 vrefp vrefn dac2_7 vdd 0 suipa_dac
 
 * est. wire between the blocks, as in the modulator
 xwx1 x1 0 cparasitic c=20f

@@ -21,25 +21,23 @@ xcomp6 x2 vcm ph1_6 y6 yb6 vdd vss suipa_comparator
 xcomp7 x2 vcm ph1_7 y7 yb7 vdd vss suipa_comparator
 
 * reference dacs
-* one switch pair for each integrator, so that the 200 fF of ci1 never loads the ci3 plates.
-* the int1 dacs move at a fixed time after ph2, since a departing path keeps the virtual-ground error of
-* int1 as an error at vin; the int2 dacs follow the decision at once, as the loop shapes their timing
-xdac1_0 y0 yb0 ph2_0 vrefp vrefn dac1_0 vdd vss suipa_dac
-xdac2_0 y0 yb0 vrefp vrefn dac2_0 vdd vss suipa_dac_direct
-xdac1_1 y1 yb1 ph2_1 vrefp vrefn dac1_1 vdd vss suipa_dac
-xdac2_1 y1 yb1 vrefp vrefn dac2_1 vdd vss suipa_dac_direct
-xdac1_2 y2 yb2 ph2_2 vrefp vrefn dac1_2 vdd vss suipa_dac
-xdac2_2 y2 yb2 vrefp vrefn dac2_2 vdd vss suipa_dac_direct
-xdac1_3 y3 yb3 ph2_3 vrefp vrefn dac1_3 vdd vss suipa_dac
-xdac2_3 y3 yb3 vrefp vrefn dac2_3 vdd vss suipa_dac_direct
-xdac1_4 y4 yb4 ph2_4 vrefp vrefn dac1_4 vdd vss suipa_dac
-xdac2_4 y4 yb4 vrefp vrefn dac2_4 vdd vss suipa_dac_direct
-xdac1_5 y5 yb5 ph2_5 vrefp vrefn dac1_5 vdd vss suipa_dac
-xdac2_5 y5 yb5 vrefp vrefn dac2_5 vdd vss suipa_dac_direct
-xdac1_6 y6 yb6 ph2_6 vrefp vrefn dac1_6 vdd vss suipa_dac
-xdac2_6 y6 yb6 vrefp vrefn dac2_6 vdd vss suipa_dac_direct
-xdac1_7 y7 yb7 ph2_7 vrefp vrefn dac1_7 vdd vss suipa_dac
-xdac2_7 y7 yb7 vrefp vrefn dac2_7 vdd vss suipa_dac_direct
+* one switch pair for each integrator, so that the 200 fF of ci1 never loads the ci3 plates
+xdac1_0 y0 yb0 vrefp vrefn dac1_0 vdd vss suipa_dac
+xdac2_0 y0 yb0 vrefp vrefn dac2_0 vdd vss suipa_dac
+xdac1_1 y1 yb1 vrefp vrefn dac1_1 vdd vss suipa_dac
+xdac2_1 y1 yb1 vrefp vrefn dac2_1 vdd vss suipa_dac
+xdac1_2 y2 yb2 vrefp vrefn dac1_2 vdd vss suipa_dac
+xdac2_2 y2 yb2 vrefp vrefn dac2_2 vdd vss suipa_dac
+xdac1_3 y3 yb3 vrefp vrefn dac1_3 vdd vss suipa_dac
+xdac2_3 y3 yb3 vrefp vrefn dac2_3 vdd vss suipa_dac
+xdac1_4 y4 yb4 vrefp vrefn dac1_4 vdd vss suipa_dac
+xdac2_4 y4 yb4 vrefp vrefn dac2_4 vdd vss suipa_dac
+xdac1_5 y5 yb5 vrefp vrefn dac1_5 vdd vss suipa_dac
+xdac2_5 y5 yb5 vrefp vrefn dac2_5 vdd vss suipa_dac
+xdac1_6 y6 yb6 vrefp vrefn dac1_6 vdd vss suipa_dac
+xdac2_6 y6 yb6 vrefp vrefn dac2_6 vdd vss suipa_dac
+xdac1_7 y7 yb7 vrefp vrefn dac1_7 vdd vss suipa_dac
+xdac2_7 y7 yb7 vrefp vrefn dac2_7 vdd vss suipa_dac
 
 * est. wire between the blocks
 xwx1 x1 vss cparasitic c=20f

@@ -98,6 +98,7 @@ Switches and integrators
 - The retimed DAC was slow on the 200 fF of CI1 behind the transmission gate. The reference switches were doubled to 16 um (PMOS) and 8 um (NMOS) with their drivers, which cut the time from the enable to within 8 mV of the level at ss_cold from about 1.26 ns to 1.05 ns (plain ngspice run of the DAC alone on 600 ohm and 200 fF).
 - The first integrator leaves 0.350 of the toggle and 0.337 of the state packet at ss_cold in the worst sequence (int1_step), against 0.2, while it leaves 0.015 at tt. At ss_cold the op-amp slews: x1 moves at about 62 V/us with the virtual ground 50 mV off for about 0.6 ns, against 150 V/us in the plan, and the CI1 left plate needs about 1 ns to go from vin to the DAC level (plain ngspice run of the int1_step deck, vin 0.96 V). The fixed DAC instant then leaves the toggle about 1.0 ns before the next strobe. More op-amp current for slew is needed, and the row stays open.
 - The second integrator leaves 0.259 of the toggle at 10 mV (0.283 at 1 mV) and 0.187 of the state packet at ss_cold (int2_step), against 0.2, and 0.069 at tt. The retimed DAC cell adds its gated latch to the int2 path as well, so dac2 comes within 8 mV of its level 1.51 ns after the strobe at ss_cold against 1.46 ns before, although its switches are twice as wide. Driving both switch gates from the latch output with skewed drivers saved about 50 ps on the rising edge but left the falling edge 20 ps make-before-break at ss_cold, so it was not kept. The row waits for the faster op-amp.
+- The retimed suipa_dac grew from 8 to 32 devices, and sixteen of them would have added 384 devices to every modulator run, although the second integrator's DACs must follow the decision at once and have their enable tied high. The second integrator now takes suipa_dac_direct, the first-release cell without the enable delay and gated latch, which saves 192 devices a run and takes the gated latch out of int2's toggle path. At ss_cold dac2 then comes within 8 mV of its level 1.37 ns after the strobe against 1.51 ns with the retimed cell (``signoff sim signoff/suipa.toml comparator --corner ss_cold``, schematic). int2_step was not rerun on its own after this change, and its figure is the one of signoff run.
 
 Comparator and bias start-up
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~

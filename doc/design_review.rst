@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed once before any circuit existed, by reading and hand calculation (Design review of the SUIPA plan). A second reading of the plan and the specification added three cases, listed after the first fourteen. Each finding below names its failing case, its severity, the fix carried by the design and the test or run that covers it. The status says what was run in this release. Figures are in the results table of the README, each with the run that made it.
+The plan was reviewed once before any circuit existed, by reading and hand calculation (Design review of the SUIPA plan). A second reading of the plan and the specification added three cases, listed after the first fourteen. The first release and the changed timing of the plan were then reviewed again, and findings DR15 to DR26 came from that review. Each finding below names its failing case, its severity, the fix carried by the design and the test or run that covers it. The status says what was run in this release. Figures are in the results table of the README, each with the run that made it.
 
 Findings of the plan review
 ---------------------------
@@ -100,6 +100,92 @@ Findings of the plan review
      - The start-up branch current once started is budgeted at under 1 % of the bias current.
      - startup_pct printed by bias_startup.
      - done, at most 0.31 % (ss_cold)
+
+Findings of the first-release review
+------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 28 20 12
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+     - status
+   * - DR15
+     - With a 1.25 ns gap the comparator, the gate drivers, the DAC and the second integrator's settling fall in series within one slice, and int2_step left 0.566 of a packet at the strobe at ss_cold.
+     - blocker
+     - Both gaps are 0.5 ns (benches/stimulus.inc). The dump starts at the ph2 edge with the previous DAC level, and the toggle follows the decision.
+     - int1_settling and int2_settling rows (int1_step, int2_step at the strobe 2.0 ns after the ph2 source edge, every corner).
+     - open: int2 leaves 0.259 and int1 0.350 at ss_cold (schematic, int2_step and int1_step before the direct DAC of int2); met at tt and ff_hot
+   * - DR16
+     - Path k's own state packet moves x2 about 0.8 ns after comparator k strobes, while a 1 mV decision is still under way.
+     - major
+     - The comparator keeps its decision; a late move is an error that the loop shapes.
+     - comparator bench, late-step case: 1 mV at the strobe and 30 mV of the opposite sign 0.5 ns later, row comparator_late_step at ss_cold.
+     - done: both decisions hold, 0.955 ns at ss_cold (schematic)
+   * - DR17
+     - The op-amp's systematic offset enters the DC error in full and was not in the budget.
+     - major
+     - Systematic offset at most 0.5 mV at every corner as a row; the switch-charge share printed on its own.
+     - opamp_offset row; int1_charge bench (switch-charge share); dc_transfer rows.
+     - open: the kept op-amp has 2.77, 4.15 and -1.58 mV; a stacked-mirror op-amp held 0.5 mV but raised the DC error at ff_hot and was not kept. int1_charge prints the share, 1.49 mV at tt and 2.13 mV at ss_cold, which still holds finite-gain terms
+   * - DR18
+     - dac_k can move twice within one dump, so a slewing op-amp makes the residue depend on the previous decision.
+     - major
+     - The residue rows use the worst sequence: previous decision opposite, input at an end of its range.
+     - int1_step and int2_step.
+     - done as a measurement; the rows are open at ss_cold, where int1 slews at about 62 V/us
+   * - DR19
+     - At ff, 125 C and 1.08 V the op-amp gain is 50.05 dB and int1's margin 62 to 63 deg, and extraction lowers both.
+     - major
+     - At least 2 dB of gain margin at every corner and crossing; room in int1's margin for the extraction.
+     - opamp_ac and int1_loop at the crossings (make crossings); int1_ac on the extracted netlist.
+     - open: the kept op-amp has 50.05 dB at the crossing, and the extracted int1 reads 58.1 deg at tt and ff_hot
+   * - DR20
+     - If the isolated p-well of the bootstrapped NMOS can't be extracted as its own net, the drawn int1 fails LVS late.
+     - major
+     - One device drawn, checked and extracted first; else the body goes to vss.
+     - layout/trial/pwell.toml (DRC and LVS of one device); DRC and LVS of int1.
+     - done: DRC clean and the body extracts as its own net; int1 is DRC clean, and its LVS matches against the cells less their wire loads
+   * - DR21
+     - int2_step reached its operating point only through ngspice's transient fallback, so its latches may start metastable.
+     - minor
+     - A defined start for every step bench.
+     - int1_step and int2_step power on from zero with uic and both integrators in reset.
+     - done: no fallback note in their logs
+   * - DR22
+     - With one DAC a path, the 200 fF of CI1 slows the CI3 plates, and the toggle is int2's largest packet.
+     - major
+     - Two DACs a path: the retimed suipa_dac for CI1 and suipa_dac_direct for the CI3 halves; the toggle residue printed at 1 mV as well as judged at 10 mV.
+     - int2_settling; int2_loop's ugf_mhz; comparator (dac1_ns, dac2_ns).
+     - open: int2's loop is still at 227 MHz at ss_cold against 270 to 290 MHz
+   * - DR23
+     - With only the ph1-to-ph2 gap shortened, a cycle has 24 edge instants and a run grows past the 50 min bound.
+     - major
+     - Both gaps 0.5 ns and both phases 9.5 ns, so ph2_k moves with ph1_k+4 and a cycle keeps 16 edge instants.
+     - tools/cpu_time.py on the new phases; the time of CI.
+     - done for the edge count: the new phases with the split DACs cost 2 % against the first-release deck on the same machine (189.5 s against 185.1 s at ss_cold); the 25 min budget is still missed
+   * - DR24
+     - The late packet is CI (dac_new - dac_old), not CI (dac_new - vcm), and a model that splits it otherwise misplaces x1 and x2.
+     - minor
+     - The model takes three parts a path.
+     - model_match.
+     - not built yet, the model is the next release
+   * - DR25
+     - The charge that a departing path keeps depends on another path's decision time, an unshaped error at vin.
+     - major
+     - The int1 DAC moves at a fixed instant after ph2, past the slowest allowed decision.
+     - int1_departure row (int1_step, decisions at 1 mV and 100 mV, every corner).
+     - done: 0.405 mV at ss_cold against 0.5 mV (1.78 mV before the retiming)
+   * - DR26
+     - The DC budget used the whole 8 mV of the row, and nothing held the systematic offset at every corner.
+     - major
+     - Systematic offset at most 0.5 mV from a second-stage current that tracks the mirror; random sigma at most 1.2 mV.
+     - opamp_offset and opamp_offset_sigma rows; dc_transfer and dc_transfer_mismatch.
+     - open: the attempts are in the design notes; sigma is 1.44 mV over 30 samples with the kept op-amp
 
 Cases of the second reading
 ---------------------------

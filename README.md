@@ -2,7 +2,7 @@
 
 SUIPA is a second-order, single-bit K-Delta-1-Sigma modulator for the IF channel of an FMCW radar receiver on IHP SG13G2. Eight time-interleaved paths at fs = 50 MHz share one switched-capacitor integrator per stage, so the loop runs at an effective 400 MS/s while each path and each op-amp is clocked at 50 MHz. The signal band is 3.125 MHz (OSR 64) and the target is 66 dB SNDR at -6 dBFS. The circuit is single-ended, uses sg13_lv devices, cap_cmim and rppd, and runs from one 1.2 V supply.
 
-This release is the whole modulator on transistors as first-cut schematics, converting a DC input. The error-and-noise model, the path adder and the layout are not built yet (see signoff/pending).
+This release is the whole modulator on transistors as schematics, converting a DC input at every corner, with the phase timing of 0.5 ns gaps and the first integrator drawn by a gdstk script. The error-and-noise model and the path adder are not built yet, and the rows still missed are listed in signoff/pending.
 
 ## Block diagram
 
@@ -20,7 +20,7 @@ This release is the whole modulator on transistors as first-cut schematics, conv
   suipa_bias: vbp and vbn for both op-amps
 ```
 
-Path k samples vin on CI1 and x1 on CI2 while ph1_k is high. Comparator k strobes on x2 when ph1_k falls. When ph2_k rises 0.5 ns later, path k's plates join the virtual grounds with its DAC nodes still at the previous decision, so the state packet (CI1/CF1)(vin - dac_old) into the first integrator and (CI2/CF2)(x1 - vcm) - (CI3/CF2)(dac_old - vcm) into the second starts at once. When the decision lands, the path's two DACs move dac1_k and dac2_k to vrefp (y_k = 1) or vrefn, and the toggle (dac_old - dac_new) follows. The two DACs of a path are driven by the same latch, so that the 200 fF of CI1 does not slow the CI3 plates.
+Path k samples vin on CI1 and x1 on CI2 while ph1_k is high. Comparator k strobes on x2 when ph1_k falls. When ph2_k rises 0.5 ns later, path k's plates join the virtual grounds with its DAC nodes still at the previous decision, so the state packet (CI1/CF1)(vin - dac_old) into the first integrator and (CI2/CF2)(x1 - vcm) - (CI3/CF2)(dac_old - vcm) into the second starts at once. When the decision lands, the path's two DACs move dac1_k and dac2_k to vrefp (y_k = 1) or vrefn, and the toggle (dac_old - dac_new) follows. The two DACs of a path are driven by the same latch, so that the 200 fF of CI1 does not slow the CI3 plates. suipa_dac, which drives CI1, holds the decision until a fixed delay after ph2_k (0.70 ns at ss_cold), so that the charge a departing path keeps does not depend on the overdrive. suipa_dac_direct, which drives the CI3 halves, follows the decision at once.
 
 Phase timing of path k, in ns modulo 20 from the rising edge of ph1_0 (every edge 100 ps, times at the start of the edge):
 
@@ -44,7 +44,8 @@ Both gaps are 0.5 ns and both phases 9.5 ns, so a cycle has 16 edge instants. be
 | suipa_int1 | vin x2 vcm vcmi rst dac0..7 ph1_0..7 ph2_0..7 x1 fb1 vbp vbn vdd vss |
 | suipa_int2 | x1 vcm vrefp vrefn vcmi rst dac0..7 ph1_0..7 ph2_0..7 x2 fb2 vbp vbn vdd vss |
 | suipa_comparator | inp inm ph q qb vdd vss |
-| suipa_dac | q qb vrefp vrefn dac vdd vss |
+| suipa_dac | q qb ph2 vrefp vrefn dac vdd vss |
+| suipa_dac_direct | q qb vrefp vrefn dac vdd vss |
 | suipa_modulator | vin vcm vcmi vrefp vrefn rst ph1_0..7 ph2_0..7 y0..y7 vdd vss |
 
 The bench supplies vcm = 0.6 V and vcmi = 0.3 V through 50 ohm, vrefp = 1.0 V and vrefn = 0.2 V through 20 ohm, vin through 100 ohm and every phase through 50 ohm with 100 ps edges. The right plates sit at vcmi, so every op-amp input runs at 0.3 V. The vin, x1 and CI2-to-vcm switches have a bootstrapped NMOS gate beside their PMOS, since a plain transmission gate at mid-rail is off at 1.08 V and -40 C.
