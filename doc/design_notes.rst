@@ -94,11 +94,11 @@ Switches and integrators
 - The bulk of the bootstrapped NMOS saw vin plus vdd against its gate. The switch and its lift device now sit in an isolated p-well whose body follows the input while on.
 - The first-release step benches did not fit the 0.5 ns gap, and int2_step reached its operating point only through ngspice's transient fallback. int1_step and int2_step now share benches/step.inc: the phases of stimulus.inc, the whole modulator netlist and a power-on from zero with uic, both integrators in reset for two cycles, so no operating point is solved. Only the input that path 0 samples differs between runs, set by a pulse between the samples of paths 7 and 0. Comparator 0 decides on a bench overdrive and drives both DACs of path 0, and a ninth comparator strobed with it keeps eight inputs on x2.
 - Reset does not hold x1 at vcmi. At ss_cold the 3.2 kohm reset switch against CF1 (about 5 ns) lets the packets of the lifting level build up about 0.2 V on CF1, so the first version of int1_step started the measured packet at 0.77 V and the worst sequence drove x1 past the 0.85 V swing. The lifting level is now 0.47 V, and x1 starts at 0.53 V.
-- A departing path kept a charge that depended on the decision time. Without retiming, the settled int1 packet moved by 1.78 mV referred to vin between decisions at 1 mV and 100 mV at ss_cold (plain ngspice run of the int1_step deck with the ph2 port of path 0's int1 DAC at vdd), against 0.5 mV. The int1 DACs now move on an enable 0.70 ns after the ph2 source edge at ss_cold (1.2 ns after the strobe), which gives 0.405 mV (int1_step, ss_cold). The int2 DACs keep their ph2 port at vdd and follow the decision at once.
+- A departing path kept a charge that depended on the decision time. Without retiming, the settled int1 packet moved by 1.78 mV referred to vin between decisions at 1 mV and 100 mV at ss_cold (plain ngspice run of the int1_step deck with the ph2 port of path 0's int1 DAC at vdd), against 0.5 mV. A DAC that moved on an enable 0.70 ns after the ph2 source edge at ss_cold (1.2 ns after the strobe) gave 0.405 mV (int1_step, ss_cold), but it is not kept (see below).
 - The retimed DAC was slow on the 200 fF of CI1 behind the transmission gate. The reference switches were doubled to 16 um (PMOS) and 8 um (NMOS) with their drivers, which cut the time from the enable to within 8 mV of the level at ss_cold from about 1.26 ns to 1.05 ns (plain ngspice run of the DAC alone on 600 ohm and 200 fF).
-- The first integrator leaves 0.350 of the toggle and 0.337 of the state packet at ss_cold in the worst sequence (int1_step), against 0.2, while it leaves 0.015 at tt. At ss_cold the op-amp slews: x1 moves at about 62 V/us with the virtual ground 50 mV off for about 0.6 ns, against 150 V/us in the plan, and the CI1 left plate needs about 1 ns to go from vin to the DAC level (plain ngspice run of the int1_step deck, vin 0.96 V). The fixed DAC instant then leaves the toggle about 1.0 ns before the next strobe. More op-amp current for slew is needed, and the row stays open.
-- The second integrator leaves 0.259 of the toggle at 10 mV (0.283 at 1 mV) and 0.187 of the state packet at ss_cold (int2_step), against 0.2, and 0.069 at tt. The retimed DAC cell adds its gated latch to the int2 path as well, so dac2 comes within 8 mV of its level 1.51 ns after the strobe at ss_cold against 1.46 ns before, although its switches are twice as wide. Driving both switch gates from the latch output with skewed drivers saved about 50 ps on the rising edge but left the falling edge 20 ps make-before-break at ss_cold, so it was not kept. The row waits for the faster op-amp.
-- The retimed suipa_dac grew from 8 to 32 devices, and sixteen of them would have added 384 devices to every modulator run, although the second integrator's DACs must follow the decision at once and have their enable tied high. The second integrator now takes suipa_dac_direct, the first-release cell without the enable delay and gated latch, which saves 192 devices a run and takes the gated latch out of int2's toggle path. At ss_cold dac2 then comes within 8 mV of its level 1.37 ns after the strobe against 1.51 ns with the retimed cell (``signoff sim signoff/suipa.toml comparator --corner ss_cold``, schematic). int2_step was not rerun on its own after this change, and its figure is the one of signoff run.
+- With the retimed DAC the first integrator left 0.350 of the toggle and 0.337 of the state packet at ss_cold in the worst sequence (int1_step), against 0.2, while it leaves 0.015 at tt. At ss_cold the op-amp slews: x1 moves at about 62 V/us with the virtual ground 50 mV off for about 0.6 ns, against 150 V/us in the plan, and the CI1 left plate needs about 1 ns to go from vin to the DAC level (plain ngspice run of the int1_step deck, vin 0.96 V). The fixed DAC instant then leaves the toggle about 1.0 ns before the next strobe. More op-amp current for slew is needed, and the row stays open.
+- With the retimed DAC cell in both integrators, the second integrator left 0.259 of the toggle at 10 mV (0.283 at 1 mV) and 0.187 of the state packet at ss_cold (int2_step), against 0.2, and 0.069 at tt. The retimed DAC cell adds its gated latch to the int2 path as well, so dac2 comes within 8 mV of its level 1.51 ns after the strobe at ss_cold against 1.46 ns before, although its switches are twice as wide. Driving both switch gates from the latch output with skewed drivers saved about 50 ps on the rising edge but left the falling edge 20 ps make-before-break at ss_cold, so it was not kept. The row waits for the faster op-amp.
+- The retimed DAC grew from 8 to 32 devices, and sixteen of them added 384 devices to every modulator run. The second integrator's DACs, whose enable was tied high, went back to the first-release cell, which saved 192 devices. The first signoff run with the retimed DAC in the first integrator then stopped in a modulator_dc mismatch sample at tt with a timestep too small at 595.6 ns on node vrefp, about 0.6 ns after ph2_2 rose, which is when path 2's enable comes at tt. The likely cause, not yet simulated on its own, is a decision that lands after the enable: the comparator's NAND latch holds q and qb both high for a moment, both gating NANDs pull low, and the gated latch is set and reset at once while the doubled reference switches both conduct. Both integrators therefore keep the first-release suipa_dac (8/0.13 um PMOS, 4/0.13 um NMOS, no retiming), and the int1_departure row is open. A retimed DAC needs a gate that takes only a complete decision, and it must run in the whole modulator under mismatch before it is kept.
 
 Comparator and bias start-up
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -114,6 +114,13 @@ Whole modulator
 - The operating point of the whole modulator failed under mismatch samples (gmin and source stepping, then the transient operating point, stopped with a timestep too small), so the dc_transfer_mismatch runs produced nothing. The bench now powers on from zero with uic and holds rst for two cycles, so every state starts from reset.
 - The first modulator_dc deck took about two hours of CPU, against 25 min in the plan. See CPU time above.
 - The DC error at tt is 0.0137 FS at both inputs, an offset of about 5.5 mV referred to vin, and one of the two mismatch samples of signoff run reads 0.0215 FS. The right plates sit at vcmi in ph1 and at the virtual ground in ph2, so the op-amp's systematic offset of 2.8 mV enters in full. The remaining 2.7 mV is taken to be switch charge, which was not measured on its own. A lower systematic offset in the op-amp, or a right-plate level taken from the virtual ground, is needed before the random share fits, and the row stays open.
+
+Crossings
+---------
+
+``make crossings`` runs each block's shortest bench through ``tools/crossings.py``, which calls ``signoff sim crossings/suipa.toml BENCH --corner CORNER`` at ss_cold and at three corners of its own: ff at 125 C and 1.08 V (ff_hot_low), ss at -40 C and 1.08 V with bcs passives (ss_cold_bcs), and ff at 125 C and 1.32 V with wcs passives (ff_hot_wcs). The configuration lies outside signoff/, so CI does not run it. The table below was written by that run on the schematic cells of this release. opamp_ac printed no figure at ss_cold and ss_cold_bcs in this run, and the cause has not been found. At ff_hot_low the op-amp gain is 50.05 dB, which meets the row but not the 2 dB margin, and the crossings stay on the pending list.
+
+.. include:: crossings.rst
 
 Layout
 ------

@@ -159,7 +159,7 @@ Findings of the first-release review
    * - DR22
      - With one DAC a path, the 200 fF of CI1 slows the CI3 plates, and the toggle is int2's largest packet.
      - major
-     - Two DACs a path: the retimed suipa_dac for CI1 and suipa_dac_direct for the CI3 halves; the toggle residue printed at 1 mV as well as judged at 10 mV.
+     - Two suipa_dac a path, one for CI1 and one for the CI3 halves, driven by the same latch; the toggle residue printed at 1 mV as well as judged at 10 mV.
      - int2_settling; int2_loop's ugf_mhz; comparator (dac1_ns, dac2_ns).
      - open: int2's loop is still at 227 MHz at ss_cold against 270 to 290 MHz
    * - DR23
@@ -179,7 +179,7 @@ Findings of the first-release review
      - major
      - The int1 DAC moves at a fixed instant after ph2, past the slowest allowed decision.
      - int1_departure row (int1_step, decisions at 1 mV and 100 mV, every corner).
-     - done: 0.405 mV at ss_cold against 0.5 mV (1.78 mV before the retiming)
+     - open: a DAC retimed after ph2 gave 0.405 mV at ss_cold, but its gated latch stopped the whole modulator after a late decision and it is not kept; without it the packet moves 1.78 mV
    * - DR26
      - The DC budget used the whole 8 mV of the row, and nothing held the systematic offset at every corner.
      - major

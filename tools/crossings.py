@@ -79,11 +79,12 @@ def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("benches", nargs="*", default=list(FIGURES))
     parser.add_argument("--out", default=str(ROOT / "doc/crossings.rst"))
+    parser.add_argument("--workers", type=int, default=0, help="benches run at once (default: all)")
     arguments = parser.parse_args()
     unknown = set(arguments.benches) - set(FIGURES)
     if unknown:
         sys.exit(f"no crossing figures are defined for {', '.join(sorted(unknown))}")
-    with ThreadPoolExecutor(max_workers=len(arguments.benches)) as pool:
+    with ThreadPoolExecutor(max_workers=arguments.workers or len(arguments.benches)) as pool:
         results = list(pool.map(run_bench, arguments.benches))
     Path(arguments.out).write_text(table(results))
     print(Path(arguments.out).read_text())

@@ -20,7 +20,7 @@ This release is the whole modulator on transistors as schematics, converting a D
   suipa_bias: vbp and vbn for both op-amps
 ```
 
-Path k samples vin on CI1 and x1 on CI2 while ph1_k is high. Comparator k strobes on x2 when ph1_k falls. When ph2_k rises 0.5 ns later, path k's plates join the virtual grounds with its DAC nodes still at the previous decision, so the state packet (CI1/CF1)(vin - dac_old) into the first integrator and (CI2/CF2)(x1 - vcm) - (CI3/CF2)(dac_old - vcm) into the second starts at once. When the decision lands, the path's two DACs move dac1_k and dac2_k to vrefp (y_k = 1) or vrefn, and the toggle (dac_old - dac_new) follows. The two DACs of a path are driven by the same latch, so that the 200 fF of CI1 does not slow the CI3 plates. suipa_dac, which drives CI1, holds the decision until a fixed delay after ph2_k (0.70 ns at ss_cold), so that the charge a departing path keeps does not depend on the overdrive. suipa_dac_direct, which drives the CI3 halves, follows the decision at once.
+Path k samples vin on CI1 and x1 on CI2 while ph1_k is high. Comparator k strobes on x2 when ph1_k falls. When ph2_k rises 0.5 ns later, path k's plates join the virtual grounds with its DAC nodes still at the previous decision, so the state packet (CI1/CF1)(vin - dac_old) into the first integrator and (CI2/CF2)(x1 - vcm) - (CI3/CF2)(dac_old - vcm) into the second starts at once. When the decision lands, the path's two DACs move dac1_k and dac2_k to vrefp (y_k = 1) or vrefn, and the toggle (dac_old - dac_new) follows. The two DACs of a path are driven by the same latch, so that the 200 fF of CI1 does not slow the CI3 plates. Both follow the decision at once, so the charge that a departing path keeps still depends on the overdrive (the int1_departure row, listed as open).
 
 Phase timing of path k, in ns modulo 20 from the rising edge of ph1_0 (every edge 100 ps, times at the start of the edge):
 
@@ -44,8 +44,7 @@ Both gaps are 0.5 ns and both phases 9.5 ns, so a cycle has 16 edge instants. be
 | suipa_int1 | vin x2 vcm vcmi rst dac0..7 ph1_0..7 ph2_0..7 x1 fb1 vbp vbn vdd vss |
 | suipa_int2 | x1 vcm vrefp vrefn vcmi rst dac0..7 ph1_0..7 ph2_0..7 x2 fb2 vbp vbn vdd vss |
 | suipa_comparator | inp inm ph q qb vdd vss |
-| suipa_dac | q qb ph2 vrefp vrefn dac vdd vss |
-| suipa_dac_direct | q qb vrefp vrefn dac vdd vss |
+| suipa_dac | q qb vrefp vrefn dac vdd vss |
 | suipa_modulator | vin vcm vcmi vrefp vrefn rst ph1_0..7 ph2_0..7 y0..y7 vdd vss |
 
 The bench supplies vcm = 0.6 V and vcmi = 0.3 V through 50 ohm, vrefp = 1.0 V and vrefn = 0.2 V through 20 ohm, vin through 100 ohm and every phase through 50 ohm with 100 ps edges. The right plates sit at vcmi, so every op-amp input runs at 0.3 V. The vin, x1 and CI2-to-vcm switches have a bootstrapped NMOS gate beside their PMOS, since a plain transmission gate at mid-rail is off at 1.08 V and -40 C.
@@ -120,12 +119,15 @@ The drawn first integrator has its own configuration, `signoff/int1.toml`, whose
 
 `python3 tools/cpu_time.py CORNER` runs the modulator_dc deck for reset plus 10 cycles (240 ns) on one core and scales its CPU time by 16.
 
-| corner | CPU of reset plus 10 cycles | times 16 |
-|---|---|---|
-| ss_cold | 154.5 s | 41.2 min |
-| ff_hot | 179.5 s | 47.9 min |
+| deck | load | corner | CPU of reset plus 10 cycles | times 16 |
+|---|---|---|---|---|
+| first release | six to eight other runs | ss_cold | 154.5 s | 41.2 min |
+| first release | six to eight other runs | ff_hot | 179.5 s | 47.9 min |
+| first release, run again | two to three other runs | ss_cold | 185.1 s | 49.4 min |
+| 0.5 ns gaps, two DACs a path | two to three other runs | ss_cold | 189.5 s | 50.5 min |
+| 0.5 ns gaps, two DACs a path | two to three other runs | ff_hot | 198.1 s | 52.8 min |
 
-Both were measured with six to eight other ngspice runs on the machine's eight cores, which is also the load of CI. A whole modulator_dc run took 33 to 36 min (tt), 39 to 40 min (ss_cold) and 38 to 40 min (ff_hot) of wall time on one core under the same load. This is over the plan's 25 min budget but under its 50 min bound, after step control alone: reltol 1e-3, trtol 20 and a 500 ps step ceiling in the modulator benches, and a power-on from zero with uic in place of the operating point. The same deck at reltol 1e-4 with a 50 ps ceiling would take about two hours. No device has been cut yet. The largest cut in the plan, one driver set a path, removes 128 of the 1124 MOS devices and would not reach 25 min alone. The configuration sets patience = 2, so a run can take up to 100 min of wall time under the load of CI.
+The first-release deck was run again beside the new one on the same machine, since the machine's speed had moved between the two releases. The new phases keep 16 edge instants a cycle, and the new deck costs 2 % more than the first release's, which is the eight added DACs. One whole modulator_dc run with the new phases took 40 min of wall time at tt (`signoff sim signoff/suipa.toml modulator_dc --corner tt --at u_dc=0.5`, started 13:02 and ended 13:42 with two to five other runs on the machine). This is over the plan's 25 min budget and under its 50 min bound, with no device cut, and modulator_cpu_time stays on the pending list. The configuration sets patience = 2, so a run can take up to 100 min of wall time under the load of CI. The drawn first integrator is not yet used by the modulator benches, so no run with the extracted int1 has been timed.
 
 ## Documents
 
