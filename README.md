@@ -57,9 +57,9 @@ Locked rows:
 
 | row | figure | limit | tt | ss_cold | ff_hot | status |
 |---|---|---|---|---|---|---|
-| dc_transfer_typical | modulator_dc.dc_error, u_dc = +0.5 / -0.5 (FS) | at most 0.02, tt | 0.0137 / 0.0137 | | | met |
-| dc_transfer | modulator_dc.dc_error, u_dc = +0.5 / -0.5 (FS) | at most 0.02 | 0.0137 / 0.0137 | 0.0137 / 0.0156 | 0.0020 / 0 | met |
-| dc_transfer_mismatch | modulator_dc.dc_error, u_dc = +0.5, 2 samples (FS) | at most 0.02, tt | 0.0215 / 0.0059 | | | missed in sample 1 |
+| dc_transfer_typical | modulator_dc.dc_error, u_dc = +0.5 / -0.5 (FS) | at most 0.02, tt | 0.0078 / 0.0098 | | | met |
+| dc_transfer | modulator_dc.dc_error, u_dc = +0.5 / -0.5 (FS) | at most 0.02 | 0.0078 / 0.0098 | stopped / 0.0137 | 0.0039 / 0.0020 | open: the ss_cold run at +0.5 stopped at 3.18 us |
+| dc_transfer_mismatch | modulator_dc.dc_error, u_dc = +0.5, 2 samples (FS) | at most 0.02, tt | 0.0156 / 0 | | | met |
 | power | modulator_dc.power_mw, u_dc = +0.5 / -0.5 (mW) | at most 6, tt | 2.79 / 2.81 | | | met |
 | opamp_gain | opamp_ac.gain_db (dB) | at least 50 | 58.7 | 59.6 | 52.2 | met |
 | opamp_psrr | opamp_ac.psrr_db at 1 MHz (dB) | at least 35 | 59.3 | 62.6 | 48.6 | met |
@@ -71,7 +71,7 @@ Locked rows:
 | sndr, sndr_stretch, supply_ripple, model_agreement, published_sndr, published_umax | model figures | | | | | model not built |
 | adder_bench, adder_reset, adder_routed, adder_setup, adder_hold | logic figures | | | | | adder not built |
 
-The mismatch figures come from `signoff run signoff/suipa.toml` (the run of `make test`), with the seeds that signoff fixes. The nominal error of 0.0137 FS at tt is the same at both inputs, so it is an offset of about 5.5 mV referred to vin. The op-amp's systematic offset (2.8 mV) enters in full, because the right plates sit at vcmi in ph1 and at the virtual ground in ph2. The remaining 2.7 mV is taken to be switch charge, which was not measured on its own. Only about 2.5 mV is then left for random offset, and one sample misses. The power at ss_cold and ff_hot, which no row judges, is 1.52 and 5.49 mW at u_dc = +0.5.
+The three modulator_dc rows above come from `signoff run signoff/suipa.toml` in `.ci/run` from a clean clone of e025c22 (schematic, the seeds that signoff fixes); the other rows of the table are the first release's figures and were not updated here. The ss_cold run at u_dc = +0.5 stopped with a timestep too small on node vcm at 3.18 us, after the measured window had begun, so that row is open. The op-amp's systematic offset (2.8 mV at tt) enters the DC error in full, because the right plates sit at vcmi in ph1 and at the virtual ground in ph2. int1_charge prints the rest as a switch-charge share of 1.49 mV at tt and 2.13 mV at ss_cold, which still holds finite-gain terms. The power at ss_cold and ff_hot, which no row judges, is 1.52 and 5.49 mW at u_dc = +0.5.
 
 ![modulator_dc at tt](doc/modulator_dc.png)
 
