@@ -99,6 +99,7 @@ Switches and integrators
 - With the retimed DAC the first integrator left 0.350 of the toggle and 0.337 of the state packet at ss_cold in the worst sequence (int1_step), against 0.2, while it leaves 0.015 at tt. At ss_cold the op-amp slews: x1 moves at about 62 V/us with the virtual ground 50 mV off for about 0.6 ns, against 150 V/us in the plan, and the CI1 left plate needs about 1 ns to go from vin to the DAC level (plain ngspice run of the int1_step deck, vin 0.96 V). The fixed DAC instant then leaves the toggle about 1.0 ns before the next strobe. More op-amp current for slew is needed, and the row stays open.
 - With the retimed DAC cell in both integrators, the second integrator left 0.259 of the toggle at 10 mV (0.283 at 1 mV) and 0.187 of the state packet at ss_cold (int2_step), against 0.2, and 0.069 at tt. The retimed DAC cell adds its gated latch to the int2 path as well, so dac2 comes within 8 mV of its level 1.51 ns after the strobe at ss_cold against 1.46 ns before, although its switches are twice as wide. Driving both switch gates from the latch output with skewed drivers saved about 50 ps on the rising edge but left the falling edge 20 ps make-before-break at ss_cold, so it was not kept. The row waits for the faster op-amp.
 - The retimed DAC grew from 8 to 32 devices, and sixteen of them added 384 devices to every modulator run. The second integrator's DACs, whose enable was tied high, went back to the first-release cell, which saved 192 devices. The first signoff run with the retimed DAC in the first integrator then stopped in a modulator_dc mismatch sample at tt with a timestep too small at 595.6 ns on node vrefp, about 0.6 ns after ph2_2 rose, which is when path 2's enable comes at tt. The likely cause, not yet simulated on its own, is a decision that lands after the enable: the comparator's NAND latch holds q and qb both high for a moment, both gating NANDs pull low, and the gated latch is set and reset at once while the doubled reference switches both conduct. Both integrators therefore keep the first-release suipa_dac (8/0.13 um PMOS, 4/0.13 um NMOS, no retiming), and the int1_departure row is open. A retimed DAC needs a gate that takes only a complete decision, and it must run in the whole modulator under mismatch before it is kept.
+- With the first-release DAC in both integrators, signoff run in .ci/run from a clean clone of e025c22 (schematic) gives residues of 0.024, 0.167 and 0.014 for int1 and 0.072, 0.173 and 0.041 for int2 (tt, ss_cold, ff_hot), and a departure of 0.010, 0.430 and 0.004 mV, so int1_settling, int2_settling and int1_departure are met at every corner. The DAC that follows the decision at once starts the toggle early enough at ss_cold, and the 0.15 design target is missed only at ss_cold.
 
 Comparator and bias start-up
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~

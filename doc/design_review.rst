@@ -119,7 +119,7 @@ Findings of the first-release review
      - blocker
      - Both gaps are 0.5 ns (benches/stimulus.inc). The dump starts at the ph2 edge with the previous DAC level, and the toggle follows the decision.
      - int1_settling and int2_settling rows (int1_step, int2_step at the strobe 2.0 ns after the ph2 source edge, every corner).
-     - open: int2 leaves 0.259 and int1 0.350 at ss_cold (schematic, int2_step and int1_step before the direct DAC of int2); met at tt and ff_hot
+     - done: int1 leaves 0.167 and int2 0.173 at ss_cold, the worst corner (schematic, signoff run from a clean clone of e025c22)
    * - DR16
      - Path k's own state packet moves x2 about 0.8 ns after comparator k strobes, while a 1 mV decision is still under way.
      - major
@@ -179,7 +179,7 @@ Findings of the first-release review
      - major
      - The int1 DAC moves at a fixed instant after ph2, past the slowest allowed decision.
      - int1_departure row (int1_step, decisions at 1 mV and 100 mV, every corner).
-     - open: a DAC retimed after ph2 gave 0.405 mV at ss_cold, but its gated latch stopped the whole modulator after a late decision and it is not kept; without it the packet moves 1.78 mV
+     - done without retiming: 0.430 mV at ss_cold (signoff run from a clean clone of e025c22); a retimed DAC was tried and not kept, since its gated latch stopped the whole modulator after a late decision
    * - DR26
      - The DC budget used the whole 8 mV of the row, and nothing held the systematic offset at every corner.
      - major

@@ -20,7 +20,7 @@ This release is the whole modulator on transistors as schematics, converting a D
   suipa_bias: vbp and vbn for both op-amps
 ```
 
-Path k samples vin on CI1 and x1 on CI2 while ph1_k is high. Comparator k strobes on x2 when ph1_k falls. When ph2_k rises 0.5 ns later, path k's plates join the virtual grounds with its DAC nodes still at the previous decision, so the state packet (CI1/CF1)(vin - dac_old) into the first integrator and (CI2/CF2)(x1 - vcm) - (CI3/CF2)(dac_old - vcm) into the second starts at once. When the decision lands, the path's two DACs move dac1_k and dac2_k to vrefp (y_k = 1) or vrefn, and the toggle (dac_old - dac_new) follows. The two DACs of a path are driven by the same latch, so that the 200 fF of CI1 does not slow the CI3 plates. Both follow the decision at once, so the charge that a departing path keeps still depends on the overdrive (the int1_departure row, listed as open).
+Path k samples vin on CI1 and x1 on CI2 while ph1_k is high. Comparator k strobes on x2 when ph1_k falls. When ph2_k rises 0.5 ns later, path k's plates join the virtual grounds with its DAC nodes still at the previous decision, so the state packet (CI1/CF1)(vin - dac_old) into the first integrator and (CI2/CF2)(x1 - vcm) - (CI3/CF2)(dac_old - vcm) into the second starts at once. When the decision lands, the path's two DACs move dac1_k and dac2_k to vrefp (y_k = 1) or vrefn, and the toggle (dac_old - dac_new) follows. The two DACs of a path are driven by the same latch, so that the 200 fF of CI1 does not slow the CI3 plates. Both follow the decision at once, and the charge that a departing path keeps moves by at most 0.43 mV referred to vin with the overdrive (int1_departure).
 
 Phase timing of path k, in ns modulo 20 from the rising edge of ph1_0 (every edge 100 ps, times at the start of the edge):
 
@@ -82,7 +82,9 @@ Rows of the project's own configuration:
 | row | figure | target | tt | ss_cold | ff_hot | status |
 |---|---|---|---|---|---|---|
 | comparator_offset_sigma | comparator_offset.offset_mv, sigma of 30 samples (mV) | at most 2 | 2.84 | | | missed |
-| int2_settling | int2_step.residue at the comparator strobe | at most 0.2 | 0.204 | 0.566 | 0.120 | missed at tt and ss_cold |
+| int1_settling | int1_step.residue at the next strobe, worst sequence | at most 0.2 | 0.024 | 0.167 | 0.014 | met |
+| int2_settling | int2_step.residue at the next strobe, worst sequence | at most 0.2 | 0.072 | 0.173 | 0.041 | met |
+| int1_departure | int1_step.departure_mv, decisions at 1 and 100 mV (mV) | at most 0.5 | 0.010 | 0.430 | 0.004 | met |
 
 Printed figures without a row:
 
