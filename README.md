@@ -82,7 +82,7 @@ Rows of the project's own configuration:
 | row | figure | target | tt | ss_cold | ff_hot | status |
 |---|---|---|---|---|---|---|
 | comparator_offset_sigma | comparator_offset.offset_mv, sigma of 30 samples (mV) | at most 2 | 2.84 | | | missed |
-| int1_settling | int1_step.residue at the next strobe, worst sequence | at most 0.2 | 0.024 | 0.167 | 0.014 | met |
+| int1_settling | int1_step.residue at the next strobe, worst sequence (signoff run, clean clone of e025c22) | at most 0.2 | 0.024 | 0.167 | 0.014 | met |
 | int2_settling | int2_step.residue at the next strobe, worst sequence | at most 0.2 | 0.072 | 0.173 | 0.041 | met |
 | int1_departure | int1_step.departure_mv, decisions at 1 and 100 mV (mV) | at most 0.5 | 0.010 | 0.430 | 0.004 | met |
 
