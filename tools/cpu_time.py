@@ -46,7 +46,7 @@ def main():
     parser.add_argument("corner", choices=sorted(kit.CORNERS))
     corner = parser.parse_args().corner
     start = time.monotonic()
-    cpu = kit.run(deck(corner), timeout=None, failures=("timestep too small",))["cpu_s"]
+    cpu = kit.run(deck(corner), timeout=None, failures=("timestep too small", "simulation(s) aborted"))["cpu_s"]
     wall = time.monotonic() - start
     print(f"corner = {corner}")
     print(f"stop_ns = {STOP_NS}")
