@@ -1,7 +1,6 @@
 suipa int1 loop gain
 
-.include ../cells/suipa_int1.sp
-.include ../cells/suipa_int2.sp
+.include ../cells/suipa_loop.sp
 
 * int2 closed, int1 broken at its output by a tian probe (voltage and current injection)
 vclose2 x2 fb2 0

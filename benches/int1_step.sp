@@ -1,7 +1,6 @@
 suipa int1 packet steps, x1 read at the next comparator strobe
 
-.include ../cells/suipa_int1.sp
-.include ../cells/suipa_int2.sp
+.include ../cells/suipa_loop.sp
 .include step.inc
 
 * vin carries the state input, at the ends of its range in the measured packet;

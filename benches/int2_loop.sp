@@ -1,7 +1,6 @@
 suipa int2 loop gain
 
-.include ../cells/suipa_int1.sp
-.include ../cells/suipa_int2.sp
+.include ../cells/suipa_loop.sp
 
 * int1 closed, int2 broken at its output by a tian probe (voltage and current injection)
 vclose1 x1 fb1 0

@@ -1,7 +1,6 @@
 suipa int2 packet steps, x2 read at the next comparator strobe
 
-.include ../cells/suipa_int1.sp
-.include ../cells/suipa_int2.sp
+.include ../cells/suipa_loop.sp
 .include step.inc
 
 * x1 carries the state input, at the ends of its range in the measured packet;

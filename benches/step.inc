@@ -20,10 +20,8 @@ vstate state_source 0 pwl(0 {lift} 47.6n {lift} 47.7n {sample} 50.2n {sample} 50
 vdecide decide_source 0 pwl(0 0.55 42n 0.55 42.1n {0.6 + overdrive})
 rdecide decide_source decide 50
 
-* modulator, with the state input of each integrator taken through a zero-volt source of the bench
-xbias vbp vbn vdd 0 suipa_bias
-xint1 vin x2_int1 vcm vcmi rst1 dac1_0 dac1_1 dac1_2 dac1_3 dac1_4 dac1_5 dac1_6 dac1_7 ph1_0 ph1_1 ph1_2 ph1_3 ph1_4 ph1_5 ph1_6 ph1_7 ph2_0 ph2_1 ph2_2 ph2_3 ph2_4 ph2_5 ph2_6 ph2_7 x1_int1 x1_int1 vbp vbn vdd 0 suipa_int1
-xint2 x1 vcm vrefp vrefn vcmi rst2 dac2_0 dac2_1 dac2_2 dac2_3 dac2_4 dac2_5 dac2_6 dac2_7 ph1_0 ph1_1 ph1_2 ph1_3 ph1_4 ph1_5 ph1_6 ph1_7 ph2_0 ph2_1 ph2_2 ph2_3 ph2_4 ph2_5 ph2_6 ph2_7 x2 x2 vbp vbn vdd 0 suipa_int2
+* integrators and dacs, with the state input of each integrator taken through a zero-volt source of the bench
+xloop vin x1 x2_int1 vcm vcmi vrefp vrefn rst1 rst2 y0 yb0 y1 yb1 y2 yb2 y3 yb3 y4 yb4 y5 yb5 y6 yb6 y7 yb7 ph1_0 ph1_1 ph1_2 ph1_3 ph1_4 ph1_5 ph1_6 ph1_7 ph2_0 ph2_1 ph2_2 ph2_3 ph2_4 ph2_5 ph2_6 ph2_7 x1_int1 x1_int1 x2 x2 vdd 0 suipa_loop
 
 * quantizer
 * comparator 0 decides on the bench's overdrive, and a copy strobed with it keeps eight inputs on x2
@@ -44,41 +42,3 @@ cy4 y4 0 5f
 cy5 y5 0 5f
 cy6 y6 0 5f
 cy7 y7 0 5f
-
-* reference dacs
-xdac1_0 y0 yb0 vrefp vrefn dac1_0 vdd 0 suipa_dac
-xdac2_0 y0 yb0 vrefp vrefn dac2_0 vdd 0 suipa_dac
-xdac1_1 y1 yb1 vrefp vrefn dac1_1 vdd 0 suipa_dac
-xdac2_1 y1 yb1 vrefp vrefn dac2_1 vdd 0 suipa_dac
-xdac1_2 y2 yb2 vrefp vrefn dac1_2 vdd 0 suipa_dac
-xdac2_2 y2 yb2 vrefp vrefn dac2_2 vdd 0 suipa_dac
-xdac1_3 y3 yb3 vrefp vrefn dac1_3 vdd 0 suipa_dac
-xdac2_3 y3 yb3 vrefp vrefn dac2_3 vdd 0 suipa_dac
-xdac1_4 y4 yb4 vrefp vrefn dac1_4 vdd 0 suipa_dac
-xdac2_4 y4 yb4 vrefp vrefn dac2_4 vdd 0 suipa_dac
-xdac1_5 y5 yb5 vrefp vrefn dac1_5 vdd 0 suipa_dac
-xdac2_5 y5 yb5 vrefp vrefn dac2_5 vdd 0 suipa_dac
-xdac1_6 y6 yb6 vrefp vrefn dac1_6 vdd 0 suipa_dac
-xdac2_6 y6 yb6 vrefp vrefn dac2_6 vdd 0 suipa_dac
-xdac1_7 y7 yb7 vrefp vrefn dac1_7 vdd 0 suipa_dac
-xdac2_7 y7 yb7 vrefp vrefn dac2_7 vdd 0 suipa_dac
-
-* est. wire between the blocks, as in the modulator
-xwx1 x1 0 cparasitic c=20f
-xwx2 x2 0 cparasitic c=30f
-xwdac1_0 dac1_0 0 cparasitic c=5f
-xwdac1_1 dac1_1 0 cparasitic c=5f
-xwdac1_2 dac1_2 0 cparasitic c=5f
-xwdac1_3 dac1_3 0 cparasitic c=5f
-xwdac1_4 dac1_4 0 cparasitic c=5f
-xwdac1_5 dac1_5 0 cparasitic c=5f
-xwdac1_6 dac1_6 0 cparasitic c=5f
-xwdac1_7 dac1_7 0 cparasitic c=5f
-xwdac2_0 dac2_0 0 cparasitic c=3f
-xwdac2_1 dac2_1 0 cparasitic c=3f
-xwdac2_2 dac2_2 0 cparasitic c=3f
-xwdac2_3 dac2_3 0 cparasitic c=3f
-xwdac2_4 dac2_4 0 cparasitic c=3f
-xwdac2_5 dac2_5 0 cparasitic c=3f
-xwdac2_6 dac2_6 0 cparasitic c=3f
-xwdac2_7 dac2_7 0 cparasitic c=3f

@@ -1,14 +1,9 @@
-.include suipa_int1.sp
-.include suipa_int2.sp
+.include suipa_loop.sp
 
 .subckt suipa_modulator vin vcm vcmi vrefp vrefn rst ph1_0 ph1_1 ph1_2 ph1_3 ph1_4 ph1_5 ph1_6 ph1_7 ph2_0 ph2_1 ph2_2 ph2_3 ph2_4 ph2_5 ph2_6 ph2_7 y0 y1 y2 y3 y4 y5 y6 y7 vdd vss
 
-* shared bias
-xbias vbp vbn vdd vss suipa_bias
-
-* integrators, feedback joined at the outputs
-xint1 vin x2 vcm vcmi rst dac1_0 dac1_1 dac1_2 dac1_3 dac1_4 dac1_5 dac1_6 dac1_7 ph1_0 ph1_1 ph1_2 ph1_3 ph1_4 ph1_5 ph1_6 ph1_7 ph2_0 ph2_1 ph2_2 ph2_3 ph2_4 ph2_5 ph2_6 ph2_7 x1 x1 vbp vbn vdd vss suipa_int1
-xint2 x1 vcm vrefp vrefn vcmi rst dac2_0 dac2_1 dac2_2 dac2_3 dac2_4 dac2_5 dac2_6 dac2_7 ph1_0 ph1_1 ph1_2 ph1_3 ph1_4 ph1_5 ph1_6 ph1_7 ph2_0 ph2_1 ph2_2 ph2_3 ph2_4 ph2_5 ph2_6 ph2_7 x2 x2 vbp vbn vdd vss suipa_int2
+* integrators and dacs, feedback joined at the outputs
+xloop vin x1 x2 vcm vcmi vrefp vrefn rst rst y0 yb0 y1 yb1 y2 yb2 y3 yb3 y4 yb4 y5 yb5 y6 yb6 y7 yb7 ph1_0 ph1_1 ph1_2 ph1_3 ph1_4 ph1_5 ph1_6 ph1_7 ph2_0 ph2_1 ph2_2 ph2_3 ph2_4 ph2_5 ph2_6 ph2_7 x1 x1 x2 x2 vdd vss suipa_loop
 
 * quantizer, comparator k strobed by ph1_k
 xcomp0 x2 vcm ph1_0 y0 yb0 vdd vss suipa_comparator
@@ -19,44 +14,5 @@ xcomp4 x2 vcm ph1_4 y4 yb4 vdd vss suipa_comparator
 xcomp5 x2 vcm ph1_5 y5 yb5 vdd vss suipa_comparator
 xcomp6 x2 vcm ph1_6 y6 yb6 vdd vss suipa_comparator
 xcomp7 x2 vcm ph1_7 y7 yb7 vdd vss suipa_comparator
-
-* reference dacs
-* one switch pair for each integrator, so that the 200 fF of ci1 never loads the ci3 plates
-xdac1_0 y0 yb0 vrefp vrefn dac1_0 vdd vss suipa_dac
-xdac2_0 y0 yb0 vrefp vrefn dac2_0 vdd vss suipa_dac
-xdac1_1 y1 yb1 vrefp vrefn dac1_1 vdd vss suipa_dac
-xdac2_1 y1 yb1 vrefp vrefn dac2_1 vdd vss suipa_dac
-xdac1_2 y2 yb2 vrefp vrefn dac1_2 vdd vss suipa_dac
-xdac2_2 y2 yb2 vrefp vrefn dac2_2 vdd vss suipa_dac
-xdac1_3 y3 yb3 vrefp vrefn dac1_3 vdd vss suipa_dac
-xdac2_3 y3 yb3 vrefp vrefn dac2_3 vdd vss suipa_dac
-xdac1_4 y4 yb4 vrefp vrefn dac1_4 vdd vss suipa_dac
-xdac2_4 y4 yb4 vrefp vrefn dac2_4 vdd vss suipa_dac
-xdac1_5 y5 yb5 vrefp vrefn dac1_5 vdd vss suipa_dac
-xdac2_5 y5 yb5 vrefp vrefn dac2_5 vdd vss suipa_dac
-xdac1_6 y6 yb6 vrefp vrefn dac1_6 vdd vss suipa_dac
-xdac2_6 y6 yb6 vrefp vrefn dac2_6 vdd vss suipa_dac
-xdac1_7 y7 yb7 vrefp vrefn dac1_7 vdd vss suipa_dac
-xdac2_7 y7 yb7 vrefp vrefn dac2_7 vdd vss suipa_dac
-
-* est. wire between the blocks
-xwx1 x1 vss cparasitic c=20f
-xwx2 x2 vss cparasitic c=30f
-xwdac1_0 dac1_0 vss cparasitic c=5f
-xwdac1_1 dac1_1 vss cparasitic c=5f
-xwdac1_2 dac1_2 vss cparasitic c=5f
-xwdac1_3 dac1_3 vss cparasitic c=5f
-xwdac1_4 dac1_4 vss cparasitic c=5f
-xwdac1_5 dac1_5 vss cparasitic c=5f
-xwdac1_6 dac1_6 vss cparasitic c=5f
-xwdac1_7 dac1_7 vss cparasitic c=5f
-xwdac2_0 dac2_0 vss cparasitic c=3f
-xwdac2_1 dac2_1 vss cparasitic c=3f
-xwdac2_2 dac2_2 vss cparasitic c=3f
-xwdac2_3 dac2_3 vss cparasitic c=3f
-xwdac2_4 dac2_4 vss cparasitic c=3f
-xwdac2_5 dac2_5 vss cparasitic c=3f
-xwdac2_6 dac2_6 vss cparasitic c=3f
-xwdac2_7 dac2_7 vss cparasitic c=3f
 
 .ends suipa_modulator

@@ -78,6 +78,7 @@ Loop benches
 - The loop benches had no operating point. Capacitive feedback leaves each virtual ground without a DC path, a DC solve cannot know the charge of the boost capacitors, and the strobed comparators came out metastable with y equal to yb, which made a false high-gain path from x2 through the DACs. The benches now hold each virtual ground through 1 Mohm, each boost capacitor at 0.92 vdd through 1 Mohm, and each strobed comparator at its decided levels through 10 kohm. None of these holds carries current at the intended state.
 - With the fixed benches the second integrator reached only 194 MHz at ss_cold, because its feedback factor is about 0.37. The op-amp tail was raised from 200 to 250 uA, which gives 227 MHz.
 - The higher tail current moved the systematic offset at ff_hot from -1.6 to -5.9 mV. The mirror load was widened from 12 to 15 um to keep its current density matched to the second stage.
+- The loop benches carried their own copy of the modulator netlist without the wire loads between the blocks (20 fF on x1, 30 fF on x2, 5 and 3 fF on the DAC nodes). The loop filter and its DACs are now one cell, suipa_loop, which the modulator, the loop benches and the step benches all instantiate. With the loads in place int1_loop reads 515.9 MHz and 61.8 deg at tt against 520 MHz and 62.0 deg before, and int1_step and int2_step read 0.0237 and 0.0717 at tt as before (``signoff sim signoff/suipa.toml int1_loop int2_loop int1_step int2_step --corner tt``, schematic).
 - Reset is not the worst case for phase margin. The 1.6 pF feedback capacitor is about 200 ohm at the crossover against the 3.2 kohm reset switch, so the loop stays capacitive, and x1 at 0.3 V lowers the crossover.
 
 Switches and integrators

@@ -45,6 +45,7 @@ Both gaps are 0.5 ns and both phases 9.5 ns, so a cycle has 16 edge instants. be
 | suipa_int2 | x1 vcm vrefp vrefn vcmi rst dac0..7 ph1_0..7 ph2_0..7 x2 fb2 vbp vbn vdd vss |
 | suipa_comparator | inp inm ph q qb vdd vss |
 | suipa_dac | q qb vrefp vrefn dac vdd vss |
+| suipa_loop | vin x1_in x2_in vcm vcmi vrefp vrefn rst1 rst2 y0 yb0 .. y7 yb7 ph1_0..7 ph2_0..7 x1 fb1 x2 fb2 vdd vss |
 | suipa_modulator | vin vcm vcmi vrefp vrefn rst ph1_0..7 ph2_0..7 y0..y7 vdd vss |
 
 The bench supplies vcm = 0.6 V and vcmi = 0.3 V through 50 ohm, vrefp = 1.0 V and vrefn = 0.2 V through 20 ohm, vin through 100 ohm and every phase through 50 ohm with 100 ps edges. The right plates sit at vcmi, so every op-amp input runs at 0.3 V. The vin, x1 and CI2-to-vcm switches have a bootstrapped NMOS gate beside their PMOS, since a plain transmission gate at mid-rail is off at 1.08 V and -40 C.
