@@ -29,6 +29,14 @@ xdac2_6 y6 yb6 vrefp vrefn dac2_6 vdd vss suipa_dac
 xdac1_7 y7 yb7 vrefp vrefn dac1_7 vdd vss suipa_dac
 xdac2_7 y7 yb7 vrefp vrefn dac2_7 vdd vss suipa_dac
 
+* level decoupling
+* each level carries packet and kick-back charge, so 2 pF beside the blocks settles it through the
+* bench's 20 to 50 ohm within 0.1 ns
+xdecouple_vcm vcm vss cap_cmim w=36.5u l=36.5u $ 2.0 pF
+xdecouple_vcmi vcmi vss cap_cmim w=36.5u l=36.5u $ 2.0 pF
+xdecouple_vrefp vrefp vss cap_cmim w=36.5u l=36.5u $ 2.0 pF
+xdecouple_vrefn vrefn vss cap_cmim w=36.5u l=36.5u $ 2.0 pF
+
 * est. wire between the blocks
 xwx1 x1 vss cparasitic c=20f
 xwx2 x2 vss cparasitic c=30f
