@@ -117,6 +117,8 @@ Whole modulator
 - The first modulator_dc deck took about two hours of CPU, against 25 min in the plan. See CPU time above.
 - The DC error at tt is 0.0137 FS at both inputs, an offset of about 5.5 mV referred to vin, and one of the two mismatch samples of signoff run reads 0.0215 FS. The right plates sit at vcmi in ph1 and at the virtual ground in ph2, so the op-amp's systematic offset of 2.8 mV enters in full. The remaining 2.7 mV is taken to be switch charge, which was not measured on its own. A lower systematic offset in the op-amp, or a right-plate level taken from the virtual ground, is needed before the random share fits, and the row stays open.
 
+- The ss_cold run at u_dc = +0.5 stopped at 3180.86 ns with a timestep too small on node vcm (signoff run, clean clone of e025c22). The same deck run again in plain ngspice with the levels and comparator nodes saved stopped at the same instant, 0.86 ns after ph2_4 rose, while path 4's CI2 plate sat on vcm through its bootstrapped switch and path 0 had just begun to sample. The levels had no capacitance of their own beyond the switch and gate loads, so each packet and each strobe moved them through the bench's source impedance (vcm by 8 mV and vcmi by 5 mV at comparator 4's strobe, vrefn by 4 mV when path 4 dumped). With 2 pF of MIM on each of vcm, vcmi, vrefp and vrefn the same deck ran to the end and read 0.0078 FS (schematic). The decoupling now sits in suipa_loop, and with it ``signoff sim signoff/suipa.toml modulator_dc --corner ss_cold`` reads 0.0078 FS at +0.5 and 0.0117 FS at -0.5 (schematic).
+
 Crossings
 ---------
 
