@@ -102,6 +102,7 @@ Switches and integrators
 - The retimed DAC grew from 8 to 32 devices, and sixteen of them added 384 devices to every modulator run. The second integrator's DACs, whose enable was tied high, went back to the first-release cell, which saved 192 devices. The first signoff run with the retimed DAC in the first integrator then stopped in a modulator_dc mismatch sample at tt with a timestep too small at 595.6 ns on node vrefp, about 0.6 ns after ph2_2 rose, which is when path 2's enable comes at tt. The likely cause, not yet simulated on its own, is a decision that lands after the enable: the comparator's NAND latch holds q and qb both high for a moment, both gating NANDs pull low, and the gated latch is set and reset at once while the doubled reference switches both conduct. Both integrators therefore keep the first-release suipa_dac (8/0.13 um PMOS, 4/0.13 um NMOS, no retiming), and the int1_departure row is open. A retimed DAC needs a gate that takes only a complete decision, and it must run in the whole modulator under mismatch before it is kept.
 - With the first-release DAC in both integrators, signoff run in .ci/run from a clean clone of e025c22 (schematic) gives residues of 0.024, 0.167 and 0.014 for int1 and 0.072, 0.173 and 0.041 for int2 (tt, ss_cold, ff_hot), and a departure of 0.010, 0.430 and 0.004 mV, so int1_settling, int2_settling and int1_departure are met at every corner. The DAC that follows the decision at once starts the toggle early enough at ss_cold, and the 0.15 design target is missed only at ss_cold.
 - Simulated from their extraction, both integrators miss their settling at ss_cold. int1_step reads 0.440 (0.429 for the state packet, 0.440 for the toggle) and int2_step 0.615 (state packet) and 0.280 (toggle), against 0.167 and 0.173 on the schematic (``signoff sim signoff/suipa.toml int1_step --corner ss_cold`` and ``int2_step``, extracted int1, op-amp and switch, Cc 0.36 pF). With Cc still 0.3 pF, int2_step read 0.614 and 0.245. With only int1 extracted it read 0.213 (state 0.166), and with only the op-amp and switch extracted 0.578 (state) and 0.197 (toggle), from copies of ``signoff/suipa.toml`` with the other layout keys left empty. The slow state packet of int2 therefore comes from the drawn bootstrapped switch. Its gate node carries 13 fF of wiring against the 1 fF estimated, 4.4 fF of it to phb, which swings the other way, and the control node 18 fF, so the 80 fF boost capacitor lifts the gate less. int1_step at tt reads 0.086 against 0.024 on the schematic. The switch drawing or its boost capacitor has to change before the settling rows can be met with the drawn cells.
+- Scratch runs of the extracted int2_step netlist at ss_cold (plain ngspice on the run folder of ``signoff sim signoff/suipa.toml int2_step --corner ss_cold``, devices edited in every switch, junction areas left as drawn) bound the fix. A boost capacitor of about 137 fF (cmim 9.5 by 9.5 um) in place of 80 fF gave 0.460 of the state packet, and with it xm12 and xm13 at 0.9 um and xm10 at 2 um gave 0.375, while the wider drivers alone gave 0.605. The boost level is the larger part, and neither reaches 0.2, so the switch's gate and control wiring has to be drawn shorter and away from phb as well.
 
 Comparator and bias start-up
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~
