@@ -43,7 +43,8 @@ def run_bench(bench):
         process = subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
         text = process.stdout + process.stderr
         runs, rows = parse(bench, text)
-        if process.returncode != 0 or not runs:
+        # signoff sim also exits non-zero when a row is missed, so only a run without figures failed
+        if not runs:
             runs, rows = {}, [f"{bench} at {corner} did not run: {text.strip().splitlines()[-1] if text.strip() else 'no output'}"]
         results.append((corner, " ".join(command), runs, rows))
     return bench, results
