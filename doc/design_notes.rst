@@ -145,6 +145,7 @@ Comparator and bias start-up
        - 1.036, 1.034
        - 1295
        - 0.204
+
   The figures come from ``signoff sim signoff/suipa.toml comparator_offset --corner tt --samples 30``, ``comparator --corner ss_cold``, ``comparator_load --corner ss_cold`` and ``int2_step --corner ss_cold`` on copies of the project with the cell changed (schematic). The present cell's delay is from the crossings run and its residue from the signoff run of e025c22. The residue is the toggle's at 10 mV in every case, and at 1 mV the toggle leaves 0.201 with the 56/0.35 um pair and 0.232 with the 64/0.35 um pair. With the 64/0.35 um pair the second integrator's loop keeps 67.9 deg at tt and 70.6 deg at ff_hot (int2_loop), against 82.1 and 80.7 deg. Beyond 959 fF the residue rose by about 0.01 to 0.013 per 100 fF of load, each candidate also deciding a little later. The 30 fixed samples read 13 to 15 % above the sum of the linear shares wherever both were run (2.84 against 2.54 mV for the present cell, 2.16 against 1.92 mV for the 48/0.35 um pair).
 - No candidate meets both rows. The 64/0.35 um pair reaches 1.86 mV but leaves 0.204 at ss_cold, and the 56/0.35 um pair holds the residue at 0.182 but reads 2.02 mV, so the present cell is kept and comparator_offset_sigma stays open. The 2 mV row can be met once the second integrator settles its toggle with about 0.03 of margin more at ss_cold, for example with a faster op-amp or a comparator that decides sooner, and then the 64/0.35 um sizes above are the starting point.
 
