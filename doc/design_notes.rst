@@ -108,8 +108,8 @@ Comparator and bias start-up
 - The start-up test was blind: the core started itself during the ramp from 0 V, so a bench with the start-up device removed still passed. bias_startup now adds a case that starts from the zero-current state with the supply already up, where only the start-up branch can start the core. With the pull-down removed the row then fails at tt and ss_cold.
 - At ff_hot the core leaves its zero-current state by leakage within 0.13 us, so no bench can show a dead start-up branch at that corner. The planted fault is caught at tt and ss_cold.
 - Lengthening the PMOS cross pair from 4/0.13 um to 6/0.25 um, which leaves the load on x2 unchanged, brought the offset sigma from 2.84 mV to 2.55 mV (comparator_offset, tt, 30 samples) but the delay at ss_cold from 0.96 ns to 1.05 ns (comparator), past the 0.95 ns design target, and the second integrator already misses its toggle at ss_cold. It was not kept. A larger input pair adds load on x2, which the second integrator can't take until its op-amp is faster, so the row stays open.
-- A third attempt first looked for the cause (schematic, tt). Each pair's share comes from a linear sensitivity run of the comparator_offset deck with no other mismatch: one device of the pair at a time had its threshold shifted by a 2 mV gate source, its width raised by 1 % and its length by 5 nm, and the shifts were weighted with the kit's mismatch section (threshold 3.9 and 2.2 mV um, mobility 0.5 and 0.33 % um for NMOS and PMOS, and 4 nm of width and 2 nm of length per device, which do not shrink with area). The input pair has 1.77 mV, almost all of it threshold. The PMOS cross pair has 1.52 mV, 1.14 mV of it from length, because at 0.13 um the threshold rolls off steeply with length. The NMOS cross pair has 0.91 mV (0.43 mV from length), the output inverters 0.35 mV and the precharge devices 0.2 mV. Together that is 2.54 mV, and the 2.84 mV of the 30 fixed samples lies within the spread of 30 samples. Runs of 30 samples with the kit's mismatch on one group only (mm_ok=0 on every other device) gave 1.46, 1.42, 0.81, 0.25 and 0.11 mV for the same groups, and below 0.01 mV for the output buffers, the NAND latch, the tail, the strobe buffer and the DACs. So about 1.0 mV lies outside the input pair and the PMOS cross pair.
-- The load on x2 is measured by the comparator_load bench (``signoff sim signoff/suipa.toml comparator_load --corner ss_cold``). Eight comparators with their DACs sit on an ideal x2 source that steps by 20 mV at the ph2_0 edge, and load_ff is the charge drawn in the 2 ns up to the next strobe, less that of the same run without the step, over the step. The present cell gives 556 fF at ss_cold. With a 36/0.35 um pair it is 716 fF, with 48/0.35 um 959 fF and with 40/0.5 um 1099 fF, about 57 fF per um2 of input gate whatever the length. A longer pair of the same area thus saves only its overlap, and the input pair's share is tied to its load at about 1.76 mV times (556 fF / C)^0.5. Only the other shares can be cut without load.
+- A third attempt first looked for the cause (schematic, tt). Each pair's share comes from linear sensitivity runs of the comparator_offset deck in plain ngspice with no other mismatch: one device of the pair at a time had its threshold shifted by a 2 mV gate source, its width raised by 1 % and its length by 5 nm, and the shifts were weighted with the kit's mismatch section (threshold 3.9 and 2.2 mV um, mobility 0.5 and 0.33 % um for NMOS and PMOS, and 4 nm of width and 2 nm of length per device, which do not shrink with area). The input pair has 1.77 mV, almost all of it threshold. The PMOS cross pair has 1.52 mV, 1.14 mV of it from length, because at 0.13 um the threshold rolls off steeply with length. The NMOS cross pair has 0.91 mV (0.43 mV from length), the output inverters 0.35 mV and the precharge devices 0.2 mV. Together that is 2.54 mV, and the 2.84 mV of the 30 fixed samples lies within the spread of 30 samples. Runs of 30 samples with the kit's mismatch on one group only (mm_ok=0 on every other device) gave 1.46, 1.42, 0.81, 0.25 and 0.11 mV for the same groups, and below 0.01 mV for the output buffers, the NAND latch, the tail, the strobe buffer and the DACs. So about 1.0 mV lies outside the input pair and the PMOS cross pair.
+- The load on x2 is measured by the comparator_load bench (``signoff sim signoff/suipa.toml comparator_load --corner ss_cold``). Eight comparators with their DACs sit on an ideal x2 source that steps by 20 mV at the ph2_0 edge, and load_ff is the charge drawn in the 2 ns up to the next strobe, less that of the same run without the step, over the step. The first cell gives 556 fF at ss_cold. With a 36/0.35 um pair it is 716 fF, with 48/0.35 um 959 fF and with 40/0.5 um 1099 fF, about 57 fF per um2 of input gate whatever the length. A longer pair of the same area thus saves only its overlap, and the input pair's share is tied to its load at about 1.76 mV times (556 fF / C)^0.5. Only the other shares can be cut without load.
 - Every candidate lengthens the PMOS cross pair against its length mismatch. Those with a larger input pair also widen the NMOS cross pair and the tail, which wins back part of the delay of the larger pair (with the 36/0.35 um pair, a tail of 4/0.13 um gave 1.054 ns and one of 6/0.13 um 1.007 ns). A wider NAND pull-down (3 um) made both edges slower and was dropped.
 
   .. list-table::
@@ -120,7 +120,7 @@ Comparator and bias start-up
        - delay, late step, ss_cold (ns)
        - load on x2, ss_cold (fF)
        - int2_step residue, ss_cold
-     * - 28/0.35, 6/0.5, 4/0.13, 4/0.13 (present)
+     * - 28/0.35, 6/0.5, 4/0.13, 4/0.13 (first cell)
        - 2.84
        - 0.958, 0.958
        - 556
@@ -145,9 +145,14 @@ Comparator and bias start-up
        - 1.036, 1.034
        - 1295
        - 0.204
+     * - 60/0.35, 12/0.5, 6/0.25, 8/0.13 (kept)
+       - 1.96
+       - 1.017, 1.016
+       - 1208
+       - 0.192
 
-  The figures come from ``signoff sim signoff/suipa.toml comparator_offset --corner tt --samples 30``, ``comparator --corner ss_cold``, ``comparator_load --corner ss_cold`` and ``int2_step --corner ss_cold`` on copies of the project with the cell changed (schematic). The present cell's delay is from the crossings run and its residue from the signoff run of e025c22. The residue is the toggle's at 10 mV in every case, and at 1 mV the toggle leaves 0.201 with the 56/0.35 um pair and 0.232 with the 64/0.35 um pair. With the 64/0.35 um pair the second integrator's loop keeps 67.9 deg at tt and 70.6 deg at ff_hot (int2_loop), against 82.1 and 80.7 deg. Beyond 959 fF the residue rose by about 0.01 to 0.013 per 100 fF of load, each candidate also deciding a little later. The 30 fixed samples read 13 to 15 % above the sum of the linear shares wherever both were run (2.84 against 2.54 mV for the present cell, 2.16 against 1.92 mV for the 48/0.35 um pair).
-- No candidate meets both rows. The 64/0.35 um pair reaches 1.86 mV but leaves 0.204 at ss_cold, and the 56/0.35 um pair holds the residue at 0.182 but reads 2.02 mV, so the present cell is kept and comparator_offset_sigma stays open. The 2 mV row can be met once the second integrator settles its toggle with about 0.03 of margin more at ss_cold, for example with a faster op-amp or a comparator that decides sooner, and then the 64/0.35 um sizes above are the starting point.
+  The figures come from ``signoff sim signoff/suipa.toml comparator_offset --corner tt --samples 30``, ``comparator --corner ss_cold``, ``comparator_load --corner ss_cold`` and ``int2_step --corner ss_cold`` on copies of the project with the cell changed (schematic). The first cell's delay is from the crossings run and its residue from the signoff run of e025c22. The residue is the toggle's at 10 mV in every case, and at 1 mV the toggle leaves 0.201 with the 56/0.35 um pair and 0.232 with the 64/0.35 um pair. With the 64/0.35 um pair the second integrator's loop keeps 67.9 deg at tt and 70.6 deg at ff_hot (int2_loop), against 82.1 and 80.7 deg. Beyond 959 fF the residue rose by about 0.01 to 0.013 per 100 fF of load, each candidate also deciding a little later. The 30 fixed samples read 13 to 15 % above the sum of the linear shares wherever both were run (2.84 against 2.54 mV for the first cell, 2.16 against 1.92 mV for the 48/0.35 um pair).
+- The 60/0.35 um pair with the 56/0.35 um candidate's cross pairs and tail meets both rows and is kept: 1.96 mV at tt, 1.017 ns at ss_cold and a residue of 0.192 (0.213 for the toggle at 1 mV). Both margins are small (0.04 mV and 0.008), so a later change that slows the second integrator or the decision must run int2_step at ss_cold again. The comparators now load x2 with 1.21 pF against the 1.0 pF of the plan, and the decision at ss_cold is 1.02 ns against the 0.95 ns design target. int2_step at tt and ff_hot, int2_loop and the modulator rows were not run again with this cell.
 
 Whole modulator
 ~~~~~~~~~~~~~~~

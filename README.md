@@ -66,7 +66,7 @@ Locked rows:
 | int1_ugf | int1_loop.ugf_mhz, four branches on (MHz) | at least 150 | 520 | 376 | 643 | met |
 | int1_pm | int1_loop.pm_deg, three branches on (deg) | at least 60 | 62.0 | 68.7 | 62.1 | met |
 | int2_pm | int2_loop.pm_deg, three branches on (deg) | at least 60 | 82.1 | 86.3 | 80.7 | met |
-| comparator_delay | comparator.delay_ns at 1 mV, worse polarity (ns) | at most 1.2, ss_cold | 0.603 | 0.940 | 0.530 | met |
+| comparator_delay | comparator.delay_ns at 1 mV, worse polarity (ns) | at most 1.2, ss_cold | 0.603 | 1.017 | 0.530 | met |
 | bias_startup | bias_startup.start_us, ramps of 1 and 100 us and a held zero state (us) | at most 5 | 0.037 | 0.032 | 0.032 | met |
 | sndr, sndr_stretch, supply_ripple, model_agreement, published_sndr, published_umax | model figures | | | | | model not built |
 | adder_bench, adder_reset, adder_routed, adder_setup, adder_hold | logic figures | | | | | adder not built |
@@ -81,9 +81,9 @@ Rows of the project's own configuration:
 
 | row | figure | target | tt | ss_cold | ff_hot | status |
 |---|---|---|---|---|---|---|
-| comparator_offset_sigma | comparator_offset.offset_mv, sigma of 30 samples (mV) | at most 2 | 2.84 | | | missed |
+| comparator_offset_sigma | comparator_offset.offset_mv, sigma of 30 samples (mV) | at most 2 | 1.96 | | | met |
 | int1_settling | int1_step.residue at the next strobe, worst sequence (signoff run, clean clone of e025c22) | at most 0.2 | 0.024 | 0.167 | 0.014 | met |
-| int2_settling | int2_step.residue at the next strobe, worst sequence | at most 0.2 | 0.072 | 0.173 | 0.041 | met |
+| int2_settling | int2_step.residue at the next strobe, worst sequence | at most 0.2 | 0.072 | 0.192 | 0.041 | met |
 | int1_departure | int1_step.departure_mv, decisions at 1 and 100 mV (mV) | at most 0.5 | 0.010 | 0.430 | 0.004 | met |
 
 Printed figures without a row:
@@ -100,7 +100,7 @@ Printed figures without a row:
 | bias_startup.startup_pct, start-up branch once started (%) | under 1 | 0.23 | 0.31 | 0.16 |
 | opamp_ac.offset_mv, systematic (mV) | | 2.77 | 4.15 | -1.58 |
 
-The op-amp offset sigma is a figure of a plain ngspice run of 150 seeds of the kit's mismatch section on the opamp_ac operating point, not of signoff: 1.53 mV at tt against a 1.5 mV budget. The comparator offset sigma misses 2 mV, and doubling the input pair to meet it would double the comparators' load on x2, which the second integrator cannot take at ss_cold yet. The second integrator's residue at the strobe shows that the settling budget of the plan leaves no time for the switches, the gate drivers and the shared dac node: at ss_cold its loop alone would leave 0.168, while the packet leaves 0.566. The first integrator's packet misses its expectation at ss_cold because the DAC switch and the CI1 gate in series settle with 0.35 to 0.4 ns on 200 fF. signoff/pending lists every miss with its cause.
+The op-amp offset sigma is a figure of a plain ngspice run of 150 seeds of the kit's mismatch section on the opamp_ac operating point, not of signoff: 1.53 mV at tt against a 1.5 mV budget. The comparator offset sigma meets 2 mV with a 60/0.35 um input pair and longer cross pairs, which load x2 with 1.21 pF and leave the second integrator 0.192 of its toggle at ss_cold. The comparator_offset_sigma and comparator_delay figures and the int2_settling figure at ss_cold are from `signoff sim` runs of that cell (schematic), and the tt and ff_hot figures of those rows were not run again. The second integrator's residue at the strobe shows that the settling budget of the plan leaves no time for the switches, the gate drivers and the shared dac node: at ss_cold its loop alone would leave 0.168, while the packet leaves 0.566. The first integrator's packet misses its expectation at ss_cold because the DAC switch and the CI1 gate in series settle with 0.35 to 0.4 ns on 200 fF. signoff/pending lists every miss with its cause.
 
 ## Set-up
 
