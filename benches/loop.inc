@@ -8,7 +8,11 @@ vrst rsts 0 0
 rrst rsts rst 50
 
 * modulator, both loops open at the outputs
-xloop vin x1 x2 vcm vcmi vrefp vrefn rst rst y0 yb0 y1 yb1 y2 yb2 y3 yb3 y4 yb4 y5 yb5 y6 yb6 y7 yb7 ph1_0 ph1_1 ph1_2 ph1_3 ph1_4 ph1_5 ph1_6 ph1_7 ph2_0 ph2_1 ph2_2 ph2_3 ph2_4 ph2_5 ph2_6 ph2_7 x1 fb1 x2 fb2 vdd 0 suipa_loop
+* the integrators are placed here rather than through suipa_loop, because signoff renames the inner nets of a
+* drawn cell only for an instance at the top of the deck; the loads below follow suipa_loop
+xbias vbp vbn vdd 0 suipa_bias
+xint1 vin x2 vcm vcmi rst dac1_0 dac1_1 dac1_2 dac1_3 dac1_4 dac1_5 dac1_6 dac1_7 ph1_0 ph1_1 ph1_2 ph1_3 ph1_4 ph1_5 ph1_6 ph1_7 ph2_0 ph2_1 ph2_2 ph2_3 ph2_4 ph2_5 ph2_6 ph2_7 x1 fb1 vbp vbn vdd 0 suipa_int1
+xint2 x1 vcm vrefp vrefn vcmi rst dac2_0 dac2_1 dac2_2 dac2_3 dac2_4 dac2_5 dac2_6 dac2_7 ph1_0 ph1_1 ph1_2 ph1_3 ph1_4 ph1_5 ph1_6 ph1_7 ph2_0 ph2_1 ph2_2 ph2_3 ph2_4 ph2_5 ph2_6 ph2_7 x2 fb2 vbp vbn vdd 0 suipa_int2
 xcomp0 x2 vcm ph1_0 y0 yb0 vdd 0 suipa_comparator
 xcomp1 x2 vcm ph1_1 y1 yb1 vdd 0 suipa_comparator
 xcomp2 x2 vcm ph1_2 y2 yb2 vdd 0 suipa_comparator
@@ -17,6 +21,50 @@ xcomp4 x2 vcm ph1_4 y4 yb4 vdd 0 suipa_comparator
 xcomp5 x2 vcm ph1_5 y5 yb5 vdd 0 suipa_comparator
 xcomp6 x2 vcm ph1_6 y6 yb6 vdd 0 suipa_comparator
 xcomp7 x2 vcm ph1_7 y7 yb7 vdd 0 suipa_comparator
+xdac1_0 y0 yb0 vrefp vrefn dac1_0 vdd 0 suipa_dac
+xdac2_0 y0 yb0 vrefp vrefn dac2_0 vdd 0 suipa_dac
+xdac1_1 y1 yb1 vrefp vrefn dac1_1 vdd 0 suipa_dac
+xdac2_1 y1 yb1 vrefp vrefn dac2_1 vdd 0 suipa_dac
+xdac1_2 y2 yb2 vrefp vrefn dac1_2 vdd 0 suipa_dac
+xdac2_2 y2 yb2 vrefp vrefn dac2_2 vdd 0 suipa_dac
+xdac1_3 y3 yb3 vrefp vrefn dac1_3 vdd 0 suipa_dac
+xdac2_3 y3 yb3 vrefp vrefn dac2_3 vdd 0 suipa_dac
+xdac1_4 y4 yb4 vrefp vrefn dac1_4 vdd 0 suipa_dac
+xdac2_4 y4 yb4 vrefp vrefn dac2_4 vdd 0 suipa_dac
+xdac1_5 y5 yb5 vrefp vrefn dac1_5 vdd 0 suipa_dac
+xdac2_5 y5 yb5 vrefp vrefn dac2_5 vdd 0 suipa_dac
+xdac1_6 y6 yb6 vrefp vrefn dac1_6 vdd 0 suipa_dac
+xdac2_6 y6 yb6 vrefp vrefn dac2_6 vdd 0 suipa_dac
+xdac1_7 y7 yb7 vrefp vrefn dac1_7 vdd 0 suipa_dac
+xdac2_7 y7 yb7 vrefp vrefn dac2_7 vdd 0 suipa_dac
+* level decoupling
+* each level carries packet and kick-back charge, so 2 pF beside the blocks settles it through the
+* bench's 20 to 50 ohm within 0.1 ns
+xdecouple_vcm vcm 0 cap_cmim w=36.5u l=36.5u $ 2.0 pF
+xdecouple_vcmi vcmi 0 cap_cmim w=36.5u l=36.5u $ 2.0 pF
+xdecouple_vrefp vrefp 0 cap_cmim w=36.5u l=36.5u $ 2.0 pF
+xdecouple_vrefn vrefn 0 cap_cmim w=36.5u l=36.5u $ 2.0 pF
+
+* est. wire between the blocks
+xwx1 x1 0 cparasitic c=20f
+xwx2 x2 0 cparasitic c=30f
+xwdac1_0 dac1_0 0 cparasitic c=5f
+xwdac1_1 dac1_1 0 cparasitic c=5f
+xwdac1_2 dac1_2 0 cparasitic c=5f
+xwdac1_3 dac1_3 0 cparasitic c=5f
+xwdac1_4 dac1_4 0 cparasitic c=5f
+xwdac1_5 dac1_5 0 cparasitic c=5f
+xwdac1_6 dac1_6 0 cparasitic c=5f
+xwdac1_7 dac1_7 0 cparasitic c=5f
+xwdac2_0 dac2_0 0 cparasitic c=3f
+xwdac2_1 dac2_1 0 cparasitic c=3f
+xwdac2_2 dac2_2 0 cparasitic c=3f
+xwdac2_3 dac2_3 0 cparasitic c=3f
+xwdac2_4 dac2_4 0 cparasitic c=3f
+xwdac2_5 dac2_5 0 cparasitic c=3f
+xwdac2_6 dac2_6 0 cparasitic c=3f
+xwdac2_7 dac2_7 0 cparasitic c=3f
+
 cy0 y0 0 5f
 cy1 y1 0 5f
 cy2 y2 0 5f
@@ -57,63 +105,63 @@ rreset3 xcomp3.reset_n vdd 10k
 * boost capacitor charge
 * a dc solution leaves the boost capacitor of a closed bootstrapped switch floating, so each one
 * holds 0.92 vdd through 1 meg, the share it keeps once the gate load is on
-vboost1_0 boost1_0 xloop.xint1.xb0.xs1.bottom {0.92*vdd}
-rboost1_0 boost1_0 xloop.xint1.xb0.xs1.top 1meg
-vboost1_1 boost1_1 xloop.xint1.xb1.xs1.bottom {0.92*vdd}
-rboost1_1 boost1_1 xloop.xint1.xb1.xs1.top 1meg
-vboost1_2 boost1_2 xloop.xint1.xb2.xs1.bottom {0.92*vdd}
-rboost1_2 boost1_2 xloop.xint1.xb2.xs1.top 1meg
-vboost1_3 boost1_3 xloop.xint1.xb3.xs1.bottom {0.92*vdd}
-rboost1_3 boost1_3 xloop.xint1.xb3.xs1.top 1meg
-vboost1_4 boost1_4 xloop.xint1.xb4.xs1.bottom {0.92*vdd}
-rboost1_4 boost1_4 xloop.xint1.xb4.xs1.top 1meg
-vboost1_5 boost1_5 xloop.xint1.xb5.xs1.bottom {0.92*vdd}
-rboost1_5 boost1_5 xloop.xint1.xb5.xs1.top 1meg
-vboost1_6 boost1_6 xloop.xint1.xb6.xs1.bottom {0.92*vdd}
-rboost1_6 boost1_6 xloop.xint1.xb6.xs1.top 1meg
-vboost1_7 boost1_7 xloop.xint1.xb7.xs1.bottom {0.92*vdd}
-rboost1_7 boost1_7 xloop.xint1.xb7.xs1.top 1meg
-vboost2_0_1 boost2_0_1 xloop.xint2.xb0.xs1.bottom {0.92*vdd}
-rboost2_0_1 boost2_0_1 xloop.xint2.xb0.xs1.top 1meg
-vboost2_0_2 boost2_0_2 xloop.xint2.xb0.xs2.bottom {0.92*vdd}
-rboost2_0_2 boost2_0_2 xloop.xint2.xb0.xs2.top 1meg
-vboost2_1_1 boost2_1_1 xloop.xint2.xb1.xs1.bottom {0.92*vdd}
-rboost2_1_1 boost2_1_1 xloop.xint2.xb1.xs1.top 1meg
-vboost2_1_2 boost2_1_2 xloop.xint2.xb1.xs2.bottom {0.92*vdd}
-rboost2_1_2 boost2_1_2 xloop.xint2.xb1.xs2.top 1meg
-vboost2_2_1 boost2_2_1 xloop.xint2.xb2.xs1.bottom {0.92*vdd}
-rboost2_2_1 boost2_2_1 xloop.xint2.xb2.xs1.top 1meg
-vboost2_2_2 boost2_2_2 xloop.xint2.xb2.xs2.bottom {0.92*vdd}
-rboost2_2_2 boost2_2_2 xloop.xint2.xb2.xs2.top 1meg
-vboost2_3_1 boost2_3_1 xloop.xint2.xb3.xs1.bottom {0.92*vdd}
-rboost2_3_1 boost2_3_1 xloop.xint2.xb3.xs1.top 1meg
-vboost2_3_2 boost2_3_2 xloop.xint2.xb3.xs2.bottom {0.92*vdd}
-rboost2_3_2 boost2_3_2 xloop.xint2.xb3.xs2.top 1meg
-vboost2_4_1 boost2_4_1 xloop.xint2.xb4.xs1.bottom {0.92*vdd}
-rboost2_4_1 boost2_4_1 xloop.xint2.xb4.xs1.top 1meg
-vboost2_4_2 boost2_4_2 xloop.xint2.xb4.xs2.bottom {0.92*vdd}
-rboost2_4_2 boost2_4_2 xloop.xint2.xb4.xs2.top 1meg
-vboost2_5_1 boost2_5_1 xloop.xint2.xb5.xs1.bottom {0.92*vdd}
-rboost2_5_1 boost2_5_1 xloop.xint2.xb5.xs1.top 1meg
-vboost2_5_2 boost2_5_2 xloop.xint2.xb5.xs2.bottom {0.92*vdd}
-rboost2_5_2 boost2_5_2 xloop.xint2.xb5.xs2.top 1meg
-vboost2_6_1 boost2_6_1 xloop.xint2.xb6.xs1.bottom {0.92*vdd}
-rboost2_6_1 boost2_6_1 xloop.xint2.xb6.xs1.top 1meg
-vboost2_6_2 boost2_6_2 xloop.xint2.xb6.xs2.bottom {0.92*vdd}
-rboost2_6_2 boost2_6_2 xloop.xint2.xb6.xs2.top 1meg
-vboost2_7_1 boost2_7_1 xloop.xint2.xb7.xs1.bottom {0.92*vdd}
-rboost2_7_1 boost2_7_1 xloop.xint2.xb7.xs1.top 1meg
-vboost2_7_2 boost2_7_2 xloop.xint2.xb7.xs2.bottom {0.92*vdd}
-rboost2_7_2 boost2_7_2 xloop.xint2.xb7.xs2.top 1meg
+vboost1_0 boost1_0 xint1.xb0.xs1.bottom {0.92*vdd}
+rboost1_0 boost1_0 xint1.xb0.xs1.top 1meg
+vboost1_1 boost1_1 xint1.xb1.xs1.bottom {0.92*vdd}
+rboost1_1 boost1_1 xint1.xb1.xs1.top 1meg
+vboost1_2 boost1_2 xint1.xb2.xs1.bottom {0.92*vdd}
+rboost1_2 boost1_2 xint1.xb2.xs1.top 1meg
+vboost1_3 boost1_3 xint1.xb3.xs1.bottom {0.92*vdd}
+rboost1_3 boost1_3 xint1.xb3.xs1.top 1meg
+vboost1_4 boost1_4 xint1.xb4.xs1.bottom {0.92*vdd}
+rboost1_4 boost1_4 xint1.xb4.xs1.top 1meg
+vboost1_5 boost1_5 xint1.xb5.xs1.bottom {0.92*vdd}
+rboost1_5 boost1_5 xint1.xb5.xs1.top 1meg
+vboost1_6 boost1_6 xint1.xb6.xs1.bottom {0.92*vdd}
+rboost1_6 boost1_6 xint1.xb6.xs1.top 1meg
+vboost1_7 boost1_7 xint1.xb7.xs1.bottom {0.92*vdd}
+rboost1_7 boost1_7 xint1.xb7.xs1.top 1meg
+vboost2_0_1 boost2_0_1 xint2.xb0.xs1.bottom {0.92*vdd}
+rboost2_0_1 boost2_0_1 xint2.xb0.xs1.top 1meg
+vboost2_0_2 boost2_0_2 xint2.xb0.xs2.bottom {0.92*vdd}
+rboost2_0_2 boost2_0_2 xint2.xb0.xs2.top 1meg
+vboost2_1_1 boost2_1_1 xint2.xb1.xs1.bottom {0.92*vdd}
+rboost2_1_1 boost2_1_1 xint2.xb1.xs1.top 1meg
+vboost2_1_2 boost2_1_2 xint2.xb1.xs2.bottom {0.92*vdd}
+rboost2_1_2 boost2_1_2 xint2.xb1.xs2.top 1meg
+vboost2_2_1 boost2_2_1 xint2.xb2.xs1.bottom {0.92*vdd}
+rboost2_2_1 boost2_2_1 xint2.xb2.xs1.top 1meg
+vboost2_2_2 boost2_2_2 xint2.xb2.xs2.bottom {0.92*vdd}
+rboost2_2_2 boost2_2_2 xint2.xb2.xs2.top 1meg
+vboost2_3_1 boost2_3_1 xint2.xb3.xs1.bottom {0.92*vdd}
+rboost2_3_1 boost2_3_1 xint2.xb3.xs1.top 1meg
+vboost2_3_2 boost2_3_2 xint2.xb3.xs2.bottom {0.92*vdd}
+rboost2_3_2 boost2_3_2 xint2.xb3.xs2.top 1meg
+vboost2_4_1 boost2_4_1 xint2.xb4.xs1.bottom {0.92*vdd}
+rboost2_4_1 boost2_4_1 xint2.xb4.xs1.top 1meg
+vboost2_4_2 boost2_4_2 xint2.xb4.xs2.bottom {0.92*vdd}
+rboost2_4_2 boost2_4_2 xint2.xb4.xs2.top 1meg
+vboost2_5_1 boost2_5_1 xint2.xb5.xs1.bottom {0.92*vdd}
+rboost2_5_1 boost2_5_1 xint2.xb5.xs1.top 1meg
+vboost2_5_2 boost2_5_2 xint2.xb5.xs2.bottom {0.92*vdd}
+rboost2_5_2 boost2_5_2 xint2.xb5.xs2.top 1meg
+vboost2_6_1 boost2_6_1 xint2.xb6.xs1.bottom {0.92*vdd}
+rboost2_6_1 boost2_6_1 xint2.xb6.xs1.top 1meg
+vboost2_6_2 boost2_6_2 xint2.xb6.xs2.bottom {0.92*vdd}
+rboost2_6_2 boost2_6_2 xint2.xb6.xs2.top 1meg
+vboost2_7_1 boost2_7_1 xint2.xb7.xs1.bottom {0.92*vdd}
+rboost2_7_1 boost2_7_1 xint2.xb7.xs1.top 1meg
+vboost2_7_2 boost2_7_2 xint2.xb7.xs2.bottom {0.92*vdd}
+rboost2_7_2 boost2_7_2 xint2.xb7.xs2.top 1meg
 
 * dc holds
 * capacitive feedback leaves each virtual ground without a dc path, so 1 meg from the output side holds
 * x1 at 0.6 V and x2 at 0.65 V, clear of the comparator threshold; the hold corner near 0.1 MHz lies
 * three decades below the crossover
 vhold1 fb1 hold1 0.3
-rhold1 hold1 xloop.xint1.vg 1meg
+rhold1 hold1 xint1.vg 1meg
 vhold2 fb2 hold2 0.35
-rhold2 hold2 xloop.xint2.vg 1meg
+rhold2 hold2 xint2.vg 1meg
 
 
 .control

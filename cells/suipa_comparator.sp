@@ -8,21 +8,19 @@ xstrobe_p strobe ph vdd vdd sg13_lv_pmos w=3u l=0.13u ng=2
 xstrobe_n strobe ph vss vss sg13_lv_nmos w=1u l=0.13u ng=1
 
 * strongarm
-* l 0.13 for a fast strobe, w 8 wins back part of the delay that the larger input pair adds
-xtail tail strobe vss vss sg13_lv_nmos w=8u l=0.13u ng=2
-* w l 21 um2 for a 1.2 mV threshold share. x2 sees about 57 fF per um2 of this pair's gate
-* for the eight comparators whatever its length, so the length stays at 0.35
-xinput_p sense_p inp tail vss sg13_lv_nmos w=60u l=0.35u ng=4
-xinput_m sense_m inm tail vss sg13_lv_nmos w=60u l=0.35u ng=4
+* gm/id 3 at vgs vdd, about 1 ma peak at ss_cold, l 0.13 for a fast strobe
+xtail tail strobe vss vss sg13_lv_nmos w=4u l=0.13u ng=2
+* gm/id 8.7 at 0.6 v ss_cold (vth 0.38 v), w l 9.8 um2 for 1.8 mV pair offset
+xinput_p sense_p inp tail vss sg13_lv_nmos w=28u l=0.35u ng=4
+xinput_m sense_m inm tail vss sg13_lv_nmos w=28u l=0.35u ng=4
 * vtn + vtp is close to vdd at ss_cold, so the latch sits near threshold at its metastable
 * point. l 0.5 (vth 0.36 v against 0.50 v at l 0.13) gives tau 80 ps instead of 132 ps,
-* and w l 6 um2 keeps this pair's share of the offset near 0.9 mV
-xcross_np set_n reset_n sense_p vss sg13_lv_nmos w=12u l=0.5u ng=2
-xcross_nm reset_n set_n sense_m vss sg13_lv_nmos w=12u l=0.5u ng=2
-* the kit's 2 nm length mismatch does not shrink with area, and at l 0.13 the threshold roll-off
-* turned it into 1.1 mV of offset. l 0.25 cuts that share, w 6 keeps the regeneration fast
-xcross_pp set_n reset_n vdd vdd sg13_lv_pmos w=6u l=0.25u ng=1
-xcross_pm reset_n set_n vdd vdd sg13_lv_pmos w=6u l=0.25u ng=1
+* and w l 3 um2 keeps this pair's share of the offset near 1 mV
+xcross_np set_n reset_n sense_p vss sg13_lv_nmos w=6u l=0.5u ng=2
+xcross_nm reset_n set_n sense_m vss sg13_lv_nmos w=6u l=0.5u ng=2
+* gm/id 20 at the metastable point, l 0.13 for ft, w 4 holds the common-mode dip above 0.4 vdd
+xcross_pp set_n reset_n vdd vdd sg13_lv_pmos w=4u l=0.13u ng=1
+xcross_pm reset_n set_n vdd vdd sg13_lv_pmos w=4u l=0.13u ng=1
 * precharge, small since the reset lasts 8.75 ns
 xprecharge_1 set_n strobe vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1
 xprecharge_2 reset_n strobe vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1

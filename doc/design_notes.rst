@@ -149,14 +149,14 @@ Comparator and bias start-up
        - 1.036, 1.034
        - 1295
        - 0.204
-     * - 60/0.35, 12/0.5, 6/0.25, 8/0.13 (kept)
+     * - 60/0.35, 12/0.5, 6/0.25, 8/0.13 (not kept)
        - 1.96
        - 1.017, 1.016
        - 1208
        - 0.192
 
   The figures come from ``signoff sim signoff/suipa.toml comparator_offset --corner tt --samples 30``, ``comparator --corner ss_cold``, ``comparator_load --corner ss_cold`` and ``int2_step --corner ss_cold`` on copies of the project with the cell changed (schematic). The first cell's delay is from the crossings run and its residue from the signoff run of e025c22. The residue is the toggle's at 10 mV in every case, and at 1 mV the toggle leaves 0.201 with the 56/0.35 um pair and 0.232 with the 64/0.35 um pair. With the 64/0.35 um pair the second integrator's loop keeps 67.9 deg at tt and 70.6 deg at ff_hot (int2_loop), against 82.1 and 80.7 deg. Beyond 959 fF the residue rose by about 0.01 to 0.013 per 100 fF of load, each candidate also deciding a little later. The 30 fixed samples read 13 to 15 % above the sum of the linear shares wherever both were run (2.84 against 2.54 mV for the first cell, 2.16 against 1.92 mV for the 48/0.35 um pair).
-- The 60/0.35 um pair with the 56/0.35 um candidate's cross pairs and tail meets both rows and is kept: 1.96 mV at tt, 1.017 ns at ss_cold and a residue of 0.192 (0.213 for the toggle at 1 mV). Both margins are small (0.04 mV and 0.008), so a later change that slows the second integrator or the decision must run int2_step at ss_cold again. The comparators now load x2 with 1.21 pF against the 1.0 pF of the plan, and the decision at ss_cold is 1.02 ns against the 0.95 ns design target. int2_step at tt and ff_hot, int2_loop and the modulator rows were not run again with this cell.
+- The 60/0.35 um pair with the 56/0.35 um candidate's cross pairs and tail met both comparator rows on the schematic (1.96 mV at tt, 1.017 ns at ss_cold, int2 residue 0.192 with the schematic op-amp and switch), but it was not kept. With the drawn first integrator, op-amp and switch simulated from extraction, it cut int1's loop margin with three branches on from 63.3 to 53.5 deg at tt (``signoff sim signoff/suipa.toml int1_loop --corner tt``, extracted, and the same deck with the earlier comparator), against the locked 60 deg, and the extracted second integrator already misses its settling row at ss_cold. The cell keeps the 28/0.35 um pair, and comparator_offset_sigma stays open after three recorded attempts with a best of 1.96 mV.
 
 Whole modulator
 ~~~~~~~~~~~~~~~

@@ -67,7 +67,7 @@ Locked rows:
 | int1_ugf | int1_loop.ugf_mhz, four branches on (MHz) | at least 150 | 520 | 376 | 643 | met |
 | int1_pm | int1_loop.pm_deg, three branches on (deg) | at least 60 | 62.0 | 68.7 | 62.1 | met |
 | int2_pm | int2_loop.pm_deg, three branches on (deg) | at least 60 | 82.1 | 86.3 | 80.7 | met |
-| comparator_delay | comparator.delay_ns at 1 mV, worse polarity (ns) | at most 1.2, ss_cold | 0.603 | 1.017 | 0.530 | met |
+| comparator_delay | comparator.delay_ns at 1 mV, worse polarity (ns) | at most 1.2, ss_cold | 0.603 | 0.958 | 0.530 | met |
 | bias_startup | bias_startup.start_us, ramps of 1 and 100 us and a held zero state (us) | at most 5 | 0.037 | 0.032 | 0.032 | met |
 | sndr, sndr_stretch, supply_ripple, model_agreement, published_sndr, published_umax | model figures | | | | | model not built |
 | adder_bench, adder_reset, adder_routed, adder_setup, adder_hold | logic figures | | | | | adder not built |
@@ -82,7 +82,7 @@ Rows of the project's own configuration:
 
 | row | figure | target | tt | ss_cold | ff_hot | status |
 |---|---|---|---|---|---|---|
-| comparator_offset_sigma | comparator_offset.offset_mv, sigma of 30 samples (mV) | at most 2 | 1.96 | | | met |
+| comparator_offset_sigma | comparator_offset.offset_mv, sigma of 30 samples (mV) | at most 2 | 2.84 | | | missed, three attempts in the design notes |
 | int1_settling | int1_step.residue at the next strobe, worst sequence (signoff run, clean clone of e025c22) | at most 0.2 | 0.024 | 0.167 | 0.014 | met |
 | int2_settling | int2_step.residue at the next strobe, worst sequence | at most 0.2 | 0.072 | 0.192 | 0.041 | met |
 | int1_departure | int1_step.departure_mv, decisions at 1 and 100 mV (mV) | at most 0.5 | 0.010 | 0.430 | 0.004 | met |
