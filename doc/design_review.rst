@@ -143,13 +143,13 @@ Findings of the first-release review
      - major
      - At least 2 dB of gain margin at every corner and crossing; room in int1's margin for the extraction.
      - opamp_ac and int1_loop at the crossings (make crossings); int1_ac on the extracted netlist.
-     - open: the kept op-amp has 50.05 dB at the crossing, and the extracted int1 reads 58.1 deg at tt and ff_hot
+     - open: the kept op-amp has 50.05 dB at the crossing; with Cc 0.36 pF and 1.33 kohm the extracted int1 reads 61.9 to 69.2 deg (int1_ac)
    * - DR20
      - If the isolated p-well of the bootstrapped NMOS can't be extracted as its own net, the drawn int1 fails LVS late.
      - major
      - One device drawn, checked and extracted first; else the body goes to vss.
      - layout/trial/pwell.toml (DRC and LVS of one device); DRC and LVS of int1.
-     - done: DRC clean and the body extracts as its own net; int1 is DRC clean, and its LVS matches against the cells less their wire loads
+     - done: DRC clean and the body extracts as its own net; the drawn cells have lost their wire loads, and int1, the op-amp and the switch are DRC clean and match in LVS
    * - DR21
      - int2_step reached its operating point only through ngspice's transient fallback, so its latches may start metastable.
      - minor
@@ -161,7 +161,7 @@ Findings of the first-release review
      - major
      - Two suipa_dac a path, one for CI1 and one for the CI3 halves, driven by the same latch; the toggle residue printed at 1 mV as well as judged at 10 mV.
      - int2_settling; int2_loop's ugf_mhz; comparator (dac1_ns, dac2_ns).
-     - open: int2's loop is still at 227 MHz at ss_cold against 270 to 290 MHz
+     - open: with the op-amp and switch extracted, int2's loop is at 189 MHz at ss_cold against 270 to 290 MHz, and int2_step misses at ss_cold
    * - DR23
      - With only the ph1-to-ph2 gap shortened, a cycle has 24 edge instants and a run grows past the 50 min bound.
      - major
