@@ -30,4 +30,11 @@ xm13 control gate bottom bottom sg13_lv_nmos w=0.3u l=0.13u ng=1 $ minimum, take
 xm14 gate vdd middle middle sg13_lv_nmos w=0.5u l=0.13u ng=1 $ cascode, isolated p-well; gate load off within one fo4 delay
 xm15 middle phb vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 $ same as the cascode
 xm16 middle phb vdd vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 $ minimum, lifts middle so that xm14 holds at most vin across
+
+* est. wire and isolated wells
+xw1 gate vss cparasitic c=1f
+xw2 top vss cparasitic c=1f
+xw3 body vss cparasitic c=1f
+xw4 bottom vss cparasitic c=2f
+xw5 middle vss cparasitic c=0.5f
 .ends suipa_bootswitch

@@ -41,4 +41,9 @@ xm23 right right1 vcmi vss sg13_lv_nmos w=5u l=0.18u ng=1 $ ron w 2.54k ohm um a
 xm24 right left1b right vss sg13_lv_nmos w=2.5u l=0.18u ng=1 $ dummy, half of xm23
 xm25 right right2 vg vss sg13_lv_nmos w=5u l=0.18u ng=1 $ ron w 2.54k ohm um at 0.3 V, ss_cold, l 0.18 best (ron table)
 xm26 right left2b right vss sg13_lv_nmos w=2.5u l=0.18u ng=1 $ dummy, half of xm25
+
+* est. wire and bottom plates
+xw1 left vss cparasitic c=6f
+xw2 right vss cparasitic c=3f
+xw3 gleft vss cparasitic c=1f
 .ends suipa_branch1

@@ -19,4 +19,8 @@ xb4 vin dac4 x2 vcm vcmi vg ph1_4 ph2_4 vdd vss suipa_branch1
 xb5 vin dac5 x2 vcm vcmi vg ph1_5 ph2_5 vdd vss suipa_branch1
 xb6 vin dac6 x2 vcm vcmi vg ph1_6 ph2_6 vdd vss suipa_branch1
 xb7 vin dac7 x2 vcm vcmi vg ph1_7 ph2_7 vdd vss suipa_branch1
+
+* est. wire
+xw1 vg vss cparasitic c=10f
+xw2 fb1 vss cparasitic c=10f
 .ends suipa_int1

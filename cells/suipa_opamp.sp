@@ -16,6 +16,12 @@ xm5 out vbn drive vss sg13_lv_nmos w=40u l=0.13u ng=20 $ cascode for gain, gm/id
 xm7 out vbp vdd vdd sg13_lv_pmos w=96u l=0.35u ng=120 $ 120 bias fingers, 750 ua at tt
 
 * miller compensation
-xrz first zero vss rppd w=2u l=10u b=0 $ 1.33 kohm, zero in the left half plane near the loop crossover; a longer one lifts the crossover and costs margin
-xcc zero out cap_cmim w=15.5u l=15.5u $ 0.36 pf, so that the drawn int1 loop keeps 60 deg at ff_hot (int1_loop, extracted)
+xrz first zero vss rppd w=2u l=9u b=0 $ 1.2 kohm, zero in the left half plane near the loop crossover
+xcc zero out cap_cmim w=14.1u l=14.1u $ 0.3 pf for 500 mhz gbw at ss_cold
+
+* est. wire
+xw1 out vss cparasitic c=5f
+xw2 first vss cparasitic c=2f
+xw3 tail vss cparasitic c=2f
+
 .ends suipa_opamp

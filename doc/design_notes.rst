@@ -71,7 +71,6 @@ The figures below are schematic. Offset, gain and PSRR come from ``signoff sim s
 - The switch-charge share of the DC error is printed by int1_charge (``signoff sim signoff/suipa.toml int1_charge --corner C``, schematic, about 3 min a corner). int1 runs with every path clocked, vin and the dac nodes at vcm, x2 held at vcm and the second integrator in reset as load. It powers on from zero with uic, one cycle of vin at 0.9 V lifts x1 to mid-scale, and the drift of x1 over five cycles gives the error per packet referred to vin. The op-amp offset is v(vg) - v(vcmi) 1.95 ns after each rising edge in the same run. The share is 0.21 mV at tt (error 0.42 mV, offset 0.21 mV) and 1.35 mV at ss_cold (error 1.93 mV, offset 0.58 mV), within the 2 mV budget, but -4.00 mV at ff_hot (error -4.16 mV, offset -0.16 mV). The same deck at ff and 27 C gives 0.34 mV, and a reset switch of 0.15/0.5 um changes ff_hot only to -3.80 mV, so the ff_hot share is not charge injection of the switches. The same ff_hot deck with the first-release op-amp and bias reads an error of -0.91 mV, an offset of -1.59 mV and a share of +0.69 mV, so the -4 mV comes with the stacked-mirror op-amp (its input current at 125 C or its settling at ff_hot, with the vg samples spread over 2.4 mV), not with the switches. These figures were run with the stacked-mirror op-amp except where stated.
 - With the first-release op-amp, which the cells now hold, int1_charge reads an error of 4.45 mV, an offset of 2.95 mV and a share of 1.49 mV at tt, and 6.19, 4.06 and 2.13 mV at ss_cold, so the share is over the 2 mV budget at ss_cold. The share differs between the two op-amps (0.21 against 1.49 mV at tt), so it holds the op-amp's finite gain and unsettled residue as well as switch charge, and the bench can't yet tell them apart.
 - Because that op-amp adds about 3 mV to the DC error at ff_hot, lowers the int1 margin to 60.1 deg and slows int2, it is not kept, and the cells hold the first-release op-amp and bias. Its sizes were: tail 89.6/0.75 um (56 fingers), pair 80/0.35 um, each mirror side four 40/0.25 um devices in series, driver 72/0.25 um, cascode 96/0.25 um, xm7 281.6/0.75 um (176 fingers), 0.95 kohm and 0.38 pF, with the bias PMOS at 12.8/0.75 um (xmp1, xmp2) and 6.4/0.75 um (xmp3) and the replica cascode xmn3 at 4.8/0.25 um and xmn4 at 0.35/0.25 um. The opamp_offset and opamp_offset_sigma rows are therefore not met.
-- Drawn, the op-amp needs more compensation: Cc rose from 0.3 to 0.36 pF and the nulling resistor from 1.2 to 1.33 kohm, for the int1 margin (section Layout). The gain is unchanged at 58.7, 59.6 and 52.2 dB (tt, ss_cold, ff_hot) and 50.05 dB at ff_hot and 1.08 V, still 1.95 dB short of the 2 dB margin (``signoff sim signoff/suipa.toml opamp_ac --corner C --samples 0``, and ``--corner ff_hot --at vdd=1.08``, extracted op-amp). The second integrator's loop at ss_cold falls from 205.9 to 189.2 MHz with 90.3 deg (int2_loop, extracted op-amp), and from 227 MHz on the schematic.
 
 Loop benches
 ~~~~~~~~~~~~
@@ -102,8 +101,6 @@ Switches and integrators
 - With the retimed DAC cell in both integrators, the second integrator left 0.259 of the toggle at 10 mV (0.283 at 1 mV) and 0.187 of the state packet at ss_cold (int2_step), against 0.2, and 0.069 at tt. The retimed DAC cell adds its gated latch to the int2 path as well, so dac2 comes within 8 mV of its level 1.51 ns after the strobe at ss_cold against 1.46 ns before, although its switches are twice as wide. Driving both switch gates from the latch output with skewed drivers saved about 50 ps on the rising edge but left the falling edge 20 ps make-before-break at ss_cold, so it was not kept. The row waits for the faster op-amp.
 - The retimed DAC grew from 8 to 32 devices, and sixteen of them added 384 devices to every modulator run. The second integrator's DACs, whose enable was tied high, went back to the first-release cell, which saved 192 devices. The first signoff run with the retimed DAC in the first integrator then stopped in a modulator_dc mismatch sample at tt with a timestep too small at 595.6 ns on node vrefp, about 0.6 ns after ph2_2 rose, which is when path 2's enable comes at tt. The likely cause, not yet simulated on its own, is a decision that lands after the enable: the comparator's NAND latch holds q and qb both high for a moment, both gating NANDs pull low, and the gated latch is set and reset at once while the doubled reference switches both conduct. Both integrators therefore keep the first-release suipa_dac (8/0.13 um PMOS, 4/0.13 um NMOS, no retiming), and the int1_departure row is open. A retimed DAC needs a gate that takes only a complete decision, and it must run in the whole modulator under mismatch before it is kept.
 - With the first-release DAC in both integrators, signoff run in .ci/run from a clean clone of e025c22 (schematic) gives residues of 0.024, 0.167 and 0.014 for int1 and 0.072, 0.173 and 0.041 for int2 (tt, ss_cold, ff_hot), and a departure of 0.010, 0.430 and 0.004 mV, so int1_settling, int2_settling and int1_departure are met at every corner. The DAC that follows the decision at once starts the toggle early enough at ss_cold, and the 0.15 design target is missed only at ss_cold.
-- Simulated from their extraction, both integrators miss their settling at ss_cold. int1_step reads 0.440 (0.429 for the state packet, 0.440 for the toggle) and int2_step 0.615 (state packet) and 0.280 (toggle), against 0.167 and 0.173 on the schematic (``signoff sim signoff/suipa.toml int1_step --corner ss_cold`` and ``int2_step``, extracted int1, op-amp and switch, Cc 0.36 pF). With Cc still 0.3 pF, int2_step read 0.614 and 0.245. With only int1 extracted it read 0.213 (state 0.166), and with only the op-amp and switch extracted 0.578 (state) and 0.197 (toggle), from copies of ``signoff/suipa.toml`` with the other layout keys left empty. The slow state packet of int2 therefore comes from the drawn bootstrapped switch. Its gate node carries 13 fF of wiring against the 1 fF estimated, 4.4 fF of it to phb, which swings the other way, and the control node 18 fF, so the 80 fF boost capacitor lifts the gate less. int1_step at tt reads 0.086 against 0.024 on the schematic. The switch drawing or its boost capacitor has to change before the settling rows can be met with the drawn cells.
-- Scratch runs of the extracted int2_step netlist at ss_cold (plain ngspice on the run folder of ``signoff sim signoff/suipa.toml int2_step --corner ss_cold``, devices edited in every switch, junction areas left as drawn) bound the fix. A boost capacitor of about 137 fF (cmim 9.5 by 9.5 um) in place of 80 fF gave 0.460 of the state packet, and with it xm12 and xm13 at 0.9 um and xm10 at 2 um gave 0.375, while the wider drivers alone gave 0.605. The boost level is the larger part, and neither reaches 0.2, so the switch's gate and control wiring has to be drawn shorter and away from phb as well.
 
 Comparator and bias start-up
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -188,7 +185,7 @@ Each cell is one row of devices, diffusion up, over horizontal Metal3 tracks, on
      - size (um)
      - devices
    * - suipa_int1
-     - 289 x 262 (75,677 um2)
+     - 289 x 260 (75,272 um2)
      - 372
    * - suipa_branch1 (with its own CI1)
      - 3,736 um2
@@ -197,7 +194,7 @@ Each cell is one row of devices, diffusion up, over horizontal Metal3 tracks, on
      - 57 x 24
      - 17
    * - suipa_opamp
-     - 256 x 41, one row
+     - 255 x 39, one row
      - 10
    * - suipa_ci_array
      - 147 x 71
@@ -232,11 +229,9 @@ The commands were ``signoff run layout/trial/pwell.toml --only drc,lvs`` and ``s
 Checks
 ~~~~~~
 
-The drawn cells (suipa_int1, suipa_branch1, suipa_bootswitch and suipa_opamp) carry no estimated wire loads, since their wiring comes from the extraction and LVS refuses a cparasitic instance as an ideal element. ``signoff run signoff/int1.toml --only drc,lvs`` finds no DRC violation and matches suipa_int1, suipa_opamp and suipa_bootswitch. ``make layout-trial`` still runs the same checks on every drawn cell (``layout/trial/cells.toml``) from copies of the cells less any wire load.
+``make layout-trial`` runs the kit's DRC and LVS on every drawn cell against the schematic cells less their estimated wire loads (``layout/trial/cells.toml``). Every cell is free of DRC violations and matches. LVS refuses the schematic cells as they are, with "the schematic holds ideal elements, which can't be drawn", because it takes each cparasitic instance for an ideal element, while the extraction for simulation goes ahead. ``signoff/int1.toml`` therefore fails its LVS until the wire loads leave the drawn cells.
 
-Both configurations simulate a drawn cell from its extraction wherever a bench uses it. suipa_int1 is a listed cell with its own layout, so a bench that instantiates it gets its flat extracted netlist, in which the op-amp, the reset switch and the bootstrapped switches are the ones drawn inside the integrator. The deck's own definition of suipa_int1 is dropped with everything it instantiates, so the separate layouts of suipa_opamp and suipa_bootswitch never replace parts of it. They serve where those cells are instantiated outside the drawn integrator, in suipa_int2 and suipa_branch2 and in the opamp_ac bench. Both layouts are drawn by the same functions of the script, so the op-amp inside int1 and the one in int2 are the same drawing. A run prints which blocks still come from their schematics (now suipa_bias, suipa_comparator and suipa_dac).
-
-The loop of the extracted first integrator inside the modulator gives the figures below, with the second integrator's op-amp and switches also extracted. They come from ``signoff sim signoff/suipa.toml int1_loop --corner CORNER`` (extracted), and ``signoff sim signoff/int1.toml int1_ac --corner CORNER`` runs the same netlist. The schematic figures are in the README.
+The loop of the extracted first integrator inside the modulator (int1_ac, the int1_loop deck, ``signoff sim signoff/int1.toml int1_ac --corner CORNER``, int1 extracted and the other blocks from their schematics) gives the figures below, against the schematic's in the README.
 
 .. list-table::
    :header-rows: 1
@@ -244,21 +239,21 @@ The loop of the extracted first integrator inside the modulator gives the figure
    * - corner
      - ugf_mhz, four branches
      - pm_deg, three branches
-     - with 0.3 pF and 1.2 kohm
+     - schematic
    * - tt
-     - 382.6
-     - 63.0
-     - 373.0, 56.7
+     - 380.6
+     - 58.1
+     - 520, 62.0
    * - ss_cold
-     - 277.0
-     - 69.2
-     - 277.6, 61.7
+     - 290.1
+     - 63.3
+     - 376, 68.7
    * - ff_hot
-     - 457.6
-     - 61.9
-     - 445.8, 56.3
+     - 481.3
+     - 58.1
+     - 643, 62.1
 
-The crossover lies below the schematic's because the drawn virtual ground carries about 355 fF of wiring and each right plate 70 to 110 fF. With only int1 drawn and the rest of the bench from the schematics, the first drawing read 380.6, 290.1 and 481.3 MHz with 58.1, 63.3 and 58.1 deg. Extracting the second integrator's op-amp as well took about 1.5 deg more at tt and ff_hot.
+The crossover falls because the drawn virtual ground carries about 355 fF of wiring and each right plate 70 to 110 fF. The phase margin misses 60 deg at tt and ff_hot, and the row stays open.
 
 - The first trial of the isolated well failed the kit's rule nmosi.b, which asks 1.24 um of nBuLay around any active area in an isolated p-well. The isolbox's nBuLay reaches only 0.65 um past the inner edge of its ring, so every device and tap inside keeps 0.65 um from the ring. The planted layout fault undoes this.
 - The PCell transistor has its gate poly only as wide as the channel. A contact on it failed Cnt.g and a 0.26 um square of Metal1 failed M1.d, so the gate bar is 0.3 um of poly and its Metal1 is 0.36 um long.
@@ -266,7 +261,3 @@ The crossover lies below the schematic's because the drawn virtual ground carrie
 - The ties in the middle of a PMOS group lay under a pSD drawn over the whole group, so they became p+ and LU.a failed. pSD is now drawn between two ties only.
 - The first array routed the right and left plates in neighbouring tracks and lanes, and the extracted wiring between the plates of a path ranged from 11.0 to 12.2 fF. Separate groups of tracks and lanes brought it within 0.02 fF in the array. At the level above, the lanes of the two plates ran closer than Magic's 8 um coupling halo and the branch wires of the two plates lay side by side for lengths that grew with the path number, which gave a spread of 0.15 fF. The two lane groups are now 9 um apart, and every left-plate wire runs on to the last left lane.
 - The first drawn op-amp gave 52.2 deg at tt. Removing the wiring capacitance of the op-amp's inner nodes from the extracted netlist brought 60.3 deg, and that of the mirror and tail nodes alone 57.2 deg. The inner nodes now take the first tracks, so that source and drain drops run side by side only briefly, supplies sit between the inner tracks, the input pair is drawn as two-finger units with shared drains, and the output is labelled where its track starts instead of running to the edge. This gave 58.1 deg.
-- Removing the estimated wire loads from the drawn cells and extracting the second integrator's op-amp too lowered the margin to 56.7, 61.7 and 56.3 deg (table above, right column). Each step below is extracted. Scratch steps are plain ngspice runs of the int1_loop deck and netlist that ``signoff sim signoff/suipa.toml int1_loop --corner CORNER --out DIR`` leaves in DIR, with one value of the extracted netlist changed.
-- A longer nulling resistor moves the zero down and lifts the crossover into the higher poles: 1.6 kohm (rppd 2/12 um) gave 438.9 MHz and 53.5 deg at tt, and 0.93 kohm (2/7 um) gave 338.7 MHz and 55.4 deg (scratch). 1.2 kohm lies near the best margin, and the resistor alone can't reach 60 deg.
-- The wiring of each inner node costs margin at tt: without the extracted capacitance of the first-stage output the margin is 59.2 deg, of the mirror 58.3 deg and of the tail 57.6 deg, against 56.7 deg (scratch). A second stage one third wider gave only 57.9 deg. A mirror of the same W/L at L 0.5 um gave 61.1 deg at an unchanged crossover, but it raises the random offset and lowers the gain, which both already miss their aims, so it was not taken.
-- Cc sets the margin most strongly. With 1.2 kohm, 0.34 pF gave 61.4 deg at tt and 60.7 deg at ff_hot, and 0.36 pF gave 64.0, 69.2 and 63.1 deg (tt, ss_cold, ff_hot) (scratch). The cost falls on the second integrator, whose loop at ss_cold drops from 205.9 MHz to 181 MHz at 0.36 pF. Cc is now 0.36 pF (cmim 15.5 by 15.5 um) with 1.33 kohm (rppd 2/10 um), which keeps 189.2 MHz for int2 at ss_cold and gives the table above. int2_loop reads 189.2 MHz and 90.3 deg at ss_cold (``signoff sim signoff/suipa.toml int2_loop --corner ss_cold``, extracted op-amp and switches).

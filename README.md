@@ -52,7 +52,7 @@ The bench supplies vcm = 0.6 V and vcmi = 0.3 V through 50 ohm, vrefp = 1.0 V an
 
 ## Results
 
-Every figure below was printed by `signoff sim signoff/suipa.toml BENCH --corner CORNER` on the schematic (first-cut transistors with estimated wire loads), with the cells of this release unless a note says otherwise. The configuration now simulates the first integrator, the op-amp and the bootstrapped switch from their extraction, so these schematic figures are those of the cells before they were drawn; the extracted figures are in the design notes (sections Op-amp and bias, and Layout). From the extraction, int1_settling and int2_settling are missed at ss_cold (0.440 and 0.615), which the design notes trace to the drawn bootstrapped switch. The model does not exist yet, so no figure here is from the model, and the extracted figures of the drawn first integrator are in the design notes. `make test` runs every row again through `signoff run`.
+Every figure below was printed by `signoff sim signoff/suipa.toml BENCH --corner CORNER` on the schematic (first-cut transistors with estimated wire loads), with the cells of this release unless a note says otherwise. The model does not exist yet, so no figure here is from the model, and the extracted figures of the drawn first integrator are in the design notes. `make test` runs every row again through `signoff run`.
 
 Locked rows:
 
@@ -114,7 +114,7 @@ make layout-trial   # DRC and LVS of every drawn cell against the schematic cell
 make test           # unit tests, signoff run on each configuration, the pending list (about an hour on 8 cores)
 ```
 
-The drawn first integrator has its own configuration, `signoff/int1.toml`, whose rows run on its extracted netlist. Every bench of `signoff/suipa.toml` runs the extracted first integrator, and the op-amp and bootstrapped switch from their own layouts wherever they are used outside it. Its layout, checks and extracted figures are described in the design notes (section Layout).
+The drawn first integrator has its own configuration, `signoff/int1.toml`, whose rows run on its extracted netlist. Its layout, checks and extracted figures are described in the design notes (section Layout).
 
 `.ci/run` installs what the tests use and runs `make test`. `make tables` rebuilds the gm/ID and delay tables. `tools/plot_modulator.py RUN_FOLDER` draws doc/modulator_dc.png from a modulator_dc run folder (it needs matplotlib).
 
@@ -130,7 +130,7 @@ The drawn first integrator has its own configuration, `signoff/int1.toml`, whose
 | 0.5 ns gaps, two DACs a path | two to three other runs | ss_cold | 189.5 s | 50.5 min |
 | 0.5 ns gaps, two DACs a path | two to three other runs | ff_hot | 198.1 s | 52.8 min |
 
-The first-release deck was run again beside the new one on the same machine, since the machine's speed had moved between the two releases. The new phases keep 16 edge instants a cycle, and the new deck costs 2 % more than the first release's, which is the eight added DACs. One whole modulator_dc run with the new phases took 40 min of wall time at tt (`signoff sim signoff/suipa.toml modulator_dc --corner tt --at u_dc=0.5`, started 13:02 and ended 13:42 with two to five other runs on the machine). This is over the plan's 25 min budget and under its 50 min bound, with no device cut, and modulator_cpu_time stays on the pending list. The configuration sets patience = 2, so a run can take up to 100 min of wall time under the load of CI. With the extracted first integrator, op-amp and switch, one int1_step run at tt took 13 min 39 s of wall time against 11 min 4 s from the schematics, and one int1_loop run at tt 44 s against 28 s (`signoff sim signoff/suipa.toml BENCH --corner tt`, one or two other runs on the machine), so a modulator bench is about a quarter slower.
+The first-release deck was run again beside the new one on the same machine, since the machine's speed had moved between the two releases. The new phases keep 16 edge instants a cycle, and the new deck costs 2 % more than the first release's, which is the eight added DACs. One whole modulator_dc run with the new phases took 40 min of wall time at tt (`signoff sim signoff/suipa.toml modulator_dc --corner tt --at u_dc=0.5`, started 13:02 and ended 13:42 with two to five other runs on the machine). This is over the plan's 25 min budget and under its 50 min bound, with no device cut, and modulator_cpu_time stays on the pending list. The configuration sets patience = 2, so a run can take up to 100 min of wall time under the load of CI. The drawn first integrator is not yet used by the modulator benches, so no run with the extracted int1 has been timed.
 
 ## Documents
 
