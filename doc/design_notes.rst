@@ -261,3 +261,14 @@ The crossover falls because the drawn virtual ground carries about 355 fF of wir
 - The ties in the middle of a PMOS group lay under a pSD drawn over the whole group, so they became p+ and LU.a failed. pSD is now drawn between two ties only.
 - The first array routed the right and left plates in neighbouring tracks and lanes, and the extracted wiring between the plates of a path ranged from 11.0 to 12.2 fF. Separate groups of tracks and lanes brought it within 0.02 fF in the array. At the level above, the lanes of the two plates ran closer than Magic's 8 um coupling halo and the branch wires of the two plates lay side by side for lengths that grew with the path number, which gave a spread of 0.15 fF. The two lane groups are now 9 um apart, and every left-plate wire runs on to the last left lane.
 - The first drawn op-amp gave 52.2 deg at tt. Removing the wiring capacitance of the op-amp's inner nodes from the extracted netlist brought 60.3 deg, and that of the mirror and tail nodes alone 57.2 deg. The inner nodes now take the first tracks, so that source and drain drops run side by side only briefly, supplies sit between the inner tracks, the input pair is drawn as two-finger units with shared drains, and the output is labelled where its track starts instead of running to the edge. This gave 58.1 deg.
+
+Extracted modulator
+~~~~~~~~~~~~~~~~~~~
+
+A second cut simulated every modulator bench with the drawn cells from their extraction. The estimated wire loads left suipa_int1, suipa_branch1, suipa_bootswitch and suipa_opamp, suipa_int1 became a listed cell of ``signoff/suipa.toml`` with its layout, and the op-amp and the bootstrapped switch took their own layouts where the second integrator and opamp_ac use them. ``signoff run signoff/int1.toml`` then found no DRC violation and matched suipa_int1, suipa_opamp and suipa_bootswitch in LVS. signoff gives a bench the flat extracted netlist of a listed drawn cell and renames its inner nets only for an instance at the top of the deck, so the loop decks place both integrators there.
+
+- With the wire loads gone and the second integrator's op-amp extracted too, int1's loop margin fell to 56.7, 61.7 and 56.3 deg (tt, ss_cold, ff_hot). A longer or shorter nulling resistor alone did not reach 60 deg (53.5 deg at 1.6 kohm, 55.4 deg at 0.93 kohm, tt). Removing the extracted wiring of the first-stage output, the mirror or the tail one at a time gave 59.2, 58.3 and 57.6 deg. Cc of 0.36 pF with 1.33 kohm gave 382.6, 277.0 and 457.6 MHz with 63.0, 69.2 and 61.9 deg (``signoff sim signoff/suipa.toml int1_loop --corner CORNER``, extracted), and cut the second integrator's loop at ss_cold from 205.9 to 189.2 MHz. The op-amp gain was unchanged.
+- Both integrators then missed their settling at ss_cold. int1_step read 0.440 and int2_step 0.615, against 0.167 and 0.173 from the schematic (``signoff sim signoff/suipa.toml int1_step --corner ss_cold`` and int2_step, extracted). With only int1 extracted int2_step read 0.213, and with only the op-amp and switch extracted 0.578, so most of the loss comes from the drawn bootstrapped switch. Its gate node carries 13 fF of wiring (4.4 fF of it to phb, which swings the other way) against the 1 fF estimate and its control node 18 fF, so the 80 fF boost capacitor lifts the gate less. In plain ngspice runs of the extracted int2_step netlist at ss_cold, a boost capacitor of about 137 fF gave 0.460, and with wider gate-lift devices 0.375.
+- In the signoff run of ``.ci/run`` on this cut, modulator_dc at ff_hot with u_dc = +0.5 stopped at 719.8 ns and the second tt mismatch sample at 587.3 ns, both with a timestep too small on node vcm. The schematic cells with their loads and the level decoupling had run at ss_cold and ff_hot to the end. Magic extracts no junction between an isolated p-well and its nBuLay, so the body and bottom nodes of the drawn switch, whose inputs sit on vcm in every CI2 path, keep only their wiring capacitance. This is the likely cause, and it was not simulated on its own.
+
+The modulator benches therefore stay on the schematic cells with their estimated loads, and the drawn integrator keeps its first compensation, until the switch is drawn with a larger boost capacitor and shorter gate wiring and its wells carry their junction capacitance in simulation. ``signoff/int1.toml`` still fails its LVS on the wire loads of the schematic cells.
