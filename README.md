@@ -52,27 +52,27 @@ The bench supplies vcm = 0.6 V and vcmi = 0.3 V through 50 ohm, vrefp = 1.0 V an
 
 ## Results
 
-Every figure below was printed by `signoff sim signoff/suipa.toml BENCH --corner CORNER` on the schematic (first-cut transistors with estimated wire loads), with the cells of this release unless a note says otherwise. The model does not exist yet, so no figure here is from the model, and the extracted figures of the drawn first integrator are in the design notes. `make test` runs every row again through `signoff run`.
+The figures below are from the schematic cells with their estimated wire loads. The model does not exist yet, so no figure here is from the model. The extracted figures of the drawn first integrator, and those of a cut that ran the modulator benches on the extracted cells, are in the design notes (sections Layout and Extracted modulator). `make test` runs every row again through `signoff run`.
 
 Locked rows:
 
 | row | figure | limit | tt | ss_cold | ff_hot | status |
 |---|---|---|---|---|---|---|
-| dc_transfer_typical | modulator_dc.dc_error, u_dc = +0.5 / -0.5 (FS) | at most 0.02, tt | 0.0078 / 0.0098 | | | met |
-| dc_transfer | modulator_dc.dc_error, u_dc = +0.5 / -0.5 (FS) | at most 0.02 | 0.0078 / 0.0098 | stopped / 0.0137 | 0.0039 / 0.0020 | open: the ss_cold run at +0.5 stopped at 3.18 us |
-| dc_transfer_mismatch | modulator_dc.dc_error, u_dc = +0.5, 2 samples (FS) | at most 0.02, tt | 0.0156 / 0 | | | met |
-| power | modulator_dc.power_mw, u_dc = +0.5 / -0.5 (mW) | at most 6, tt | 2.79 / 2.81 | | | met |
+| dc_transfer_typical | modulator_dc.dc_error, u_dc = +0.5 / -0.5 (FS) | at most 0.02, tt | 0.0059 / 0.0078 | | | met |
+| dc_transfer | modulator_dc.dc_error, u_dc = +0.5 / -0.5 (FS) | at most 0.02 | 0.0059 / 0.0078 | 0.0078 / 0.0117 | 0.0078 / 0.0039 | met |
+| dc_transfer_mismatch | modulator_dc.dc_error, u_dc = +0.5, 2 samples (FS) | at most 0.02, tt | 0.0117 / 0.0020 | | | met |
+| power | modulator_dc.power_mw, u_dc = +0.5 / -0.5 (mW) | at most 6, tt | 2.79 / 2.81 | 1.51 / 1.53 | 5.49 / 5.53 | met |
 | opamp_gain | opamp_ac.gain_db (dB) | at least 50 | 58.7 | 59.6 | 52.2 | met |
 | opamp_psrr | opamp_ac.psrr_db at 1 MHz (dB) | at least 35 | 59.3 | 62.6 | 48.6 | met |
-| int1_ugf | int1_loop.ugf_mhz, four branches on (MHz) | at least 150 | 520 | 376 | 643 | met |
-| int1_pm | int1_loop.pm_deg, three branches on (deg) | at least 60 | 62.0 | 68.7 | 62.1 | met |
-| int2_pm | int2_loop.pm_deg, three branches on (deg) | at least 60 | 82.1 | 86.3 | 80.7 | met |
+| int1_ugf | int1_loop.ugf_mhz, four branches on (MHz) | at least 150 | 507 | 369 | 605 | met |
+| int1_pm | int1_loop.pm_deg, three branches on (deg) | at least 60 | 62.5 | 68.7 | 62.2 | met |
+| int2_pm | int2_loop.pm_deg, three branches on (deg) | at least 60 | 81.5 | 85.6 | 80.1 | met |
 | comparator_delay | comparator.delay_ns at 1 mV, worse polarity (ns) | at most 1.2, ss_cold | 0.603 | 0.958 | 0.530 | met |
 | bias_startup | bias_startup.start_us, ramps of 1 and 100 us and a held zero state (us) | at most 5 | 0.037 | 0.032 | 0.032 | met |
 | sndr, sndr_stretch, supply_ripple, model_agreement, published_sndr, published_umax | model figures | | | | | model not built |
 | adder_bench, adder_reset, adder_routed, adder_setup, adder_hold | logic figures | | | | | adder not built |
 
-The three modulator_dc rows above come from `signoff run signoff/suipa.toml` in `.ci/run` from a clean clone of e025c22 (schematic, the seeds that signoff fixes); the other rows of the table are the first release's figures and were not updated here. The ss_cold run at u_dc = +0.5 stopped with a timestep too small on node vcm at 3.18 us, after the measured window had begun, so that row is open. The op-amp's systematic offset (2.8 mV at tt) enters the DC error in full, because the right plates sit at vcmi in ph1 and at the virtual ground in ph2. int1_charge prints the rest as a switch-charge share of 1.49 mV at tt and 2.13 mV at ss_cold, which still holds finite-gain terms. The power at ss_cold and ff_hot, which no row judges, is 1.52 and 5.49 mW at u_dc = +0.5.
+Every figure of the two tables above comes from `signoff run signoff/suipa.toml` in `.ci/run` from a clean clone of 2e83ccf (schematic, the seeds that signoff fixes), except comparator_delay at tt and ff_hot, first-release figures that the run does not print, since the row judges ss_cold alone. With 2 pF of decoupling on each level (design notes, Whole modulator) every modulator_dc run ends, the ss_cold run at +0.5 included. The op-amp's systematic offset (2.8 mV at tt) enters the DC error in full, because the right plates sit at vcmi in ph1 and at the virtual ground in ph2. int1_charge prints the rest as a switch-charge share of 1.49 mV at tt and 2.13 mV at ss_cold, which still holds finite-gain terms.
 
 ![modulator_dc at tt](doc/modulator_dc.png)
 
@@ -91,9 +91,9 @@ Printed figures without a row:
 
 | figure | target | tt | ss_cold | ff_hot |
 |---|---|---|---|---|
-| int1_loop.ugf_mhz (MHz) and pm_reset_deg (deg) | 205 MHz, 45 deg | 520, 67.0 | 376, 68.9 | 643, 71.2 |
-| int2_loop.ugf_mhz (MHz) and pm_reset_deg (deg) | 205 MHz, 45 deg | 302, 69.9 | 227, 81.2 | 368, 65.7 |
-| alpha0 = exp(-pi f_loop / 400 MHz) from ugf_mhz, int1 and int2 | at most 0.2 | 0.017, 0.094 | 0.052, 0.168 | 0.006, 0.055 |
+| int1_loop.ugf_mhz (MHz) and pm_reset_deg (deg) | 205 MHz, 45 deg | 507, 67.3 | 369, 68.9 | 605, 69.9 |
+| int2_loop.ugf_mhz (MHz) and pm_reset_deg (deg) | 205 MHz, 45 deg | 300, 69.3 | 226, 80.3 | 365, 65.0 |
+| alpha0 = exp(-pi f_loop / 400 MHz) from ugf_mhz, int1 and int2 | at most 0.2 | 0.019, 0.095 | 0.055, 0.170 | 0.009, 0.057 |
 | int1_step.residue at 1.25 ns | alpha0 of int1 within 0.03 | -0.018 | 0.322 | -0.003 |
 | sampler_hd.hd2_dbc, hd3_dbc (dBc), reltol 1e-7 | -80 | -81.9, -92.5 | -90.7, -96.3 | -82.5, -90.9 |
 | sampler_hd.vin_tau_ns (ns), vin_tau_spread_ps (ps) | 0.15 ns, 30 ps | 0.065, 10 | 0.095, 19 | 0.062, 13 |
