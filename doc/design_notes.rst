@@ -164,6 +164,8 @@ Whole modulator
 
 - The ss_cold run at u_dc = +0.5 stopped at 3180.86 ns with a timestep too small on node vcm (signoff run, clean clone of e025c22). The same deck run again in plain ngspice with the levels and comparator nodes saved stopped at the same instant, 0.86 ns after ph2_4 rose, while path 4's CI2 plate sat on vcm through its bootstrapped switch and path 0 had just begun to sample. The levels had no capacitance of their own beyond the switch and gate loads, so each packet and each strobe moved them through the bench's source impedance (vcm by 8 mV and vcmi by 5 mV at comparator 4's strobe, vrefn by 4 mV when path 4 dumped). With 2 pF of MIM on each of vcm, vcmi, vrefp and vrefn the same deck ran to the end and read 0.0078 FS (schematic). The decoupling now sits in suipa_loop, and with it ``signoff sim signoff/suipa.toml modulator_dc --corner ss_cold`` reads 0.0078 FS at +0.5 and 0.0117 FS at -0.5 (schematic).
 
+- The decoupling cost the first integrator's step bench. In the clean-clone run of 2e83ccf (schematic), int1_step reads 0.036, 0.205 and 0.019 (tt, ss_cold, ff_hot) against 0.024, 0.167 and 0.014 before, and its departure figure reads 802.9 mV at tt, 1.46 mV at ss_cold and 797.5 mV at ff_hot. The large figures mean that comparator 0, which decides on the bench's input against vcm, no longer decides 1 at 1 mV of overdrive (toggle_residue_1mv -0.81 at tt). The likely cause is the comparator's kick at the strobe (32.7 fC, comparator bench), which 2 pF on vcm now holds for about 0.1 ns while the bench input behind 50 ohm recovers at once, so the decision sees a dynamic offset of several millivolts. In the modulator the same kick lands on x2, which the op-amp drives, and on the decoupled vcm. This was not yet simulated on its own, and int1_settling and int1_departure are listed until it is. int2_step still reads 0.077, 0.181 and 0.046. Decoupling that keeps the ss_cold run alive without slowing vcm's recovery (a smaller capacitor, or one on vcmi, vrefp and vrefn alone) is the next step.
+
 Crossings
 ---------
 

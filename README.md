@@ -83,9 +83,9 @@ Rows of the project's own configuration:
 | row | figure | target | tt | ss_cold | ff_hot | status |
 |---|---|---|---|---|---|---|
 | comparator_offset_sigma | comparator_offset.offset_mv, sigma of 30 samples (mV) | at most 2 | 2.84 | | | missed, three attempts in the design notes |
-| int1_settling | int1_step.residue at the next strobe, worst sequence (signoff run, clean clone of e025c22) | at most 0.2 | 0.024 | 0.167 | 0.014 | met |
-| int2_settling | int2_step.residue at the next strobe, worst sequence | at most 0.2 | 0.072 | 0.192 | 0.041 | met |
-| int1_departure | int1_step.departure_mv, decisions at 1 and 100 mV (mV) | at most 0.5 | 0.010 | 0.430 | 0.004 | met |
+| int1_settling | int1_step.residue at the next strobe, worst sequence | at most 0.2 | 0.036 | 0.205 | 0.019 | missed at ss_cold since the levels were decoupled |
+| int2_settling | int2_step.residue at the next strobe, worst sequence | at most 0.2 | 0.077 | 0.181 | 0.046 | met |
+| int1_departure | int1_step.departure_mv, decisions at 1 and 100 mV (mV) | at most 0.5 | 802.9 | 1.46 | 797.5 | missed: the 1 mV decision fails since the levels were decoupled |
 
 Printed figures without a row:
 
@@ -101,7 +101,7 @@ Printed figures without a row:
 | bias_startup.startup_pct, start-up branch once started (%) | under 1 | 0.23 | 0.31 | 0.16 |
 | opamp_ac.offset_mv, systematic (mV) | | 2.77 | 4.15 | -1.58 |
 
-The op-amp offset sigma is a figure of a plain ngspice run of 150 seeds of the kit's mismatch section on the opamp_ac operating point, not of signoff: 1.53 mV at tt against a 1.5 mV budget. The comparator offset sigma meets 2 mV with a 60/0.35 um input pair and longer cross pairs, which load x2 with 1.21 pF and leave the second integrator 0.192 of its toggle at ss_cold. The comparator_offset_sigma and comparator_delay figures and the int2_settling figure at ss_cold are from `signoff sim` runs of that cell (schematic), and the tt and ff_hot figures of those rows were not run again. The second integrator's residue at the strobe shows that the settling budget of the plan leaves no time for the switches, the gate drivers and the shared dac node: at ss_cold its loop alone would leave 0.168, while the packet leaves 0.566. The first integrator's packet misses its expectation at ss_cold because the DAC switch and the CI1 gate in series settle with 0.35 to 0.4 ns on 200 fF. signoff/pending lists every miss with its cause.
+The op-amp offset sigma over the 30 samples of the same run is 1.44 mV, and the comparator's 2.84 mV. The rows of the project's own come from the same clean-clone run of 2e83ccf (schematic). Since the levels gained their decoupling, comparator 0 of int1_step no longer decides on 1 mV of overdrive at tt and ff_hot, so the departure figures there are not valid, and the first integrator's state packet misses at ss_cold (design notes, Whole modulator). The comparator offset stays above 2 mV, since the third attempt's larger input pair lowered the extracted int1 margin below 60 deg. signoff/pending lists every miss with its cause.
 
 ## Set-up
 
