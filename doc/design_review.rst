@@ -179,7 +179,7 @@ Findings of the first-release review
      - major
      - The int1 DAC moves at a fixed instant after ph2, past the slowest allowed decision.
      - int1_departure row (int1_step, decisions at 1 mV and 100 mV, every corner).
-     - done without retiming: 0.430 mV at ss_cold (signoff run from a clean clone of e025c22); a retimed DAC was tried and not kept, since its gated latch stopped the whole modulator after a late decision
+     - open: 0.430 mV at ss_cold without retiming (clean clone of e025c22), but with the levels decoupled the bench's 1 mV decision fails at tt and ff_hot (clean clone of 2e83ccf); a retimed DAC was tried and not kept, since its gated latch stopped the whole modulator after a late decision
    * - DR26
      - The DC budget used the whole 8 mV of the row, and nothing held the systematic offset at every corner.
      - major
