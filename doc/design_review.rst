@@ -119,7 +119,7 @@ Findings of the first-release review
      - blocker
      - Both gaps are 0.5 ns (benches/stimulus.inc). The dump starts at the ph2 edge with the previous DAC level, and the toggle follows the decision.
      - int1_settling and int2_settling rows (int1_step, int2_step at the strobe 2.0 ns after the ph2 source edge, every corner).
-     - done: int1 leaves 0.167 and int2 0.173 at ss_cold, the worst corner (schematic, signoff run from a clean clone of e025c22)
+     - open: int1 left 0.167 and int2 0.173 at ss_cold (clean clone of e025c22); with the levels decoupled int1 leaves 0.205 and int2 0.181 (clean clone of 2e83ccf, schematic)
    * - DR16
      - Path k's own state packet moves x2 about 0.8 ns after comparator k strobes, while a 1 mV decision is still under way.
      - major
