@@ -130,7 +130,7 @@ The drawn first integrator has its own configuration, `signoff/int1.toml`, whose
 | 0.5 ns gaps, two DACs a path | two to three other runs | ss_cold | 189.5 s | 50.5 min |
 | 0.5 ns gaps, two DACs a path | two to three other runs | ff_hot | 198.1 s | 52.8 min |
 
-The first-release deck was run again beside the new one on the same machine, since the machine's speed had moved between the two releases. The new phases keep 16 edge instants a cycle, and the new deck costs 2 % more than the first release's, which is the eight added DACs. One whole modulator_dc run with the new phases took 40 min of wall time at tt (`signoff sim signoff/suipa.toml modulator_dc --corner tt --at u_dc=0.5`, started 13:02 and ended 13:42 with two to five other runs on the machine). This is over the plan's 25 min budget and under its 50 min bound, with no device cut, and modulator_cpu_time stays on the pending list. The configuration sets patience = 2, so a run can take up to 100 min of wall time under the load of CI. The modulator benches still use the schematic cells (design notes, section Extracted modulator). In the extracted cut that was tried, one int1_step run at tt took 13 min 39 s of wall time against 11 min 4 s from the schematics, and one int1_loop run 44 s against 28 s (`signoff sim signoff/suipa.toml BENCH --corner tt`, one or two other runs on the machine), so a modulator bench with the drawn cells extracted is about a quarter slower.
+The first-release deck was run again beside the new one on the same machine, since the machine's speed had moved between the two releases. The new phases keep 16 edge instants a cycle, and the new deck costs 2 % more than the first release's, which is the eight added DACs. One whole modulator_dc run with the new phases took 40 min of wall time at tt (`signoff sim signoff/suipa.toml modulator_dc --corner tt --at u_dc=0.5`, started 13:02 and ended 13:42 with two to five other runs on the machine). This is over the plan's 25 min budget and under its 50 min bound, with no device cut, and modulator_cpu_time stays on the pending list. The configuration sets patience = 2, so a run can take up to 100 min of wall time under the load of CI. In `.ci/run` from a clean clone of 2e83ccf the eight modulator_dc runs ran side by side and each ended within about 35 min, the spec group of `signoff run signoff/suipa.toml` took 42 min and the whole of `.ci/run` 54 min. The modulator benches still use the schematic cells (design notes, section Extracted modulator). In the extracted cut that was tried, one int1_step run at tt took 13 min 39 s of wall time against 11 min 4 s from the schematics, and one int1_loop run 44 s against 28 s (`signoff sim signoff/suipa.toml BENCH --corner tt`, one or two other runs on the machine), so a modulator bench with the drawn cells extracted is about a quarter slower.
 
 ## Documents
 
