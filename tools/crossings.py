@@ -36,16 +36,26 @@ def parse(bench, text):
     return runs, rows
 
 
+def judge(bench, corner, text, returncode):
+    """Figures and rows of one run, or a 'did not run' row for a crash, a time-out or a run without figures."""
+    runs, rows = parse(bench, text)
+
+    # signoff sim also exits non-zero when a row is missed; any other non-zero exit is a failed run
+    missed = [row for row in rows if ", missed " in row]
+    unmeasured = [row for row in rows if ", not measured" in row]
+    if not runs or unmeasured or (returncode != 0 and not missed):
+        last = text.strip().splitlines()[-1] if text.strip() else "no output"
+        return {}, [f"{bench} at {corner} did not run (exit {returncode}): {last}"] + unmeasured
+    return runs, rows
+
+
 def run_bench(bench):
     results = []
     for corner in CORNERS:
         command = ["signoff", "sim", CONFIG, bench, "--corner", corner, "--samples", "0"]
         process = subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
         text = process.stdout + process.stderr
-        runs, rows = parse(bench, text)
-        # signoff sim also exits non-zero when a row is missed, so only a run without figures failed
-        if not runs:
-            runs, rows = {}, [f"{bench} at {corner} did not run: {text.strip().splitlines()[-1] if text.strip() else 'no output'}"]
+        runs, rows = judge(bench, corner, text, process.returncode)
         results.append((corner, " ".join(command), runs, rows))
     return bench, results
 
