@@ -38,11 +38,11 @@ xdac2_6 y6 yb6 vrefp vrefn dac2_6 vdd 0 suipa_dac
 xdac1_7 y7 yb7 vrefp vrefn dac1_7 vdd 0 suipa_dac
 xdac2_7 y7 yb7 vrefp vrefn dac2_7 vdd 0 suipa_dac
 * level decoupling
-* vcm takes the kick-back of eight comparators and the references take the dac packets, so 2 pF
-* beside the blocks holds each and settles it through the bench's 20 to 50 ohm within 0.1 ns.
-* vcmi has none: its right-plate current follows vin, and a capacitor would keep that charge on
-* the op-amp input into the dump, while the 50 ohm level returns it at once
-xdecouple_vcm vcm 0 cap_cmim w=36.5u l=36.5u $ 2.0 pF
+* vcm needs some capacitance of its own, or a comparator kick stops the transient, but a large one
+* holds the ci2 packets and kicks into the next decision and moves the settled int1 packet with the
+* decision time. vcmi has none, because its right-plate current follows vin and a capacitor would
+* keep that charge on the op-amp input into the dump
+xdecouple_vcm vcm 0 cap_cmim w=12.9u l=12.9u $ 0.25 pF, 12 ps on 50 ohm
 xdecouple_vrefp vrefp 0 cap_cmim w=36.5u l=36.5u $ 2.0 pF
 xdecouple_vrefn vrefn 0 cap_cmim w=36.5u l=36.5u $ 2.0 pF
 

@@ -17,11 +17,8 @@ rhold hold_source hold 50
 vstate state_source 0 pwl(0 {lift} 47.6n {lift} 47.7n {sample} 50.2n {sample} 50.3n {base})
 
 * comparator 0 decides 0 in every cycle before the measured one, then on the overdrive
-* its input has the source impedance and decoupling of vcm, so that the comparator's kick-back is common
-* to both inputs and it resolves the bench's overdrive; in the modulator x2, held by the second integrator, takes the same kick
 vdecide decide_source 0 pwl(0 0.55 42n 0.55 42.1n {0.6 + overdrive})
 rdecide decide_source decide 50
-xdecouple_decide decide 0 cap_cmim w=36.5u l=36.5u $ 2.0 pF, as on vcm
 
 * integrators and dacs, with the state input of each integrator taken through a zero-volt source of the bench
 xloop vin x1 x2_int1 vcm vcmi vrefp vrefn rst1 rst2 y0 yb0 y1 yb1 y2 yb2 y3 yb3 y4 yb4 y5 yb5 y6 yb6 y7 yb7 ph1_0 ph1_1 ph1_2 ph1_3 ph1_4 ph1_5 ph1_6 ph1_7 ph2_0 ph2_1 ph2_2 ph2_3 ph2_4 ph2_5 ph2_6 ph2_7 x1_int1 x1_int1 x2 x2 vdd 0 suipa_loop
