@@ -238,7 +238,7 @@ Checks
 
 ``make layout-trial`` runs the kit's DRC and LVS on every drawn cell against the schematic cells less their estimated wire loads (``layout/trial/cells.toml``). Every cell is free of DRC violations and matches. LVS refuses the schematic cells as they are, with "the schematic holds ideal elements, which can't be drawn", because it takes each cparasitic instance for an ideal element, while the extraction for simulation goes ahead. ``signoff/int1.toml`` therefore fails its LVS until the wire loads leave the drawn cells.
 
-The loop of the extracted first integrator inside the modulator (int1_ac, the int1_loop deck, ``signoff sim signoff/int1.toml int1_ac --corner CORNER``, int1 extracted and the other blocks from their schematics) gives the figures below, against the schematic's in the README.
+The loop of the extracted first integrator inside the modulator (int1_ac, the int1_loop deck with int1 extracted and the other blocks from their schematics) gives the figures below in ``signoff run signoff/int1.toml`` of the clean-clone ``.ci/run`` of f9b6f87, against int1_loop on the schematic in the same run.
 
 .. list-table::
    :header-rows: 1
@@ -248,17 +248,17 @@ The loop of the extracted first integrator inside the modulator (int1_ac, the in
      - pm_deg, three branches
      - schematic
    * - tt
-     - 380.6
-     - 58.1
-     - 520, 62.0
+     - 378.3
+     - 57.9
+     - 516, 61.7
    * - ss_cold
-     - 290.1
-     - 63.3
-     - 376, 68.7
+     - 288.4
+     - 63.0
+     - 373, 68.4
    * - ff_hot
-     - 481.3
-     - 58.1
-     - 643, 62.1
+     - 466.7
+     - 57.5
+     - 618, 61.1
 
 The crossover falls because the drawn virtual ground carries about 355 fF of wiring and each right plate 70 to 110 fF. The phase margin misses 60 deg at tt and ff_hot, and the row stays open.
 
@@ -278,4 +278,70 @@ A second cut simulated every modulator bench with the drawn cells from their ext
 - Both integrators then missed their settling at ss_cold. int1_step read 0.440 and int2_step 0.615, against 0.167 and 0.173 from the schematic (``signoff sim signoff/suipa.toml int1_step --corner ss_cold`` and int2_step, extracted). With only int1 extracted int2_step read 0.213, and with only the op-amp and switch extracted 0.578, so most of the loss comes from the drawn bootstrapped switch. Its gate node carries 13 fF of wiring (4.4 fF of it to phb, which swings the other way) against the 1 fF estimate and its control node 18 fF, so the 80 fF boost capacitor lifts the gate less. In plain ngspice runs of the extracted int2_step netlist at ss_cold, a boost capacitor of about 137 fF gave 0.460, and with wider gate-lift devices 0.375.
 - In the signoff run of ``.ci/run`` on this cut, modulator_dc at ff_hot with u_dc = +0.5 stopped at 719.8 ns and the second tt mismatch sample at 587.3 ns, both with a timestep too small on node vcm. The schematic cells with their loads and the level decoupling had run at ss_cold and ff_hot to the end. Magic extracts no junction between an isolated p-well and its nBuLay, so the body and bottom nodes of the drawn switch, whose inputs sit on vcm in every CI2 path, keep only their wiring capacitance. This is the likely cause, and it was not simulated on its own.
 
-The modulator benches therefore stay on the schematic cells with their estimated loads, and the drawn integrator keeps its first compensation, until the switch is drawn with a larger boost capacitor and shorter gate wiring and its wells carry their junction capacitance in simulation. ``signoff/int1.toml`` still fails its LVS on the wire loads of the schematic cells.
+The modulator benches stay on the schematic cells with their estimated loads, and the drawn integrator keeps its first compensation, until the first integrator's extracted settling is understood. ``signoff/int1.toml`` still fails its LVS on the wire loads of the schematic cells.
+
+Bootstrapped switch, second drawing
+^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^
+
+The switch was sized again for its drawn wiring and redrawn, and then not kept. The boost capacitor is 218 fF (12 by 12 um) for 87 % of vdd across about 31 fF of drawn gate and top load, the bottom-plate and gate-lift devices are wider, and the lift devices sit in the wells of their partners so that the control net stays short. The gate net now carries 14.2 fF of wiring with none of it beside phb, and 8.5 fF of it goes to the bottom, body and top nets, which rise with the gate. The control net carries 6.8 fF against 18 fF before. The cell passed the kit's DRC and matched in LVS (``make layout-trial``).
+
+A plain ngspice bench of one switch driven as in the branch (a 200 fF plate stepped 0.3 V onto vin = 0.6 V, ss_cold) gave these figures. The error is taken 1.0 ns after the phase edge.
+
+.. list-table::
+   :header-rows: 1
+
+   * - switch
+     - gate over vin at 3 ns (V)
+     - error at 1.0 ns (V)
+     - to 1 % (ns)
+     - turn-off (ns)
+   * - first drawing, schematic
+     - 0.935
+     - 0.0041
+     - 1.03
+     - 0.40
+   * - first drawing, extracted
+     - 0.771
+     - 0.196
+     - 2.70
+     - 0.62
+   * - second drawing, schematic
+     - 0.982
+     - 0.0005
+     - 1.08
+     - 0.41
+   * - second drawing, extracted
+     - 0.934
+     - 0.0086
+     - 1.11
+     - 0.54
+
+Without the wider xm11, xm14 and xm15 the turn-off took 0.94 ns, because the pull-down fought the capacitor. A 10 by 10 um capacitor left 0.0195 V at 1.0 ns.
+
+A trial configuration listed suipa_int1 with its layout, as the extracted cut above did, and ran ``signoff sim CONFIG int1_step --corner ss_cold`` and int2_step on Magic's extraction. The first-drawing rows come from the same configuration on the first drawing. At ss_cold they read:
+
+.. list-table::
+   :header-rows: 1
+
+   * - cells from extraction
+     - int1_step
+     - int2_step
+   * - int1 only, second drawing
+     - 0.499
+     - 0.215
+   * - int1, op-amp and switch, first drawing
+     - 0.427
+     - 0.612
+   * - int1, op-amp and switch, second drawing
+     - 0.530
+     - 0.235
+   * - as above, with isolbox junctions on the wells
+     - 0.552
+     - 0.234
+
+The second drawing cures the second integrator's state packet (0.205 against 0.612), and its worst figure is now the toggle. The first integrator still misses by far, and the switch is not its main cause: putting the first drawing back on the x1 inputs alone changed int1_step only from 0.530 to 0.507. The cause is not yet found. The other vin switches that open with the dump may kick vcmi through their right plates, which the slower first drawing did not do. This was not simulated.
+
+The kit models the junction of an isolated well as the isolbox device, but Magic cannot extract it, and signoff's schematic reader does not take it. For the trial, a script added the kit's isolbox on every drawn well to Magic's netlists, with sizes from the drawn wells, and a second configuration named those netlists as extracted. The trial configurations and that script went with the second drawing and are not in the repository. The junctions raise the input charge of one switch from about 28 to 75 fC/V and add 0.01 to 0.02 to the residues. Merging the bottom well into the body well, which both sit at vss when off and at vin when on, would save about 30 fF and was not tried. modulator_dc has not been run with the drawn cells.
+
+With the schematic cell's wire estimates taken from this extraction (5 fF on the gate, top and body, 7 fF on bottom, 6 fF on middle, 3 fF on control and 8 fF on phb, counting only the wire to nets that do not follow the gate), ``signoff sim signoff/suipa.toml int1_step int2_step --corner ss_cold`` read 0.167 with a departure of 0.493 mV for int1 and 0.174 for int2 (schematic), against 0.167, 0.472 mV and 0.173 with the first drawing and its 1 to 2 fF estimates. In ``signoff run signoff/int1.toml`` the extracted loop margin fell from 57.5 to 56.3 deg at ff_hot. The second drawing therefore helps only the second integrator, which is not drawn, while it costs the drawn first integrator margin and settling, so the cells keep the first drawing. The first drawing's schematic estimates (1 fF on the gate) are known to be low against its extraction (13 fF).
+

@@ -119,7 +119,7 @@ Findings of the first-release review
      - blocker
      - Both gaps are 0.5 ns (benches/stimulus.inc). The dump starts at the ph2 edge with the previous DAC level, and the toggle follows the decision.
      - int1_settling and int2_settling rows (int1_step, int2_step at the strobe 2.0 ns after the ph2 source edge, every corner).
-     - open: int1 left 0.167 and int2 0.173 at ss_cold (clean clone of e025c22); with the levels decoupled int1 leaves 0.205 and int2 0.181 (clean clone of 2e83ccf, schematic)
+     - open: both rows are met on the schematic, int1 with 0.167 and int2 with 0.173 at ss_cold (clean clone of f9b6f87), but the 0.15 design target is missed at ss_cold, and with the drawn first integrator extracted int1 leaves 0.43 to 0.55 (design notes, Bootstrapped switch, second drawing)
    * - DR16
      - Path k's own state packet moves x2 about 0.8 ns after comparator k strobes, while a 1 mV decision is still under way.
      - major
@@ -179,7 +179,7 @@ Findings of the first-release review
      - major
      - The int1 DAC moves at a fixed instant after ph2, past the slowest allowed decision.
      - int1_departure row (int1_step, decisions at 1 mV and 100 mV, every corner).
-     - open: 0.430 mV at ss_cold without retiming (clean clone of e025c22), but with the levels decoupled the bench's 1 mV decision fails at tt and ff_hot (clean clone of 2e83ccf); a retimed DAC was tried and not kept, since its gated latch stopped the whole modulator after a late decision
+     - met on the schematic without retiming, 0.472 mV at ss_cold with 0.25 pF on vcm (clean clone of f9b6f87), close to the limit; a retimed DAC was tried and not kept, since its gated latch stopped the whole modulator after a late decision
    * - DR26
      - The DC budget used the whole 8 mV of the row, and nothing held the systematic offset at every corner.
      - major

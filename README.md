@@ -20,7 +20,7 @@ This release is the whole modulator on transistors as schematics, converting a D
   suipa_bias: vbp and vbn for both op-amps
 ```
 
-Path k samples vin on CI1 and x1 on CI2 while ph1_k is high. Comparator k strobes on x2 when ph1_k falls. When ph2_k rises 0.5 ns later, path k's plates join the virtual grounds with its DAC nodes still at the previous decision, so the state packet (CI1/CF1)(vin - dac_old) into the first integrator and (CI2/CF2)(x1 - vcm) - (CI3/CF2)(dac_old - vcm) into the second starts at once. When the decision lands, the path's two DACs move dac1_k and dac2_k to vrefp (y_k = 1) or vrefn, and the toggle (dac_old - dac_new) follows. The two DACs of a path are driven by the same latch, so that the 200 fF of CI1 does not slow the CI3 plates. Both follow the decision at once, and the charge that a departing path keeps moves by at most 0.43 mV referred to vin with the overdrive (int1_departure).
+Path k samples vin on CI1 and x1 on CI2 while ph1_k is high. Comparator k strobes on x2 when ph1_k falls. When ph2_k rises 0.5 ns later, path k's plates join the virtual grounds with its DAC nodes still at the previous decision, so the state packet (CI1/CF1)(vin - dac_old) into the first integrator and (CI2/CF2)(x1 - vcm) - (CI3/CF2)(dac_old - vcm) into the second starts at once. When the decision lands, the path's two DACs move dac1_k and dac2_k to vrefp (y_k = 1) or vrefn, and the toggle (dac_old - dac_new) follows. The two DACs of a path are driven by the same latch, so that the 200 fF of CI1 does not slow the CI3 plates. Both follow the decision at once, and the charge that a departing path keeps moves by at most 0.47 mV referred to vin with the overdrive (int1_departure).
 
 Phase timing of path k, in ns modulo 20 from the rising edge of ph1_0 (every edge 100 ps, times at the start of the edge):
 
@@ -58,42 +58,42 @@ Locked rows:
 
 | row | figure | limit | tt | ss_cold | ff_hot | status |
 |---|---|---|---|---|---|---|
-| dc_transfer_typical | modulator_dc.dc_error, u_dc = +0.5 / -0.5 (FS) | at most 0.02, tt | 0.0059 / 0.0078 | | | met |
-| dc_transfer | modulator_dc.dc_error, u_dc = +0.5 / -0.5 (FS) | at most 0.02 | 0.0059 / 0.0078 | 0.0078 / 0.0117 | 0.0078 / 0.0039 | met |
-| dc_transfer_mismatch | modulator_dc.dc_error, u_dc = +0.5, 2 samples (FS) | at most 0.02, tt | 0.0117 / 0.0020 | | | met |
+| dc_transfer_typical | modulator_dc.dc_error, u_dc = +0.5 / -0.5 (FS) | at most 0.02, tt | 0.0078 / 0.0098 | | | met |
+| dc_transfer | modulator_dc.dc_error, u_dc = +0.5 / -0.5 (FS) | at most 0.02 | 0.0078 / 0.0098 | 0.0098 / 0.0137 | 0.0039 / 0.0020 | met |
+| dc_transfer_mismatch | modulator_dc.dc_error, u_dc = +0.5, 2 samples (FS) | at most 0.02, tt | 0.0156 / 0.0000 | | | met |
 | power | modulator_dc.power_mw, u_dc = +0.5 / -0.5 (mW) | at most 6, tt | 2.79 / 2.81 | 1.51 / 1.53 | 5.49 / 5.53 | met |
 | opamp_gain | opamp_ac.gain_db (dB) | at least 50 | 58.7 | 59.6 | 52.2 | met |
 | opamp_psrr | opamp_ac.psrr_db at 1 MHz (dB) | at least 35 | 59.3 | 62.6 | 48.6 | met |
-| int1_ugf | int1_loop.ugf_mhz, four branches on (MHz) | at least 150 | 507 | 369 | 605 | met |
-| int1_pm | int1_loop.pm_deg, three branches on (deg) | at least 60 | 62.5 | 68.7 | 62.2 | met |
-| int2_pm | int2_loop.pm_deg, three branches on (deg) | at least 60 | 81.5 | 85.6 | 80.1 | met |
+| int1_ugf | int1_loop.ugf_mhz, four branches on (MHz) | at least 150 | 516 | 373 | 618 | met |
+| int1_pm | int1_loop.pm_deg, three branches on (deg) | at least 60 | 61.7 | 68.4 | 61.1 | met |
+| int2_pm | int2_loop.pm_deg, three branches on (deg) | at least 60 | 81.4 | 85.6 | 80.1 | met |
 | comparator_delay | comparator.delay_ns at 1 mV, worse polarity (ns) | at most 1.2, ss_cold | 0.603 | 0.958 | 0.530 | met |
 | bias_startup | bias_startup.start_us, ramps of 1 and 100 us and a held zero state (us) | at most 5 | 0.037 | 0.032 | 0.032 | met |
 | sndr, sndr_stretch, supply_ripple, model_agreement, published_sndr, published_umax | model figures | | | | | model not built |
 | adder_bench, adder_reset, adder_routed, adder_setup, adder_hold | logic figures | | | | | adder not built |
 
-Every figure of the two tables above comes from `signoff run signoff/suipa.toml` in `.ci/run` from a clean clone of 2e83ccf (schematic, the seeds that signoff fixes), except comparator_delay at tt and ff_hot, first-release figures that the run does not print, since the row judges ss_cold alone. With 2 pF of decoupling on each level (design notes, Whole modulator) every modulator_dc run ends, the ss_cold run at +0.5 included. The op-amp's systematic offset (2.8 mV at tt) enters the DC error in full, because the right plates sit at vcmi in ph1 and at the virtual ground in ph2. int1_charge prints the rest as a switch-charge share of 1.49 mV at tt and 2.13 mV at ss_cold, which still holds finite-gain terms.
+Every figure of the two tables above comes from `signoff run signoff/suipa.toml` in `.ci/run` from a clean clone of f9b6f87 (schematic, the seeds that signoff fixes), except comparator_delay at tt and ff_hot, first-release figures that the run does not print, since the row judges ss_cold alone. With 0.25 pF of decoupling on vcm and 2 pF on vrefp and vrefn (design notes, Whole modulator) every modulator_dc run ends, the ss_cold run at +0.5 included. The op-amp's systematic offset (2.8 mV at tt) enters the DC error in full, because the right plates sit at vcmi in ph1 and at the virtual ground in ph2. int1_charge prints the rest as a switch-charge share of 1.49 mV at tt and 2.13 mV at ss_cold, which still holds finite-gain terms.
 
 ![modulator_dc at tt](doc/modulator_dc.png)
 
-The waveform above is the first 400 ns of `signoff sim signoff/suipa.toml modulator_dc --corner tt --at u_dc=0.5` (schematic), drawn by `tools/plot_modulator.py`. The bench powers on from zero with rst high for two cycles. While the bias and the op-amps start in the first cycle, x2 passes above vcm once and one comparator decides 1. x1 and x2 then sit near vcmi until rst falls at 38.75 ns. Both integrators swing out to about 0.95 V and 0.83 V, and the loop settles within about 60 ns, well before cycle 33 where dc_error starts.
+The waveform above is the first 400 ns of modulator_dc at tt with u_dc = 0.5 in the clean-clone run of f9b6f87 (schematic), drawn by `tools/plot_modulator.py`. The bench powers on from zero with rst high for two cycles. While the bias and the op-amps start in the first cycle, x2 passes above vcm once and comparators 2 and 3 decide 1 for a few slices. x1 and x2 then sit near vcmi until rst falls at 38.75 ns. Both integrators swing out to about 0.96 V and 0.81 V, and the loop settles within about 60 ns, well before cycle 33 where dc_error starts.
 
 Rows of the project's own configuration:
 
 | row | figure | target | tt | ss_cold | ff_hot | status |
 |---|---|---|---|---|---|---|
 | comparator_offset_sigma | comparator_offset.offset_mv, sigma of 30 samples (mV) | at most 2 | 2.84 | | | missed, three attempts in the design notes |
-| int1_settling | int1_step.residue at the next strobe, worst sequence | at most 0.2 | 0.036 | 0.205 | 0.019 | missed at ss_cold since the levels were decoupled |
-| int2_settling | int2_step.residue at the next strobe, worst sequence | at most 0.2 | 0.077 | 0.181 | 0.046 | met |
-| int1_departure | int1_step.departure_mv, decisions at 1 and 100 mV (mV) | at most 0.5 | 802.9 | 1.46 | 797.5 | missed: the 1 mV decision fails since the levels were decoupled |
+| int1_settling | int1_step.residue at the next strobe, worst sequence | at most 0.2 | 0.024 | 0.167 | 0.014 | met |
+| int2_settling | int2_step.residue at the next strobe, worst sequence | at most 0.2 | 0.072 | 0.173 | 0.041 | met |
+| int1_departure | int1_step.departure_mv, decisions at 1 and 100 mV (mV) | at most 0.5 | 0.002 | 0.472 | 0.008 | met |
 
 Printed figures without a row:
 
 | figure | target | tt | ss_cold | ff_hot |
 |---|---|---|---|---|
-| int1_loop.ugf_mhz (MHz) and pm_reset_deg (deg) | 205 MHz, 45 deg | 507, 67.3 | 369, 68.9 | 605, 69.9 |
-| int2_loop.ugf_mhz (MHz) and pm_reset_deg (deg) | 205 MHz, 45 deg | 300, 69.3 | 226, 80.3 | 365, 65.0 |
-| alpha0 = exp(-pi f_loop / 400 MHz) from ugf_mhz, int1 and int2 | at most 0.2 | 0.019, 0.095 | 0.055, 0.170 | 0.009, 0.057 |
+| int1_loop.ugf_mhz (MHz) and pm_reset_deg (deg) | 205 MHz, 45 deg | 516, 66.9 | 373, 68.7 | 618, 69.7 |
+| int2_loop.ugf_mhz (MHz) and pm_reset_deg (deg) | 205 MHz, 45 deg | 300, 69.1 | 226, 80.3 | 365, 64.9 |
+| alpha0 = exp(-pi f_loop / 400 MHz) from ugf_mhz, int1 and int2 | at most 0.2 | 0.017, 0.095 | 0.053, 0.169 | 0.008, 0.057 |
 | int1_step.residue at 1.25 ns | alpha0 of int1 within 0.03 | -0.018 | 0.322 | -0.003 |
 | sampler_hd.hd2_dbc, hd3_dbc (dBc), reltol 1e-7 | -80 | -81.9, -92.5 | -90.7, -96.3 | -82.5, -90.9 |
 | sampler_hd.vin_tau_ns (ns), vin_tau_spread_ps (ps) | 0.15 ns, 30 ps | 0.065, 10 | 0.095, 19 | 0.062, 13 |
@@ -101,7 +101,7 @@ Printed figures without a row:
 | bias_startup.startup_pct, start-up branch once started (%) | under 1 | 0.23 | 0.31 | 0.16 |
 | opamp_ac.offset_mv, systematic (mV) | | 2.77 | 4.15 | -1.58 |
 
-The op-amp offset sigma over the 30 samples of the same run is 1.44 mV, and the comparator's 2.84 mV. The rows of the project's own come from the same clean-clone run of 2e83ccf (schematic). Since the levels gained their decoupling, comparator 0 of int1_step no longer decides on 1 mV of overdrive at tt and ff_hot, so the departure figures there are not valid, and the first integrator's state packet misses at ss_cold (design notes, Whole modulator). The comparator offset stays above 2 mV, since the third attempt's larger input pair lowered the extracted int1 margin below 60 deg. signoff/pending lists every miss with its cause.
+The op-amp offset sigma over the 30 samples of the same run is 1.44 mV, and the comparator's 2.84 mV. The rows of the project's own, the loop figures, alpha0 (computed from them), bias_startup.startup_pct and the op-amp offset come from the same clean-clone run of f9b6f87 (schematic). The int1_step residue at 1.25 ns, the sampler_hd figures and comparator.dac_ns are from the first release and were not run again on these cells, because no row uses them. The departure at ss_cold (0.472 mV) is close to its limit, and it grows with the capacitance on vcm (design notes, Whole modulator). The comparator offset stays above 2 mV, since the third attempt's larger input pair lowered the extracted int1 margin below 60 deg. signoff/pending lists every miss with its cause.
 
 ## Set-up
 
@@ -130,7 +130,7 @@ The drawn first integrator has its own configuration, `signoff/int1.toml`, whose
 | 0.5 ns gaps, two DACs a path | two to three other runs | ss_cold | 189.5 s | 50.5 min |
 | 0.5 ns gaps, two DACs a path | two to three other runs | ff_hot | 198.1 s | 52.8 min |
 
-The first-release deck was run again beside the new one on the same machine, since the machine's speed had moved between the two releases. The new phases keep 16 edge instants a cycle, and the new deck costs 2 % more than the first release's, which is the eight added DACs. One whole modulator_dc run with the new phases took 40 min of wall time at tt (`signoff sim signoff/suipa.toml modulator_dc --corner tt --at u_dc=0.5`, started 13:02 and ended 13:42 with two to five other runs on the machine). This is over the plan's 25 min budget and under its 50 min bound, with no device cut, and modulator_cpu_time stays on the pending list. The configuration sets patience = 2, so a run can take up to 100 min of wall time under the load of CI. In `.ci/run` from a clean clone of 2e83ccf the eight modulator_dc runs ran side by side and each ended within about 35 min, the spec group of `signoff run signoff/suipa.toml` took 42 min and the whole of `.ci/run` 54 min. The modulator benches still use the schematic cells (design notes, section Extracted modulator). In the extracted cut that was tried, one int1_step run at tt took 13 min 39 s of wall time against 11 min 4 s from the schematics, and one int1_loop run 44 s against 28 s (`signoff sim signoff/suipa.toml BENCH --corner tt`, one or two other runs on the machine), so a modulator bench with the drawn cells extracted is about a quarter slower.
+The first-release deck was run again beside the new one on the same machine, since the machine's speed had moved between the two releases. The new phases keep 16 edge instants a cycle, and the new deck costs 2 % more than the first release's, which is the eight added DACs. One whole modulator_dc run with the new phases took 40 min of wall time at tt (`signoff sim signoff/suipa.toml modulator_dc --corner tt --at u_dc=0.5`, started 13:02 and ended 13:42 with two to five other runs on the machine). This is over the plan's 25 min budget and under its 50 min bound, with no device cut, and modulator_cpu_time stays on the pending list. The configuration sets patience = 2, so a run can take up to 100 min of wall time under the load of CI. In `.ci/run` from a clean clone of f9b6f87 the spec group of `signoff run signoff/suipa.toml` took 44 min and the whole of `.ci/run` 47 min, with one or two other runs on the machine. The modulator benches still use the schematic cells (design notes, section Extracted modulator). In the extracted cut that was tried, one int1_step run at tt took 13 min 39 s of wall time against 11 min 4 s from the schematics, and one int1_loop run 44 s against 28 s (`signoff sim signoff/suipa.toml BENCH --corner tt`, one or two other runs on the machine), so a modulator bench with the drawn cells extracted is about a quarter slower.
 
 ## Documents
 
