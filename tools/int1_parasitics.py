@@ -28,6 +28,8 @@ def in_group(net, group):
         return net.startswith("xb") and "_xs1_" in net
     if group == "drivers":
         return re.fullmatch(r"xb\d_(a1|a2|right1|right2|left1|left1b|left2|left2b)", net) is not None
+    if group == "ph2_drivers":
+        return re.fullmatch(r"xb\d_(a2|right2|left2|left2b)", net) is not None
     if group == "vcmi":
         return net == "vcmi"
     if group == "vin":
@@ -43,6 +45,8 @@ def matches(a, b, group):
         return (a == "vg" and b in SUPPLIES) or (b == "vg" and a in SUPPLIES)
     if group == "right_right":
         return in_group(a, "right") and in_group(b, "right")
+    if group == "left_left":
+        return in_group(a, "left") and in_group(b, "left")
     if group == "right_vin":
         return "vin" in (a, b) and (in_group(a, "right") or in_group(b, "right"))
     if group == "vcmi_coupling":
