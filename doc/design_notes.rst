@@ -345,3 +345,53 @@ The kit models the junction of an isolated well as the isolbox device, but Magic
 
 With the schematic cell's wire estimates taken from this extraction (5 fF on the gate, top and body, 7 fF on bottom, 6 fF on middle, 3 fF on control and 8 fF on phb, counting only the wire to nets that do not follow the gate), ``signoff sim signoff/suipa.toml int1_step int2_step --corner ss_cold`` read 0.167 with a departure of 0.493 mV for int1 and 0.174 for int2 (schematic), against 0.167, 0.472 mV and 0.173 with the first drawing and its 1 to 2 fF estimates. In ``signoff run signoff/int1.toml`` the extracted loop margin fell from 57.5 to 56.3 deg at ff_hot. The second drawing therefore helps only the second integrator, which is not drawn, while it costs the drawn first integrator margin and settling, so the cells keep the first drawing. The first drawing's schematic estimates (1 fF on the gate) are known to be low against its extraction (13 fF).
 
+Wiring of the drawn first integrator
+^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^
+
+To find which wiring costs the drawn first integrator its settling, ``tools/int1_parasitics.py`` reruns the two state-packet runs of int1_step at ss_cold on the extracted netlist (``layout/trial/int1_drawn.toml``, only suipa_int1 drawn, first drawing of the switch) with groups of its extracted capacitors taken out or scaled. A group takes every capacitor that touches one of its nets, so the groups overlap. The residue below is the state packet's alone, at 52.05 ns.
+
+.. list-table::
+   :header-rows: 1
+
+   * - int1 netlist
+     - wiring removed (fF)
+     - residue
+   * - schematic
+     - 
+     - 0.167
+   * - extracted
+     - 0
+     - 0.411
+   * - without the left plates
+     - 627
+     - 0.313
+   * - without the phase drivers (ph2 chain alone 0.334)
+     - 925
+     - 0.329
+   * - without x1 and fb1
+     - 256
+     - 0.359
+   * - without vg
+     - 354
+     - 0.365
+   * - without the op-amp's inner nodes
+     - 112
+     - 0.386
+   * - without the right plates
+     - 557
+     - 0.408
+   * - without the switch nodes
+     - 500
+     - 0.417
+   * - without left plates, drivers, vg, x1, fb1 and op-amp nodes
+     - 2076
+     - 0.187
+   * - all wiring at half
+     - 1812
+     - 0.252
+   * - without any wiring
+     - 3623
+     - 0.159
+
+The whole loss comes from wiring capacitance, and no single group explains it. ``tools/int1_waves.py`` compares the two waveforms. The dump starts late, because the ph2 driver nets of each branch carry 15.5 to 20.4 fF against the 5 to 7 fF of gates that their fanout-of-four sizing assumed, about a third of it between an inverter's input and output. Path 0's vg switch turns on about 0.2 ns later and its left plate reaches 50 % 0.33 ns later. Path 0's left plate carries 92.6 fF, of which 24.1 fF goes to fb1, whose array track runs beside it, 26.5 fF to other left plates and 22.4 fF to the vin and right1 tracks beside it in the branch. The loop is then about 1.3 times slower, as the crossover falls from 373 to 288 MHz with 354 fF on vg and 256 fF on x1 and fb1. It is not slewing (vg is less far off than in the schematic) and not a kick on vcmi (1.3 against 1.2 mV at the strobe). The right-plate wiring, 9.5 fF to vin on each plate, makes the packet 11 % larger but does not slow it. Larger ph2 drivers and an fb1 track away from the left-plate tracks are the next steps, and neither was tried. The toggle, tt and ff_hot were not run.
+
