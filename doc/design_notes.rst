@@ -166,8 +166,8 @@ Whole modulator
 
 - The decoupling cost the first integrator's step bench. In the clean-clone run of 2e83ccf (schematic), int1_step reads 0.036, 0.205 and 0.019 (tt, ss_cold, ff_hot) against 0.024, 0.167 and 0.014 before, and its departure figure reads 802.9 mV at tt, 1.46 mV at ss_cold and 797.5 mV at ff_hot. The large figures mean that comparator 0, which decides on the bench's input against vcm, no longer decides 1 at 1 mV of overdrive (toggle_residue_1mv -0.81 at tt). The likely cause is the comparator's kick at the strobe (32.7 fC, comparator bench), which 2 pF on vcm now holds for about 0.1 ns while the bench input behind 50 ohm recovers at once, so the decision sees a dynamic offset of several millivolts. In the modulator the same kick lands on x2, which the op-amp drives, and on the decoupled vcm. This was not yet simulated on its own, and int1_settling and int1_departure are listed until it is. int2_step still reads 0.077, 0.181 and 0.046. Decoupling that keeps the ss_cold run alive without slowing vcm's recovery (a smaller capacitor, or one on vcmi, vrefp and vrefn alone) is the next step.
 
-- Plain ngspice runs of the int1_step deck at ss_cold with more nodes saved split the cost between the levels. The state packet left 0.205 with 2 pF on every level, 0.196 without it on vcm, 0.174 without it on vcmi and 0.167 with none. The input pulse that sets path 0's sample also reaches the three paths that sample next, and their right-plate current pulls vcmi by about 35 mV at 50.4 ns. A capacitor on vcmi keeps part of that on the op-amp input while the packet settles. Comparator 0 failed at 1 mV because its kick stayed on the decoupled vcm while its bench input, behind 50 ohm alone, recovered at once. With 2 pF on that input as well, it decided at 1 mV again.
-- The departure then grew with the capacitance on vcm, and read 0.43, 0.47, 0.56 and 0.66 mV at ss_cold with none, 0.25 pF, 0.5 pF and 2 pF (the last with 2 pF on both comparator inputs). The two decisions come 0.18 ns apart, and at 52 ns, when path 5 leaves the virtual ground, x1 still differs between the two runs by 0.5 to 0.8 mV. Path 5 keeps a charge that depends on it, which leaves 60 to 80 uV in the settled x1. vcm carries the CI2 packets of the second integrator and the comparator kicks, and the int1 bench takes it as the CG1 level, so a larger capacitor holds each of them longer. The capacitance on vrefp and vrefn made no difference to either figure.
+- Plain ngspice runs of the int1_step deck at ss_cold with more nodes saved (schematic) split the cost between the levels. The state packet left 0.205 with 2 pF on every level, 0.196 without it on vcm, 0.174 without it on vcmi and 0.167 with none. The input pulse that sets path 0's sample also reaches the three paths that sample next, and their right-plate current pulls vcmi by about 35 mV at 50.4 ns. A capacitor on vcmi keeps part of that on the op-amp input while the packet settles. Comparator 0 failed at 1 mV because its kick stayed on the decoupled vcm while its bench input, behind 50 ohm alone, recovered at once. With 2 pF on that input as well, it decided at 1 mV again.
+- In the same kind of runs (schematic), the departure then grew with the capacitance on vcm, and read 0.43, 0.47, 0.56 and 0.66 mV at ss_cold with none, 0.25 pF, 0.5 pF and 2 pF (the last with 2 pF on both comparator inputs). The two decisions come 0.18 ns apart, and at 52 ns, when path 5 leaves the virtual ground, x1 still differs between the two runs by 0.5 to 0.8 mV. Path 5 keeps a charge that depends on it, which leaves 60 to 80 uV in the settled x1. vcm carries the CI2 packets of the second integrator and the comparator kicks, and the int1 bench takes it as the CG1 level, so a larger capacitor holds each of them longer. The capacitance on vrefp and vrefn made no difference to either figure.
 - vcm therefore keeps 0.25 pF (12 ps on 50 ohm), vcmi has none, vrefp and vrefn keep 2 pF, and comparator 0 of the step benches stays on its 50 ohm source. ``signoff sim signoff/suipa.toml int1_step int2_step --corner ss_cold`` (schematic) then reads 0.167 with a departure of 0.472 mV for int1 and 0.173 for int2, and modulator_dc at ss_cold and ff_hot ran to the end (figures in the README).
 - Raising every bias current by about 1.3 times (the beta-multiplier resistor at 8.8 um instead of 10 um) cut the departure to 0.458 mV and lifted int2's loop to 265 MHz at ss_cold. It was not kept, because the op-amp gain at ff_hot fell to 49.59 dB and the int1 margin at tt to 60.8 deg (``signoff sim signoff/suipa.toml opamp_ac int1_loop int2_loop --corner tt,ss_cold,ff_hot``, schematic).
 
