@@ -395,3 +395,50 @@ To find which wiring costs the drawn first integrator its settling, ``tools/int1
 
 The whole loss comes from wiring capacitance, and no single group explains it. ``tools/int1_waves.py`` compares the two waveforms. The dump starts late, because the ph2 driver nets of each branch carry 15.5 to 20.4 fF against the 5 to 7 fF of gates that their fanout-of-four sizing assumed, about a third of it between an inverter's input and output. Path 0's vg switch turns on about 0.2 ns later and its left plate reaches 50 % 0.33 ns later. Path 0's left plate carries 92.6 fF, of which 24.1 fF goes to fb1, whose array track runs beside it, 26.5 fF to other left plates and 22.4 fF to the vin and right1 tracks beside it in the branch. The loop is then about 1.3 times slower, as the crossover falls from 373 to 288 MHz with 354 fF on vg and 256 fF on x1 and fb1. It is not slewing (vg is less far off than in the schematic) and not a kick on vcmi (1.3 against 1.2 mV at the strobe). The right-plate wiring, 9.5 fF to vin on each plate, makes the packet 11 % larger but does not slow it. Larger ph2 drivers and an fb1 track away from the left-plate tracks are the next steps, and neither was tried. The toggle, tt and ff_hot were not run.
 
+
+Extracted rows of the first drawing
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The second release closes with the first drawing of suipa_int1 and its three rows in ``signoff/int1.toml`` open. ``signoff run signoff/int1.toml`` on 7595125 (run again at the close of the release, extracted int1 with the other blocks from their schematics) gives the figures below, the same as the clean-clone run of f9b6f87. The drawing has no DRC violation, and signoff's extraction holds 3623 fF of wiring.
+
+.. list-table::
+   :header-rows: 1
+
+   * - row
+     - tt
+     - ss_cold
+     - ff_hot
+     - limit
+   * - int1_extracted_ugf (MHz)
+     - 378.3
+     - 288.4
+     - 466.7
+     - at least 150
+   * - int1_extracted_pm (deg)
+     - 57.9
+     - 63.0
+     - 57.5
+     - at least 60
+
+The attempts on the phase margin, each recorded above with its run:
+
+.. list-table::
+   :header-rows: 1
+
+   * - attempt
+     - extracted margin
+     - kept
+   * - first drawn op-amp, then its inner nets moved to the first tracks and the input pair drawn as two-finger units (Checks)
+     - 52.2, then 58.1 deg at tt
+     - yes
+   * - nulling resistor of 1.6 and 0.93 kohm with the first Cc (Extracted modulator)
+     - 53.5 and 55.4 deg at tt
+     - no
+   * - Cc 0.36 pF with 1.33 kohm (Extracted modulator)
+     - 63.0, 69.2 and 61.9 deg
+     - no, the shared op-amp slowed int2 from 205.9 to 189.2 MHz at ss_cold, and the extracted int1_step read 0.440
+   * - second drawing of the bootstrapped switch (Bootstrapped switch, second drawing)
+     - 56.3 deg at ff_hot
+     - no
+
+The wiring runs (Wiring of the drawn first integrator) show that no single net sets the loss, so no local change to the first drawing brings both the margin and the settling back. A Cc that helps int1 slows int2 while both integrators share the op-amp's compensation. int1_extracted_ugf is met in its figures at every corner, but signoff judges the row on the schematic, because the bench's other cells are listed in ``signoff/int1.toml`` without a layout. Listing suipa_int1 alone needs the drawn cells without their wire loads, which is also what LVS needs (``make layout-trial`` on 7595125 found no DRC violation and matched all five drawn cells without the loads), and the modulator benches keep those loads while they run the schematic. The three rows stay on the pending list until suipa_int1 is redrawn to a wiring budget with its own compensation.

@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed once before any circuit existed, by reading and hand calculation (Design review of the SUIPA plan). A second reading of the plan and the specification added three cases, listed after the first fourteen. The first release and the changed timing of the plan were then reviewed again, and findings DR15 to DR26 came from that review. Each finding below names its failing case, its severity, the fix carried by the design and the test or run that covers it. The status says what was run in this release. Figures are in the results table of the README, each with the run that made it.
+The plan was reviewed once before any circuit existed, by reading and hand calculation (Design review of the SUIPA plan). A second reading of the plan and the specification added three cases, listed after the first fourteen. The first release and the changed timing of the plan were then reviewed again, and findings DR15 to DR26 came from that review. Each finding below names its failing case, its severity, the fix carried by the design and the test or run that covers it. The status says what was run by the close of the second release. Figures are in the results table of the README, each with the run that made it.
 
 Findings of the plan review
 ---------------------------
@@ -27,7 +27,7 @@ Findings of the plan review
      - blocker
      - NMOS StrongARM pair of 28/0.35 um (W L 9.8 um2), eight comparator inputs in the second integrator's load.
      - comparator_offset_sigma row of the project's own configuration (mismatch samples); int2_loop, whose netlist is the whole modulator.
-     - open: 2.84 mV sigma over 30 samples; the model rows are not built yet
+     - open: 2.84 mV sigma over 30 samples after three recorded attempts (best 1.96 mV, not kept for its load on x2); the model rows are not built yet
    * - DR3
      - One whole-modulator transient can take 20 to 145 min, so CI overruns.
      - blocker
@@ -39,13 +39,13 @@ Findings of the plan review
      - major
      - Loop unity-gain frequency of at least 205 MHz at every corner in both integrators, four branches on.
      - int1_loop and int2_loop print ugf_mhz.
-     - done, the lowest is 227 MHz (int2, ss_cold)
+     - done on the schematic, the lowest is 226 MHz (int2, ss_cold); the extracted int1 reads 288 MHz at ss_cold
    * - DR5
      - The paper's settling filter has a DC gain of 0.90 to 0.94 with this timing, which alone breaks model_match.
      - major
      - The model is to use W = (1 - a)(1 + a z^-1)/(1 - a^2 z^-1).
      - int1_step (residue at 1.25 ns after the ph2 source edge); model_match.
-     - open: int1_step misses at ss_cold and, by 0.005, at tt; the model is not built yet
+     - open: in the first release the residue at 1.25 ns missed alpha0 by more than 0.03 at ss_cold (0.322 against 0.053) and by 0.005 at tt; the step benches now judge the residue at the real strobe, and the model is not built yet
    * - DR6
      - With replayed decisions a constant error of 0.2 mV a slice grows to 5 mV RMS of x1.
      - major
@@ -69,7 +69,7 @@ Findings of the plan review
      - major
      - UGF with four branches on, phase margin with three, centre well above 205 MHz at tt.
      - int1_loop and int2_loop at every corner; the extracted rows come with the drawn first integrator.
-     - schematic run; extraction not built yet
+     - open: the schematic loops run at every corner; the extracted int1 reads 288 to 467 MHz, but its margin is 57.5 deg at ff_hot (design notes, Extracted rows of the first drawing)
    * - DR10
      - The model_ideal row cannot be reached at -6 dBFS and 1 MHz.
      - major
@@ -81,19 +81,19 @@ Findings of the plan review
      - major
      - Half-size dummies on every right-plate and virtual-ground switch, turned on one stage after their switch opens.
      - dc_transfer rows at every corner and under mismatch.
-     - open: met at every corner, but one of two mismatch samples reads 0.0215 FS
+     - done: dc_transfer met at every corner and both mismatch samples (0.0156 and 0.0000 FS), schematic
    * - DR12
      - The comparator row of 1.2 ns leaves no time for the latch, the DAC and the dac node before ph2.
      - minor
      - Design target 0.95 ns at 1 mV at ss_cold.
      - comparator bench, delay from the ph source edge to q.
-     - done, 0.940 ns at ss_cold
+     - done, 0.958 ns at ss_cold
    * - DR13
      - In reset each loop runs at a feedback factor near 1, where the margin is lower, and the op-amps clip after reset.
      - minor
      - Reset kept, margin in reset at least 45 degrees, recovery shown in a waveform.
      - pm_reset_deg in int1_loop and int2_loop; the modulator_dc waveform in doc/modulator_dc.png.
-     - done, the lowest is 65.7 degrees (int2, ff_hot)
+     - done, the lowest is 64.9 degrees (int2, ff_hot)
    * - DR14
      - The start-up row cannot see a start-up branch that stays on.
      - minor
@@ -143,13 +143,13 @@ Findings of the first-release review
      - major
      - At least 2 dB of gain margin at every corner and crossing; room in int1's margin for the extraction.
      - opamp_ac and int1_loop at the crossings (make crossings); int1_ac on the extracted netlist.
-     - open: the kept op-amp has 50.05 dB at the crossing; with Cc 0.36 pF and 1.33 kohm the extracted int1 reads 61.9 to 69.2 deg (int1_ac)
+     - open: the kept op-amp has 50.05 dB at the crossing, and the extracted int1 reads 57.5 deg at ff_hot; Cc 0.36 pF and 1.33 kohm gave 61.9 to 69.2 deg but slowed int2, and was not kept
    * - DR20
      - If the isolated p-well of the bootstrapped NMOS can't be extracted as its own net, the drawn int1 fails LVS late.
      - major
      - One device drawn, checked and extracted first; else the body goes to vss.
      - layout/trial/pwell.toml (DRC and LVS of one device); DRC and LVS of int1.
-     - done: DRC clean and the body extracts as its own net; the drawn cells have lost their wire loads, and int1, the op-amp and the switch are DRC clean and match in LVS
+     - done: DRC clean and the body extracts as its own net, and int1, the op-amp and the switch match in LVS against their cells less the wire loads (make layout-trial); signoff/int1.toml fails LVS while the cells keep those loads
    * - DR21
      - int2_step reached its operating point only through ngspice's transient fallback, so its latches may start metastable.
      - minor
@@ -161,7 +161,7 @@ Findings of the first-release review
      - major
      - Two suipa_dac a path, one for CI1 and one for the CI3 halves, driven by the same latch; the toggle residue printed at 1 mV as well as judged at 10 mV.
      - int2_settling; int2_loop's ugf_mhz; comparator (dac1_ns, dac2_ns).
-     - open: with the op-amp and switch extracted, int2's loop is at 189 MHz at ss_cold against 270 to 290 MHz, and int2_step misses at ss_cold
+     - open: int2_settling is met (0.173 at ss_cold, schematic), but int2's loop runs at 226 MHz at ss_cold against 270 to 290 MHz
    * - DR23
      - With only the ph1-to-ph2 gap shortened, a cycle has 24 edge instants and a run grows past the 50 min bound.
      - major

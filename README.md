@@ -2,7 +2,7 @@
 
 SUIPA is a second-order, single-bit K-Delta-1-Sigma modulator for the IF channel of an FMCW radar receiver on IHP SG13G2. Eight time-interleaved paths at fs = 50 MHz share one switched-capacitor integrator per stage, so the loop runs at an effective 400 MS/s while each path and each op-amp is clocked at 50 MHz. The signal band is 3.125 MHz (OSR 64) and the target is 66 dB SNDR at -6 dBFS. The circuit is single-ended, uses sg13_lv devices, cap_cmim and rppd, and runs from one 1.2 V supply.
 
-This release is the whole modulator on transistors as schematics, converting a DC input at every corner, with the phase timing of 0.5 ns gaps and the first integrator drawn by a gdstk script. The error-and-noise model and the path adder are not built yet, and the rows still missed are listed in signoff/pending.
+This is the second release. The whole modulator runs on transistors as schematics and converts a DC input at every corner and under mismatch, with the phase timing of 0.5 ns gaps, and every locked transistor row is met there. The first integrator is drawn by a gdstk script with no DRC violation, but its extracted loop misses the phase-margin row, so its three rows of signoff/int1.toml stay open with their attempts until it is redrawn to a wiring budget. The error-and-noise model and the path adder are not built yet, and every row still missed is listed in signoff/pending.
 
 ## Block diagram
 
@@ -72,7 +72,17 @@ Locked rows:
 | sndr, sndr_stretch, supply_ripple, model_agreement, published_sndr, published_umax | model figures | | | | | model not built |
 | adder_bench, adder_reset, adder_routed, adder_setup, adder_hold | logic figures | | | | | adder not built |
 
-Every figure of the two tables above comes from `signoff run signoff/suipa.toml` in `.ci/run` from a clean clone of f9b6f87 (schematic, the seeds that signoff fixes), except comparator_delay at tt and ff_hot, first-release figures that the run does not print, since the row judges ss_cold alone. With 0.25 pF of decoupling on vcm and 2 pF on vrefp and vrefn (design notes, Whole modulator) every modulator_dc run ends, the ss_cold run at +0.5 included. The op-amp's systematic offset (2.8 mV at tt) enters the DC error in full, because the right plates sit at vcmi in ph1 and at the virtual ground in ph2. int1_charge prints the rest as a switch-charge share of 1.49 mV at tt and 2.13 mV at ss_cold, which still holds finite-gain terms.
+Every figure of the table above comes from `signoff run signoff/suipa.toml` in `.ci/run` from a clean clone of f9b6f87 (schematic, the seeds that signoff fixes), except comparator_delay at tt and ff_hot, first-release figures that the run does not print, since the row judges ss_cold alone. With 0.25 pF of decoupling on vcm and 2 pF on vrefp and vrefn (design notes, Whole modulator) every modulator_dc run ends, the ss_cold run at +0.5 included. The op-amp's systematic offset (2.8 mV at tt) enters the DC error in full, because the right plates sit at vcmi in ph1 and at the virtual ground in ph2. int1_charge prints the rest as a switch-charge share of 1.49 mV at tt and 2.13 mV at ss_cold, which still holds finite-gain terms.
+
+Locked rows of the drawn first integrator (signoff/int1.toml), on its extracted netlist with the other blocks from their schematics:
+
+| row | figure | limit | tt | ss_cold | ff_hot | status |
+|---|---|---|---|---|---|---|
+| int1_extracted_ugf | int1_ac.ugf_mhz, four branches on (MHz) | at least 150 | 378 | 288 | 467 | figures met, judged on the schematic |
+| int1_extracted_pm | int1_ac.pm_deg, three branches on (deg) | at least 60 | 57.9 | 63.0 | 57.5 | missed, four attempts in the design notes |
+| lvs | suipa_int1 against its cells | match | | | | open, the cells hold wire loads |
+
+These come from `signoff run signoff/int1.toml` in the same clean-clone run of f9b6f87 (extracted), and a run on 7595125 at the close of the release gave the same figures. signoff judges both rows on the schematic, because the other cells of the int1_ac bench are listed there without a layout. Without their wire loads the drawn cells match in LVS (`make layout-trial`). The design notes (Extracted rows of the first drawing) list the attempts and why the first drawing is not mended in place.
 
 ![modulator_dc at tt](doc/modulator_dc.png)
 
