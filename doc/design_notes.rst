@@ -395,7 +395,6 @@ To find which wiring costs the drawn first integrator its settling, ``tools/int1
 
 The whole loss comes from wiring capacitance, and no single group explains it. ``tools/int1_waves.py`` compares the two waveforms. The dump starts late, because the ph2 driver nets of each branch carry 15.5 to 20.4 fF against the 5 to 7 fF of gates that their fanout-of-four sizing assumed, about a third of it between an inverter's input and output. Path 0's vg switch turns on about 0.2 ns later and its left plate reaches 50 % 0.33 ns later. Path 0's left plate carries 92.6 fF, of which 24.1 fF goes to fb1, whose array track runs beside it, 26.5 fF to other left plates and 22.4 fF to the vin and right1 tracks beside it in the branch. The loop is then about 1.3 times slower, as the crossover falls from 373 to 288 MHz with 354 fF on vg and 256 fF on x1 and fb1. It is not slewing (vg is less far off than in the schematic) and not a kick on vcmi (1.3 against 1.2 mV at the strobe). The right-plate wiring, 9.5 fF to vin on each plate, makes the packet 11 % larger but does not slow it. Larger ph2 drivers and an fb1 track away from the left-plate tracks are the next steps, and neither was tried. The toggle, tt and ff_hot were not run.
 
-
 Extracted rows of the first drawing
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 

@@ -82,7 +82,7 @@ Locked rows of the drawn first integrator (signoff/int1.toml), on its extracted 
 | int1_extracted_pm | int1_ac.pm_deg, three branches on (deg) | at least 60 | 57.9 | 63.0 | 57.5 | missed, four attempts in the design notes |
 | lvs | suipa_int1 against its cells | match | | | | open, the cells hold wire loads |
 
-These come from `signoff run signoff/int1.toml` in the same clean-clone run of f9b6f87 (extracted), and a run on 7595125 at the close of the release gave the same figures. signoff judges both rows on the schematic, because the other cells of the int1_ac bench are listed there without a layout. Without their wire loads the drawn cells match in LVS (`make layout-trial`). The design notes (Extracted rows of the first drawing) list the attempts and why the first drawing is not mended in place.
+These come from `signoff run signoff/int1.toml` in the same clean-clone run of f9b6f87 (extracted). The clean-clone `.ci/run` of 18f6720, which closes the release, printed the same figures for every row of both tables and of the project's own rows below (42 min on 8 cores with no other run, exit 0, SIGNOFF OPEN on both configurations with every failure on the pending list). signoff judges both rows on the schematic, because the other cells of the int1_ac bench are listed there without a layout. Without their wire loads the drawn cells match in LVS (`make layout-trial`). The design notes (Extracted rows of the first drawing) list the attempts and why the first drawing is not mended in place.
 
 ![modulator_dc at tt](doc/modulator_dc.png)
 
