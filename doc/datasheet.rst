@@ -1,0 +1,180 @@
+SUIPA datasheet
+===============
+
+SUIPA is a second-order, single-bit K-Delta-1-Sigma modulator for the IF channel of an FMCW radar receiver on IHP SG13G2. Eight time-interleaved sampling paths share one switched-capacitor integrator per stage. Each path and each op-amp is clocked at fs = 50 MHz, while the loop runs at an effective 400 MS/s, one slice of 2.5 ns a path. The signal band is 3.125 MHz (OSR 64). The circuit is single-ended around vcm = 0.6 V, uses sg13_lv devices, cap_cmim and rppd, and runs from one 1.2 V supply (1.08 to 1.32 V) shared with digital logic, over a junction range of -40 to 125 C. The path adder sums the eight decisions of one fs cycle into a 4-bit word for the decimation filter, which is not part of this release.
+
+Block diagram
+-------------
+
+.. code-block:: text
+
+                  +-------------+         +-------------+         +----------------+
+     vin -------->| suipa_int1  |---x1--->| suipa_int2  |---x2--->| 8 comparators  |---> y0..y7 ---> suipa_adder ---> sum[3:0]
+                  | op-amp, CF1 |         | op-amp, CF2 |    |    | strobed by     |
+                  | 8 branch1   |<---x2---| 8 branch2   |<---+    | ph1_k falling  |
+                  +------^------+         +------^------+         +-------+--------+
+                         |                       |                        |
+                         +--- dac1_0..7          +--- dac2_0..7   +-------v--------+
+                         |                       |                | 16 path DACs,  |<--- vrefp, vrefn
+                         +-----------------------+----------------| two a path     |
+                                                                  +----------------+
+     suipa_bias: vbp and vbn for both op-amps
+
+The loop is the second-order CIFB loop of V. Saxena and R. J. Baker, "Synthesis of Higher-Order K-Delta-1-Sigma Modulators for Wideband ADCs" (Section IV). Path k samples vin on CI1 and x1 on CI2 while ph1_k is high. Comparator k strobes on x2 when ph1_k falls. When ph2_k rises 0.5 ns later, path k's plates join the virtual grounds with its DAC nodes still at the previous decision, so the state packet starts at once. When the decision lands, the two DACs of the path move to vrefp (y_k = 1) or vrefn, and the toggle follows.
+
+.. list-table::
+   :header-rows: 1
+
+   * - coefficient
+     - value
+     - capacitors
+   * - a1 = b1
+     - 0.125
+     - CI1 / CF1 = 200 fF / 1.6 pF
+   * - g1
+     - 0.00375
+     - CG1 / CF1 = 6 fF / 1.6 pF
+   * - c1
+     - 0.222
+     - CI2 / CF2 = 100 fF / 450 fF
+   * - a2
+     - 0.1
+     - CI3 / CF2 = 45 fF / 450 fF
+
+Pins
+----
+
+suipa_modulator:
+
+.. list-table::
+   :header-rows: 1
+
+   * - pin
+     - direction
+     - description
+   * - vin
+     - input
+     - signal, 0.6 V +- 0.4 V full scale, sampled by CI1 through a bootstrapped switch
+   * - vcm
+     - input
+     - 0.6 V, comparator reference and centre of vin, x1 and x2
+   * - vcmi
+     - input
+     - 0.3 V, op-amp input common mode and right-plate level
+   * - vrefp, vrefn
+     - input
+     - 1.0 V and 0.2 V, DAC levels
+   * - rst
+     - input
+     - active high, shorts CF1 and CF2 and starts x1 and x2 at vcmi
+   * - ph1_0 .. ph1_7, ph2_0 .. ph2_7
+     - input
+     - the eight non-overlapping phase pairs
+   * - y0 .. y7
+     - output
+     - decision of each path, 1 when x2 is above vcm; valid 1.2 ns after ph1_k falls
+   * - vdd, vss
+     - supply
+     - 1.2 V (1.08 to 1.32 V), ground
+
+suipa_adder:
+
+.. list-table::
+   :header-rows: 1
+
+   * - pin
+     - direction
+     - description
+   * - y[7:0]
+     - input
+     - the eight path decisions
+   * - ph1[7:0]
+     - input
+     - the ph1 phases, used as the capture clocks
+   * - rst_n
+     - input
+     - asynchronous reset, active low
+   * - sum[3:0]
+     - output
+     - number of ones among eight consecutive decisions, 0 to 8, once per fs cycle
+
+Operating conditions
+--------------------
+
+.. list-table::
+   :header-rows: 1
+
+   * - net
+     - level
+     - source impedance in the testbenches
+   * - vdd
+     - 1.2 V (1.08 to 1.32 V)
+     - supply
+   * - vcm
+     - 0.6 V
+     - 50 ohm
+   * - vcmi
+     - 0.3 V
+     - 50 ohm
+   * - vrefp, vrefn
+     - 1.0 V, 0.2 V
+     - 20 ohm
+   * - vin
+     - 0.6 V +- 0.36 V at 0.9 FS
+     - 100 ohm
+   * - ph1_k, ph2_k
+     - 0 to vdd, 100 ps edges
+     - 50 ohm
+   * - junction temperature
+     - -40 to 125 C
+     -
+
+The characterisation corners are tt (1.2 V, 27 C), ss_cold (ss, 1.08 V, -40 C, passives wcs) and ff_hot (ff, 1.32 V, 125 C, passives bcs). Full scale is VFS = 0.4 V, so an input of u FS is vin = 0.6 V + 0.4 u V, and -6 dBFS is an amplitude of 0.2 V.
+
+Timing
+------
+
+Ts = 20 ns and one slice is T = 2.5 ns. Times of path k are in ns modulo 20 from the rising edge of ph1_0, at the start of each 100 ps edge.
+
+.. list-table::
+   :header-rows: 1
+
+   * - event of path k
+     - time
+   * - ph1_k rises, CI1 tracks vin and CI2 tracks x1 (ph2_k+4 rises)
+     - 2.5k
+   * - ph1_k falls, comparator k strobes on x2 (ph2_k+4 falls)
+     - 2.5k + 9.5
+   * - ph2_k rises, path k joins both virtual grounds (ph1_k+4 rises)
+     - 2.5k + 10
+   * - decision of comparator k valid, dac1_k and dac2_k move
+     - 2.5k + 10.1 to 2.5k + 10.7
+   * - comparator k+1 strobes, 2.0 ns after the dump
+     - 2.5k + 12
+   * - ph2_k falls (ph1_k+4 falls)
+     - 2.5k + 19.5
+
+Both gaps between the phases are 0.5 ns and both phases last 9.5 ns, so every edge coincides with another and a cycle has 16 edge instants. The decision of comparator k must be valid within 1.2 ns of its strobe at 1 mV of overdrive.
+
+suipa_adder captures y_k on the rising edge of ph1_k, 9.3 ns after the latest valid decision. All eight bits pass into a second rank on the falling edge of ph1_0, 2.0 ns after the last first-rank change and 0.5 ns before the next, and the sum is registered once per fs cycle. The eight bits so taken are the decisions of eight consecutive slices, paths 4 to 7 of one cycle and paths 0 to 3 of the next.
+
+Changes from the published design
+---------------------------------
+
+.. list-table::
+   :header-rows: 1
+
+   * - change
+     - reason
+   * - Clock halved from 100 MHz to 50 MHz, so the effective rate is 400 MS/s and the band 3.125 MHz at the same OSR of 64.
+     - A 1.2 V, 130 nm process can't settle the shared op-amps within the published 1.25 ns slice at the slow corner.
+   * - g1 = 0.00375 (CG1 = 6 fF against CF1 = 1.6 pF) in place of the printed 0.04.
+     - The published circuit uses CG1 = 3 fF against CF1 = 800 fF, which is 0.00375 and puts the resonator zero at 1.8 MHz, inside the band. The printed 0.04 puts it near 6 MHz, outside the band. The model is run with both values (model_ideal).
+   * - vcmi = 0.3 V, a second reference level, for the op-amp inputs and the right plates.
+     - A 0.6 V op-amp input common mode leaves no headroom for the PMOS input pair at 1.08 V and -40 C, and the virtual-ground switches need a level near a rail. Every left plate is referred to vcm, so no charge packet depends on vcmi.
+   * - Bootstrapped NMOS beside the PMOS in the vin, x1 and CI2-to-vcm switches.
+     - A plain transmission gate at mid-rail is almost off at 1.08 V and -40 C with the kit's thresholds.
+   * - A 0.5 ns gap between ph1_k falling and ph2_k rising, with the state packet starting before the decision.
+     - With a gap of half a slice the comparator, the drivers, the DAC and the second integrator's settling fell in series within one slice. The plates now join at the ph2 edge with the previous decision, and the toggle follows the decision, so the state packet has 2.0 ns to the next strobe.
+   * - Two DAC switch pairs a path, one for each integrator.
+     - The 200 fF of CI1 would otherwise slow the CI3 plates of the second integrator.
