@@ -9,7 +9,7 @@ K-Delta-1-Sigma Modulators for Wideband ADCs" (V. Saxena and R. J. Baker).
 | record | 2^16 slices, four-term Blackman-Harris window, 3.125 MHz band |
 | tone | bin 61, the lower of the two primes (61, 67) nearest fB/8 (bin 64) |
 | sndr_db | peak over -12 to 0 dBFS in 0.5 dB steps |
-| umax | sine at the tone bin, 0.50 to 1.00 FS in 0.01 steps; an amplitude is unstable once the quantizer input c2 x2 exceeds nlev + 5 = 7, the stability threshold of scaleABCD in R. Schreier's Delta-Sigma Toolbox, which the paper used for its dynamic range scaling; umax is the last amplitude below the first unstable one |
+| umax | the stable-range search of scaleABCD in R. Schreier's Delta-Sigma Toolbox, which the paper used for its dynamic range scaling: a DC input after a ten-slice raised-cosine start, plus Gaussian noise of 0.01 (seed 0), both scaled by the amplitude; an amplitude is unstable once the quantizer input c2 x2 exceeds nlev + 5 = 7; a coarse pass over 0.1 to 1.0 FS in 0.1 steps of 1000 slices finds the first unstable amplitude u0 (1.0 if none), and a fine pass of 10^5 slices over ten amplitudes from 0.7 u0 to u0 gives umax, the last one before the first unstable one |
 """
 
 import sys
@@ -22,7 +22,12 @@ from suipa.model.spectrum import SLICES, sndr_db, tone
 F_LOOP = 3 * FS
 TONE_BIN = 61
 LEVELS_DBFS = numpy.arange(-12.0, 0.25, 0.5)
-UMAX_GRID = numpy.round(numpy.arange(0.50, 1.005, 0.01), 2)
+START_SLICES = 10
+DITHER = 0.01
+COARSE_GRID = numpy.round(numpy.arange(0.1, 1.05, 0.1), 1)
+COARSE_SLICES = 1000
+FINE_POINTS = 10
+FINE_SLICES = 10 ** 5
 Y_MAX = 2 + 5
 C2 = 7.66
 
@@ -46,15 +51,34 @@ def peak_sndr(abcd, levels=LEVELS_DBFS, slices=SLICES):
     return figures[best], levels[best]
 
 
-def max_stable_amplitude(abcd, grid=UMAX_GRID, slices=SLICES):
+def stability_input(slices, seed=0):
+    start = 0.5 * (1 - numpy.cos(numpy.pi * numpy.arange(START_SLICES) / START_SLICES))
+    level = numpy.concatenate([start, numpy.ones(slices)])
+    return level + DITHER * numpy.random.default_rng(seed).normal(size=len(level))
+
+
+def unstable(abcd, amplitude, test_input):
+    _, states = simulate_abcd(abcd, amplitude * test_input)
+    return numpy.max(numpy.abs(quantizer_input(abcd, states))) > Y_MAX
+
+
+def max_stable_amplitude(abcd):
+    coarse = stability_input(COARSE_SLICES)
+    limit = 1.0
+    for amplitude in COARSE_GRID:
+        if unstable(abcd, amplitude, coarse):
+            limit = amplitude
+            break
+    if limit == COARSE_GRID[0]:
+        raise RuntimeError(f"the loop is unstable at {limit} FS, the first amplitude of the coarse pass")
+    fine = stability_input(FINE_SLICES)
     stable = None
-    for amplitude in grid:
-        _, states = simulate_abcd(abcd, tone(amplitude, TONE_BIN, slices))
-        if numpy.max(numpy.abs(quantizer_input(abcd, states))) > Y_MAX:
+    for amplitude in numpy.linspace(0.7 * limit, limit, FINE_POINTS):
+        if unstable(abcd, amplitude, fine):
             break
         stable = amplitude
     if stable is None:
-        raise RuntimeError(f"the loop is unstable at {grid[0]} FS, the first amplitude of the grid")
+        raise RuntimeError(f"the loop is unstable at {0.7 * limit:.2f} FS, the first amplitude of the fine pass")
     return stable
 
 

@@ -260,10 +260,14 @@ def _checked_signal(values, name, length=None):
     return array
 
 
-def _run(params, vin, forced=None, x1_start=0.0, x2_start=0.0, previous=None, ripple=None):
+def _checked_parameters(params):
     if not isinstance(params, Parameters):
-        raise TypeError("params must be Parameters")
-    params.check()
+        raise TypeError(f"params must be Parameters, not {type(params).__name__}")
+    return params.check()
+
+
+def _run(params, vin, forced=None, x1_start=0.0, x2_start=0.0, previous=None, ripple=None):
+    _checked_parameters(params)
     slices = len(vin)
     ripple = numpy.zeros(slices) if ripple is None else _checked_signal(ripple, "ripple", slices)
     history = [-1] * PATHS if previous is None else [int(value) for value in previous]
@@ -334,6 +338,7 @@ def _run(params, vin, forced=None, x1_start=0.0, x2_start=0.0, previous=None, ri
 def simulate(params, u, ripple=None):
     """Modulator from reset for an input of u FS a slice; ripple is vdd ripple in volts a slice."""
     u = _checked_signal(u, "u")
+    _checked_parameters(params)
     v, x1, x2 = _run(params, u * params.vfs, ripple=ripple)
     return Result(v=v, x1=x1, x2=x2, s=path_sum(v, first=-4))
 
