@@ -9,7 +9,7 @@ K-Delta-1-Sigma Modulators for Wideband ADCs" (V. Saxena and R. J. Baker).
 | record | 2^16 slices, four-term Blackman-Harris window, 3.125 MHz band |
 | tone | bin 61, the lower of the two primes (61, 67) nearest fB/8 (bin 64) |
 | sndr_db | peak over -12 to 0 dBFS in 0.5 dB steps |
-| umax | the stable-range search of scaleABCD in R. Schreier's Delta-Sigma Toolbox, which the paper used for its dynamic range scaling: a DC input after a ten-slice raised-cosine start, plus Gaussian noise of 0.01 (seed 0), both scaled by the amplitude; an amplitude is unstable once the quantizer input c2 x2 exceeds nlev + 5 = 7; a coarse pass over 0.1 to 1.0 FS in 0.1 steps of 1000 slices finds the first unstable amplitude u0 (1.0 if none), and a fine pass of 10^5 slices over ten amplitudes from 0.7 u0 to u0 gives umax, the last one before the first unstable one |
+| umax | on the single-path loop, Eq. 7 with alpha0 = gamma0 = 0, since Algorithm 1 applies the dynamic range scaling (step 2) before the K-path integrators are mapped in (step 4); the stable-range search of scaleABCD in R. Schreier's Delta-Sigma Toolbox, which the paper used for its dynamic range scaling: a DC input after a ten-slice raised-cosine start, plus Gaussian noise of 0.01 (seed 0), both scaled by the amplitude; an amplitude is unstable once the quantizer input c2 x2 exceeds nlev + 5 = 7; a coarse pass over 0.1 to 1.0 FS in 0.1 steps of 1000 slices finds the first unstable amplitude u0 (1.0 if none), and a fine pass of 10^5 slices over ten amplitudes from 0.7 u0 to u0 gives umax, the last one before the first unstable one |
 """
 
 import sys
@@ -32,8 +32,8 @@ Y_MAX = 2 + 5
 C2 = 7.66
 
 
-def published_loop(g1):
-    settling = eq3_settling(F_LOOP)
+def published_loop(g1, settling=None):
+    settling = eq3_settling(F_LOOP) if settling is None else settling
     loop = cifb_abcd(a1=0.125, a2=0.1, b1=0.125, c1=0.223, c2=C2, g1=g1)
     return kd1s_abcd(loop, integrators_abcd([settling, settling]))
 
@@ -86,7 +86,7 @@ def main():
     for g1, suffix in ((0.00375, ""), (0.04, "_g1_0p04")):
         abcd = published_loop(g1)
         sndr, level = peak_sndr(abcd)
-        umax = max_stable_amplitude(abcd)
+        umax = max_stable_amplitude(published_loop(g1, settling=(0.0, 0.0)))
         print(f"sndr_db{suffix} = {sndr:.2f}")
         print(f"peak_dbfs{suffix} = {level:.1f}")
         print(f"umax{suffix} = {umax:.2f}")
