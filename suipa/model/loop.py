@@ -28,12 +28,12 @@ class Parameters:
     ci2: float = 100e-15
     ci3: float = 45e-15
     cf2: float = 450e-15
-    f_loop1: float = 250e6
-    f_loop2: float = 250e6
+    f_loop1: float = 430e6
+    f_loop2: float = 260e6
     beta1: float = 0.6
     beta2: float = 0.4
-    t_state1: float = 1.2e-9
-    t_state2: float = 1.2e-9
+    t_state1: float = 1.4e-9
+    t_state2: float = 1.4e-9
     t_comparator: float = 0.6e-9
     tau_comparator: float = 60e-12
     t_dac1: float = 0.1e-9
