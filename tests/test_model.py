@@ -121,6 +121,36 @@ def test_ripple_rejection_follows_the_supply_transfer():
     assert doubled == pytest.approx(base - 6.02, abs=0.5)
 
 
+# replay
+
+def test_replay_of_own_decisions_reproduces_the_loop():
+    params = dataclasses.replace(Parameters.ideal(f_loop=math.inf), noise_rms=0.0)
+    u = spectrum.tone(0.5, 163, 2048)
+    result = loop.simulate(params, u)
+    x1, x2 = loop.replay(params, u[256:] * params.vfs, result.v[256:], result.x1[256], result.x2[256],
+                         previous=result.v[248:256])
+    assert numpy.allclose(x1, result.x1[256:], atol=1e-12)
+    assert numpy.allclose(x2, result.x2[256:], atol=1e-12)
+
+
+def test_replay_notices_a_flipped_decision():
+    params = Parameters.ideal(f_loop=math.inf)
+    u = spectrum.tone(0.5, 163, 2048)
+    result = loop.simulate(params, u)
+    flipped = result.v[256:].copy()
+    flipped[10] = -flipped[10]
+    x1, _ = loop.replay(params, u[256:] * params.vfs, flipped, result.x1[256], result.x2[256],
+                        previous=result.v[248:256])
+    assert numpy.max(numpy.abs(x1 - result.x1[256:])) > 0.09
+
+
+def test_match_reads_where_modulator_dc_reads():
+    reads = match.slice_times(match.PH2_MIDDLE_NS, 33, 64)
+    expected = numpy.concatenate([match.measure.Timing(last_cycle=64).read_times(k)[:, None] for k in range(8)], axis=1)
+    assert numpy.allclose(reads, expected.ravel(), atol=1e-15)
+    assert match.slice_times(match.STROBE_NS, 33, 33)[0] == pytest.approx(689.55e-9, abs=1e-15)
+
+
 # path sum
 
 def test_path_sum_takes_the_adder_window():
