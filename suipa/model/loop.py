@@ -310,7 +310,8 @@ def _run(params, vin, forced=None, x1_start=0.0, x2_start=0.0, previous=None, ri
         history[k] = vn
 
         # path of slice n - 4 leaves both virtual grounds
-        # with finite gain the virtual ground also sits at -x/A, so each slice leaks (C/CF)/A of x
+        # its plates keep C times vg = beta (x - x_final) = -beta E, so the final value moves by -(C/CF) beta E,
+        # down while x is still rising; with finite gain vg also holds -x/A, a leak of (C/CF)/A of x a slice
         leaving1 = departure(leave1[(k + 4) % PATHS], beta1, unsettled1, x1, gain1)
         leaving2 = departure(leave2, beta2, unsettled2, x2, gain2)
 
