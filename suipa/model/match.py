@@ -98,7 +98,13 @@ def parameters(defaults):
     if defaults:
         return Parameters()
     from suipa.model import blocks
-    return blocks.measure()
+    try:
+        params, figures = blocks.measure()
+    except blocks.BlockError as error:
+        raise MatchError(str(error)) from error
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+    return params
 
 
 def main(argv=None):
