@@ -178,3 +178,114 @@ Changes from the published design
      - With a gap of half a slice the comparator, the drivers, the DAC and the second integrator's settling fell in series within one slice. The plates now join at the ph2 edge with the previous decision, and the toggle follows the decision, so the state packet has 2.0 ns to the next strobe.
    * - Two DAC switch pairs a path, one for each integrator.
      - The 200 fF of CI1 would otherwise slow the CI3 plates of the second integrator.
+
+Performance
+-----------
+
+Each figure below names its source and the run that made it. Schematic figures come from ``signoff run signoff/suipa.toml`` in the clean-clone ``.ci/run`` of 09718d7, extracted figures from ``signoff run signoff/int1.toml`` in the same run, model figures from ``signoff sim signoff/suipa.toml model --corner C`` (two samples a corner) and logic figures from ``signoff sim signoff/suipa.toml adder_sim adder_flow --corner tt``. The worst corner is the one that gives the figure shown.
+
+.. list-table::
+   :header-rows: 1
+
+   * - row
+     - limit
+     - figure, worst corner
+     - source
+     - status
+   * - dc_transfer, dc_transfer_typical
+     - at most 0.02 FS
+     - 0.0137 FS, ss_cold, u_dc = -0.5
+     - schematic
+     - met
+   * - dc_transfer_mismatch
+     - at most 0.02 FS
+     - 0.0156 FS, tt, sample 1
+     - schematic
+     - met
+   * - power
+     - at most 6 mW at tt
+     - 2.81 mW
+     - schematic
+     - met
+   * - opamp_gain
+     - at least 50 dB
+     - 52.2 dB, ff_hot
+     - schematic
+     - met
+   * - opamp_psrr
+     - at least 35 dB at 1 MHz
+     - 48.6 dB, ff_hot
+     - schematic
+     - met
+   * - int1_ugf, int1_pm
+     - at least 150 MHz, 60 deg
+     - 373 MHz ss_cold, 61.1 deg ff_hot
+     - schematic
+     - met
+   * - int1_extracted_ugf
+     - at least 150 MHz
+     - 288 MHz, ss_cold
+     - extracted int1
+     - figures met, judged on the schematic
+   * - int1_extracted_pm
+     - at least 60 deg
+     - 57.5 deg, ff_hot
+     - extracted int1
+     - missed after four attempts
+   * - int2_pm
+     - at least 60 deg
+     - 80.1 deg, ff_hot
+     - schematic
+     - met
+   * - comparator_delay
+     - at most 1.2 ns at 1 mV, ss_cold
+     - 0.958 ns
+     - schematic
+     - met
+   * - bias_startup
+     - at most 5 us
+     - 0.037 us, tt
+     - schematic
+     - met
+   * - sndr
+     - at least 66 dB at -6 dBFS
+     - 64.46 dB, ss_cold, sample 1
+     - model
+     - missed
+   * - sndr_stretch
+     - at least 72 dB
+     - 64.46 dB, ss_cold
+     - model
+     - stretch, printed
+   * - supply_ripple
+     - at least 25 dB
+     - 55.9 dB, tt
+     - model
+     - met at tt and ss_cold
+   * - model_agreement
+     - at most 10 mV RMS
+     - not yet run with measured parameters
+     - model against transistors
+     - open
+   * - published_sndr
+     - 72.7 to 74.7 dB
+     - 72.82 dB
+     - model, ideal op-amps
+     - met
+   * - published_umax
+     - 0.85 to 0.95 FS
+     - 0.97 FS
+     - model, ideal op-amps
+     - missed after three attempts
+   * - adder_bench, adder_reset
+     - no failure, no unknown output
+     - 0 of 175 checks, 0
+     - logic, Icarus
+     - met
+   * - adder_routed, adder_setup, adder_hold
+     - no violation, slack at least 0
+     - 0, 1.82 ns, 0.17 ns
+     - logic, stock OpenROAD flow
+     - met
+
+The model's noise figure (noise_rms, about 270 uV at tt and 235 uV at ss_cold referred to the input) is an estimate from .noise of the first integrator's loop and its sampler, because ngspice has no periodic noise analysis and its devices are silent in transient. The unmet rows, their best figures and their attempts are listed in signoff/pending and in the design notes.

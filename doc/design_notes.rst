@@ -441,3 +441,59 @@ The attempts on the phase margin, each recorded above with its run:
      - no
 
 The wiring runs (Wiring of the drawn first integrator) show that no single net sets the loss, so no local change to the first drawing brings both the margin and the settling back. A Cc that helps int1 slows int2 while both integrators share the op-amp's compensation. int1_extracted_ugf is met in its figures at every corner, but signoff judges the row on the schematic, because the bench's other cells are listed in ``signoff/int1.toml`` without a layout. Listing suipa_int1 alone needs the drawn cells without their wire loads, which is also what LVS needs (``make layout-trial`` on 7595125 found no DRC violation and matched all five drawn cells without the loads), and the modulator benches keep those loads while they run the schematic. The three rows stay on the pending list until suipa_int1 is redrawn to a wiring budget with its own compensation.
+
+Model
+-----
+
+``suipa/model`` holds the lifted K-path loop at slice rate (V. Saxena and R. J. Baker, "Synthesis of Higher-Order K-Delta-1-Sigma Modulators for Wideband ADCs", Sections II to IV), with the settling form of the plan's timing and three packets a path: the state packet at the ph2 edge with the previous DAC level, the toggle when the decision lands, and the charge that a departing path keeps. The model bench (``python3 -m suipa.model``) takes every parameter from block runs of its own corner and sample: int1_loop and int2_loop with the feedback factor and each op-amp's offset, opamp_ac, eight comparators searched together, the comparator's delay at 1, 10 and 100 mV, one branch of each integrator for the switch and driver delay and the cell capacitors, .noise of int1's loop and the vin sampler. ngspice has no periodic noise analysis, so noise_rms is an estimate from .noise. One run takes about 3.5 min on one core.
+
+The first runs of the model bench (``signoff sim signoff/suipa.toml model --corner tt`` and ``--corner ss_cold``, two samples each, model with schematic block figures) read:
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - sndr_db
+     - ripple_rejection_db
+     - f_loop1, f_loop2 (MHz)
+     - t_state1, t_state2 (ns)
+   * - tt
+     - 65.86, 66.02
+     - 55.9 to 57.3
+     - 487 to 508, 296 to 302
+     - 1.62, 1.67 to 1.68
+   * - ss_cold
+     - 64.46, 64.55
+     - 56.0, 61.4
+     - 359 to 382, 222 to 228
+     - 1.28 to 1.33, 1.35 to 1.40
+
+- The SNDR row misses at ss_cold and in one sample at tt. The state packet has only about 1.3 ns at ss_cold after 0.7 ns of switch and driver delay, and the second integrator's loop is at 222 MHz. The faster op-amp with each integrator's own compensation is the lever, and no design attempt on this row is recorded yet.
+- The sampler deck of the model runs eight copies of the sampler branch. With the kit's mismatch sections in, their spread read as distortion (-60 and -53 dBc) and gave 51 dB, so the sampler and the comparator delay decks take the corner's header without the mismatch sections. The comparator offsets, the capacitors and the op-amp offsets keep the sample's mismatch.
+
+model_ideal runs Eq. 7 with Eq. 3's W(z) under the published conditions, which are fixed in the module (beta f_un = 3 fs, infinite gain, no noise or offset, 2^16 slices, tone at bin 61 near fB/8, peak over -12 to 0 dBFS in 0.5 dB steps). It reads a peak SNDR of 72.82 dB at -2.5 dBFS with g1 = 0.00375 and 52.95 dB with the printed g1 = 0.04 (``python3 -m suipa.model.ideal``). The maximum stable amplitude missed its row in three attempts, each with its bound fixed before the run:
+
+.. list-table::
+   :header-rows: 1
+
+   * - attempt
+     - stability bound
+     - umax (g1 = 0.00375, 0.04)
+   * - 1
+     - sine at bin 61 over 0.50 to 1.00 FS in 0.01 steps, unstable once the quantizer input exceeds 7, the bound of scaleABCD in R. Schreier's Delta-Sigma Toolbox
+     - 0.99, 1.00
+   * - 2
+     - the whole stable-range search of scaleABCD (DC input with 0.01 of seeded noise, a coarse pass of 1000 slices, a fine pass of 10^5 slices), since the paper's Algorithm 1 scales the loop with that toolbox
+     - 0.97, 1.00
+   * - 3
+     - attempt 2 on the single-path loop, since Algorithm 1 scales the loop before the K-path integrators are mapped in
+     - 0.97, 1.00
+
+The best figure is 0.97 against 0.85 to 0.95, and published_umax stays open. With g1 = 0.04 the loop was stable up to the top of the grid.
+
+model_match (``python3 -m suipa.model.match``) runs the transistor modulator for reset plus 64 cycles with a -6 dBFS, 1 MHz sine, starts the model from the transistor x1 and x2 at cycle 33 and replays the transistor decisions. Its one run at tt so far took about 17 min, and with nominal parameters in place of the measured ones it read 10.9 mV. The one-slice steps of that run carried a constant 0.45 to 0.8 mV a slice into each integrator, the size of the op-amp's systematic offset, which the block runs now give the model.
+
+Path adder
+----------
+
+rtl/suipa_adder.sv takes y_k on the rising edge of ph1_k and all eight into a second rank on the falling edge of ph1_0, and registers the sum on the same edge. ``tools/adder_sim.py`` checks it in Icarus against the model's path_sum over a bit stream of the model, random cycles and edge cases (175 checks, no failure) and runs a reset test (no unknown output). ``flow/adder.sh`` runs the stock OpenROAD flow for ihp-sg13g2 at the slow and fast corners with a 5 % derate. It routes with no violation, with a worst setup slack of 1.82 ns (the 2.0 ns window from path 3 into the second rank) and a worst hold slack of 0.17 ns at the fast corner, in about 1 min (``signoff sim signoff/suipa.toml adder_sim adder_flow --corner tt``). The sum output is constrained to be valid within 10 ns of the falling edge of ph1_0, half a cycle, since the decimation filter is not defined yet.

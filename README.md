@@ -2,7 +2,7 @@
 
 SUIPA is a second-order, single-bit K-Delta-1-Sigma modulator for the IF channel of an FMCW radar receiver on IHP SG13G2. Eight time-interleaved paths at fs = 50 MHz share one switched-capacitor integrator per stage, so the loop runs at an effective 400 MS/s while each path and each op-amp is clocked at 50 MHz. The signal band is 3.125 MHz (OSR 64) and the target is 66 dB SNDR at -6 dBFS. The circuit is single-ended, uses sg13_lv devices, cap_cmim and rppd, and runs from one 1.2 V supply.
 
-This is the second release. The whole modulator runs on transistors as schematics and converts a DC input at every corner and under mismatch, with the phase timing of 0.5 ns gaps, and every locked transistor row is met there. The first integrator is drawn by a gdstk script with no DRC violation, but its extracted loop misses the phase-margin row, so its three rows of signoff/int1.toml stay open with their attempts until it is redrawn to a wiring budget. The error-and-noise model and the path adder are not built yet, and every row still missed is listed in signoff/pending.
+This is the second release, with the third under way. The whole modulator runs on transistors as schematics and converts a DC input at every corner and under mismatch, with the phase timing of 0.5 ns gaps, and every locked transistor row is met there. The first integrator is drawn by a gdstk script with no DRC violation, but its extracted loop misses the phase-margin row, so its three rows of signoff/int1.toml stay open with their attempts until it is redrawn to a wiring budget. The third release so far adds the error-and-noise model of the K-path loop (suipa/model) with its model, model_match and model_ideal benches, and the eight-input path adder (rtl/suipa_adder.sv) with its Icarus benches and the stock OpenROAD flow. The model misses the SNDR row at ss_cold (64.5 dB against 66), model_ideal's maximum stable amplitude reads 0.97 against 0.85 to 0.95, and model_match has not yet run with measured parameters. Every row still missed is listed in signoff/pending. The reference manual for a user who integrates SUIPA is doc/datasheet.rst.
 
 ## Block diagram
 
@@ -52,7 +52,7 @@ The bench supplies vcm = 0.6 V and vcmi = 0.3 V through 50 ohm, vrefp = 1.0 V an
 
 ## Results
 
-The figures below are from the schematic cells with their estimated wire loads. The model does not exist yet, so no figure here is from the model. The extracted figures of the drawn first integrator, and those of a cut that ran the modulator benches on the extracted cells, are in the design notes (sections Layout and Extracted modulator). `make test` runs every row again through `signoff run`.
+The figures below are from the schematic cells with their estimated wire loads. The model, adder and model_ideal figures come from `signoff sim` of their benches in this release (model figures from the model on schematic block runs, ff_hot not yet run), not from a clean-clone run. The extracted figures of the drawn first integrator, and those of a cut that ran the modulator benches on the extracted cells, are in the design notes (sections Layout and Extracted modulator). `make test` runs every row again through `signoff run`.
 
 Locked rows:
 
@@ -69,8 +69,12 @@ Locked rows:
 | int2_pm | int2_loop.pm_deg, three branches on (deg) | at least 60 | 81.4 | 85.6 | 80.1 | met |
 | comparator_delay | comparator.delay_ns at 1 mV, worse polarity (ns) | at most 1.2, ss_cold | 0.603 | 0.958 | 0.530 | met |
 | bias_startup | bias_startup.start_us, ramps of 1 and 100 us and a held zero state (us) | at most 5 | 0.037 | 0.032 | 0.032 | met |
-| sndr, sndr_stretch, supply_ripple, model_agreement, published_sndr, published_umax | model figures | | | | | model not built |
-| adder_bench, adder_reset, adder_routed, adder_setup, adder_hold | logic figures | | | | | adder not built |
+| sndr | model.sndr_db at -6 dBFS, two samples (dB) | at least 66 | 65.86 / 66.02 | 64.46 / 64.55 | | missed, model |
+| supply_ripple | model.ripple_rejection_db, two samples (dB) | at least 25 | 55.9 / 57.3 | 56.0 / 61.4 | | met at tt and ss_cold, model |
+| model_agreement | model_match.x1_rms_mv (mV) | at most 10 | | | | open |
+| published_sndr, published_umax | model_ideal.sndr_db (dB), umax (FS) | 72.7 to 74.7, 0.85 to 0.95 | 72.82, 0.97 | | | sndr met, umax missed after three attempts |
+| adder_bench, adder_reset | adder_sim.failures, unknown_outputs | 0, 0 | 0, 0 | | | met |
+| adder_routed, adder_setup, adder_hold | adder_flow route_violations, setup and hold slack (ns) | 0, at least 0 | 0, 1.82, 0.17 | | | met |
 
 Every figure of the table above comes from `signoff run signoff/suipa.toml` in `.ci/run` from a clean clone of f9b6f87 (schematic, the seeds that signoff fixes), except comparator_delay at tt and ff_hot, first-release figures that the run does not print, since the row judges ss_cold alone. With 0.25 pF of decoupling on vcm and 2 pF on vrefp and vrefn (design notes, Whole modulator) every modulator_dc run ends, the ss_cold run at +0.5 included. The op-amp's systematic offset (2.8 mV at tt) enters the DC error in full, because the right plates sit at vcmi in ph1 and at the virtual ground in ph2. int1_charge prints the rest as a switch-charge share of 1.49 mV at tt and 2.13 mV at ss_cold, which still holds finite-gain terms.
 
@@ -115,7 +119,7 @@ The op-amp offset sigma over the 30 samples of the same run is 1.44 mV, and the 
 
 ## Set-up
 
-The project needs ngspice, the IHP SG13G2 kit under `$PDK_ROOT` (default `/opt/pdk`), Python 3 and the sign-off tool `signoff`, which judges every row of `signoff/suipa.toml` against the locked limits. Only a last line of `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is on the pending list, which is the verdict of this release. The commands below first install numpy, pytest and gdstk from requirements.txt.
+The project needs ngspice, the IHP SG13G2 kit under `$PDK_ROOT` (default `/opt/pdk`), Python 3 and the sign-off tool `signoff`, which judges every row of `signoff/suipa.toml` against the locked limits. Only a last line of `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is on the pending list, which is the verdict of this release. The commands below first install numpy, scipy, control, pytest and gdstk from requirements.txt. The path adder also needs Icarus Verilog, Yosys and the stock OpenROAD flow for ihp-sg13g2 under `$FLOW_HOME` (default `/opt/orfs/flow`).
 
 ```
 make modulator      # the whole modulator at tt on u_dc = 0.5 (U_DC=-0.5 for the other input)
