@@ -1,0 +1,184 @@
+#!/usr/bin/env python3
+"""Draws the model's output spectrum and its SNDR against input amplitude for one run of the model bench."""
+
+import argparse
+import math
+import re
+import sys
+import time
+import tomllib
+from pathlib import Path
+
+import matplotlib
+
+matplotlib.use("Agg")
+import matplotlib.pyplot as pyplot
+import numpy
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+from suipa.model import blocks
+from suipa.model.loop import simulate
+from suipa.model.spectrum import BAND_HZ, SLICE_RATE, SLICES, TONE_BIN, blackman_harris, sndr_db, tone
+
+FIGURE = re.compile(r"^([A-Za-z_][A-Za-z0-9_]*) = (\S+)$")
+SEED = re.compile(r"^\.option\s.*\bseed=(\d+)\b", re.MULTILINE)
+POINT = re.compile(r"^\* (.+?)(?: sample (\d+))?$")
+LOGS = ("command.log", "run.log")
+TOLERANCE_DB = 0.01
+AMPLITUDES_DBFS = [-60 + 2 * i for i in range(24)] + [-12 + 0.5 * i for i in range(25)]
+LIMITS = ROOT / "signoff/suipa.limits.toml"
+
+
+class PlotError(Exception):
+    pass
+
+
+def read_log(folder):
+    """The figures of the run's log; any other line, or a name printed twice, fails."""
+    logs = [folder / name for name in LOGS if (folder / name).is_file()]
+    if not logs:
+        raise PlotError(f"{folder} holds neither {' nor '.join(LOGS)}")
+    figures = {}
+    for row, line in enumerate(logs[0].read_text().splitlines(), 1):
+        match = FIGURE.match(line.strip())
+        if not match:
+            raise PlotError(f"{logs[0]} line {row} is not 'name = value': {line.strip()!r}")
+        name, word = match.groups()
+        if name in figures:
+            raise PlotError(f"{logs[0]} prints {name} twice")
+        try:
+            figures[name] = float(word)
+        except ValueError:
+            raise PlotError(f"{logs[0]} line {row}: {name} = {word} is not a number") from None
+    return figures
+
+
+def read_point(folder):
+    """Corner, sample and seed from the header that signoff wrote for the run.
+
+    signoff hands the model SIGNOFF_SEED only for a mismatch sample, and the model then takes seed 1, as
+    the header's .option seed does, so that line holds the seed in both cases.
+    """
+    header = folder / "header.spice"
+    if not header.is_file():
+        raise PlotError(f"{header} is missing, so the run's seed is unknown")
+    text = header.read_text()
+    seeds = SEED.findall(text)
+    point = POINT.match(text.splitlines()[0]) if text else None
+    if len(seeds) != 1 or not point:
+        raise PlotError(f"{header} does not name one seed and the corner in its first line")
+    seed = int(seeds[0])
+    corner, sample = point.groups()
+    if sample is not None and int(sample) != seed:
+        raise PlotError(f"{header} is sample {sample} with seed {seed}")
+    return corner, sample, seed
+
+
+def sndr_row():
+    for row in tomllib.loads(LIMITS.read_text()).get("spec", []):
+        if row.get("figure") == "model.sndr_db":
+            return float(row["min"])
+    raise PlotError(f"no row of {LIMITS} judges model.sndr_db")
+
+
+def spectrum_dbfs(v):
+    window = blackman_harris(len(v))
+    magnitude = numpy.abs(numpy.fft.rfft(v * window)) * 2 / window.sum()
+    frequency = numpy.arange(len(magnitude)) * SLICE_RATE / len(v)
+    return frequency, 20 * numpy.log10(numpy.maximum(magnitude, 1e-12))
+
+
+def plot_spectrum(path, params, sndr, label, source):
+    frequency, level = spectrum_dbfs(simulate(params, tone(0.5, TONE_BIN, SLICES)).v)
+    shown = (frequency >= 50e3) & (frequency <= 200e6)
+
+    figure, axes = pyplot.subplots(figsize=(8.9, 4.0))
+    axes.semilogx(frequency[shown], level[shown], linewidth=0.5, color="black",
+                  label=f"-6 dBFS at bin {TONE_BIN}, SNDR {sndr:.2f} dB")
+    axes.axvline(BAND_HZ, color="tab:red", linestyle="--", linewidth=0.8, label=f"band edge {BAND_HZ / 1e6:g} MHz")
+    axes.set_xlim(50e3, 200e6)
+    axes.set_ylim(-160, 0)
+    axes.set_xlabel("frequency (Hz)")
+    axes.set_ylabel("dBFS")
+    axes.set_title(f"Model output spectrum, {label}, run {source}", fontsize=9)
+    axes.legend(loc="upper left", fontsize=8)
+    axes.grid(alpha=0.3, which="both")
+    figure.tight_layout()
+    figure.savefig(path, dpi=90)
+    pyplot.close(figure)
+
+
+def plot_sweep(path, amplitudes, sndrs, row, label, source):
+    figure, axes = pyplot.subplots(figsize=(8.9, 4.0))
+    axes.plot(amplitudes, sndrs, marker=".", markersize=4, linewidth=0.8, color="black", label="model")
+    axes.axhline(row, color="tab:red", linestyle="--", linewidth=0.8, label=f"specification {row:g} dB")
+    axes.set_xlim(-60, 0)
+    axes.set_xlabel("input amplitude (dBFS)")
+    axes.set_ylabel("SNDR (dB)")
+    axes.set_title(f"Model SNDR at bin {TONE_BIN}, {label}, run {source}", fontsize=9)
+    axes.legend(loc="lower right", fontsize=8)
+    axes.grid(alpha=0.3)
+    figure.tight_layout()
+    figure.savefig(path, dpi=90)
+    pyplot.close(figure)
+
+
+def run(folder, out):
+    folder = folder.resolve()
+    figures = read_log(folder)
+    if "sndr_db" not in figures:
+        raise PlotError(f"the log of {folder} holds no sndr_db")
+    logged = figures.pop("sndr_db")
+    figures.pop("ripple_rejection_db", None)
+    corner, sample, seed = read_point(folder)
+    label = corner if sample is None else f"{corner} sample {sample}"
+    source = "/".join(folder.parts[-4:])
+    try:
+        params = blocks.parameters(figures, seed)
+    except KeyError as error:
+        raise PlotError(f"the log of {folder} holds no {error.args[0]}") from None
+
+    # recomputed from the printed figures
+    sndr = sndr_db(simulate(params, tone(0.5, TONE_BIN, SLICES)).v, TONE_BIN)
+    print(f"seed = {seed}")
+    print(f"sndr_db_logged = {logged:.4f}")
+    print(f"sndr_db_model = {sndr:.4f}")
+    if not abs(sndr - logged) <= TOLERANCE_DB:
+        raise PlotError(f"the model gives {sndr:.4f} dB from the logged figures, the run {logged:.4f} dB")
+
+    # amplitude sweep
+    sndrs = [sndr_db(simulate(params, tone(10 ** (level / 20), TONE_BIN, SLICES)).v, TONE_BIN)
+             for level in AMPLITUDES_DBFS]
+    if not all(math.isfinite(value) for value in sndrs):
+        raise PlotError("the sweep gave an SNDR that is not finite")
+    best = int(numpy.argmax(sndrs))
+    print(f"peak_sndr_db = {sndrs[best]:.4f} at {AMPLITUDES_DBFS[best]:g} dBFS")
+
+    out.mkdir(parents=True, exist_ok=True)
+    spectrum_path, sweep_path = out / "model_spectrum.png", out / "model_sndr.png"
+    plot_spectrum(spectrum_path, params, sndr, label, source)
+    plot_sweep(sweep_path, AMPLITUDES_DBFS, sndrs, sndr_row(), label, source)
+    for path in (spectrum_path, sweep_path):
+        print(f"{path}: {path.stat().st_size / 1e3:.1f} kB")
+
+
+def main():
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("folder", type=Path, help="run folder of the model bench, such as "
+                        "build/signoff/suipa/spec/model/tt_sample_1")
+    parser.add_argument("--out", type=Path, default=Path("doc"))
+    arguments = parser.parse_args()
+
+    start = time.process_time()
+    try:
+        run(arguments.folder, arguments.out)
+    except (PlotError, blocks.BlockError, ValueError) as error:
+        print(f"plot_model: {error}", file=sys.stderr)
+        return 1
+    print(f"cpu_s = {time.process_time() - start:.1f}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
