@@ -17,7 +17,7 @@ def main():
         print(f"model: {error}", file=sys.stderr)
         return 1
     for name, value in figures.items():
-        print(f"{name} = {value:.6g}")
+        print(f"{name} = {value:.17g}")
 
     # -6 dBFS tone at the prime bin nearest 1 MHz
     try:
@@ -30,7 +30,7 @@ def main():
     if not (math.isfinite(sndr) and math.isfinite(rejection)):
         print("model: the spectrum gave a figure that is not finite", file=sys.stderr)
         return 1
-    print(f"sndr_db = {sndr:.4f}")
+    print(f"sndr_db = {sndr:.17g}")
     print(f"ripple_rejection_db = {rejection:.4f}")
     return 0
 

@@ -103,7 +103,7 @@ def parameters(defaults):
     except blocks.BlockError as error:
         raise MatchError(str(error)) from error
     for name, value in figures.items():
-        print(f"{name} = {value:.6g}")
+        print(f"{name} = {value:.17g}")
     return params
 
 
