@@ -259,9 +259,9 @@ Each figure below names its source and the run that made it. Schematic figures c
      - stretch, printed
    * - supply_ripple
      - at least 25 dB
-     - 55.9 dB, tt
+     - 47.1 dB, ff_hot
      - model
-     - met at tt and ss_cold
+     - met
    * - model_agreement
      - at most 10 mV RMS
      - not yet run with measured parameters

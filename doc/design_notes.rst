@@ -447,7 +447,7 @@ Model
 
 ``suipa/model`` holds the lifted K-path loop at slice rate (V. Saxena and R. J. Baker, "Synthesis of Higher-Order K-Delta-1-Sigma Modulators for Wideband ADCs", Sections II to IV), with the settling form of the plan's timing and three packets a path: the state packet at the ph2 edge with the previous DAC level, the toggle when the decision lands, and the charge that a departing path keeps. The model bench (``python3 -m suipa.model``) takes every parameter from block runs of its own corner and sample: int1_loop and int2_loop with the feedback factor and each op-amp's offset, opamp_ac, eight comparators searched together, the comparator's delay at 1, 10 and 100 mV, one branch of each integrator for the switch and driver delay and the cell capacitors, .noise of int1's loop and the vin sampler. ngspice has no periodic noise analysis, so noise_rms is an estimate from .noise. One run takes about 3.5 min on one core.
 
-The first runs of the model bench (``signoff sim signoff/suipa.toml model --corner tt`` and ``--corner ss_cold``, two samples each, model with schematic block figures) read:
+The first runs of the model bench (``signoff sim signoff/suipa.toml model --corner C`` at tt, ss_cold and ff_hot, two samples each, model with schematic block figures) read:
 
 .. list-table::
    :header-rows: 1
@@ -467,8 +467,13 @@ The first runs of the model bench (``signoff sim signoff/suipa.toml model --corn
      - 56.0, 61.4
      - 359 to 382, 222 to 228
      - 1.28 to 1.33, 1.35 to 1.40
+   * - ff_hot
+     - 64.83, 65.48
+     - 47.1, 47.9
+     - 614 to 632, 366 to 368
+     - 1.74, 1.78
 
-- The SNDR row misses at ss_cold and in one sample at tt. The state packet has only about 1.3 ns at ss_cold after 0.7 ns of switch and driver delay, and the second integrator's loop is at 222 MHz. The faster op-amp with each integrator's own compensation is the lever, and no design attempt on this row is recorded yet.
+- The SNDR row misses at ss_cold and ff_hot and in one sample at tt. The figures were printed to six digits in these runs, and changes of a few parts per million in the block figures move the model's SNDR by about 0.25 dB, so a sample within that of the row is not a margin. The state packet has only about 1.3 ns at ss_cold after 0.7 ns of switch and driver delay, and the second integrator's loop is at 222 MHz. The faster op-amp with each integrator's own compensation is the lever, and no design attempt on this row is recorded yet.
 - The sampler deck of the model runs eight copies of the sampler branch. With the kit's mismatch sections in, their spread read as distortion (-60 and -53 dBc) and gave 51 dB, so the sampler and the comparator delay decks take the corner's header without the mismatch sections. The comparator offsets, the capacitors and the op-amp offsets keep the sample's mismatch.
 
 model_ideal runs Eq. 7 with Eq. 3's W(z) under the published conditions, which are fixed in the module (beta f_un = 3 fs, infinite gain, no noise or offset, 2^16 slices, tone at bin 61 near fB/8, peak over -12 to 0 dBFS in 0.5 dB steps). It reads a peak SNDR of 72.82 dB at -2.5 dBFS with g1 = 0.00375 and 52.95 dB with the printed g1 = 0.04 (``python3 -m suipa.model.ideal``). The maximum stable amplitude missed its row in three attempts, each with its bound fixed before the run:

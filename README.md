@@ -52,7 +52,7 @@ The bench supplies vcm = 0.6 V and vcmi = 0.3 V through 50 ohm, vrefp = 1.0 V an
 
 ## Results
 
-The figures below are from the schematic cells with their estimated wire loads. The model, adder and model_ideal figures come from `signoff sim` of their benches in this release (model figures from the model on schematic block runs, ff_hot not yet run), not from a clean-clone run. The extracted figures of the drawn first integrator, and those of a cut that ran the modulator benches on the extracted cells, are in the design notes (sections Layout and Extracted modulator). `make test` runs every row again through `signoff run`.
+The figures below are from the schematic cells with their estimated wire loads. The model, adder and model_ideal figures come from `signoff sim` of their benches in this release (model figures from the model on schematic block runs), not from a clean-clone run. The extracted figures of the drawn first integrator, and those of a cut that ran the modulator benches on the extracted cells, are in the design notes (sections Layout and Extracted modulator). `make test` runs every row again through `signoff run`.
 
 Locked rows:
 
@@ -69,8 +69,8 @@ Locked rows:
 | int2_pm | int2_loop.pm_deg, three branches on (deg) | at least 60 | 81.4 | 85.6 | 80.1 | met |
 | comparator_delay | comparator.delay_ns at 1 mV, worse polarity (ns) | at most 1.2, ss_cold | 0.603 | 0.958 | 0.530 | met |
 | bias_startup | bias_startup.start_us, ramps of 1 and 100 us and a held zero state (us) | at most 5 | 0.037 | 0.032 | 0.032 | met |
-| sndr | model.sndr_db at -6 dBFS, two samples (dB) | at least 66 | 65.86 / 66.02 | 64.46 / 64.55 | | missed, model |
-| supply_ripple | model.ripple_rejection_db, two samples (dB) | at least 25 | 55.9 / 57.3 | 56.0 / 61.4 | | met at tt and ss_cold, model |
+| sndr | model.sndr_db at -6 dBFS, two samples (dB) | at least 66 | 65.86 / 66.02 | 64.46 / 64.55 | 64.83 / 65.48 | missed, model |
+| supply_ripple | model.ripple_rejection_db, two samples (dB) | at least 25 | 55.9 / 57.3 | 56.0 / 61.4 | 47.1 / 47.9 | met, model |
 | model_agreement | model_match.x1_rms_mv (mV) | at most 10 | | | | open |
 | published_sndr, published_umax | model_ideal.sndr_db (dB), umax (FS) | 72.7 to 74.7, 0.85 to 0.95 | 72.82, 0.97 | | | sndr met, umax missed after three attempts |
 | adder_bench, adder_reset | adder_sim.failures, unknown_outputs | 0, 0 | 0, 0 | | | met |
