@@ -39,7 +39,7 @@ Findings of the plan review
      - major
      - Loop unity-gain frequency of at least 205 MHz at every corner in both integrators, four branches on.
      - int1_loop and int2_loop print ugf_mhz.
-     - done on the schematic, the lowest is 226 MHz (int2, ss_cold); the extracted int1 reads 288 MHz at ss_cold
+     - open: the loops meet 205 MHz on the schematic, the lowest 226 MHz (int2, ss_cold), and the extracted int1 reads 288 MHz at ss_cold, but the model with the measured block figures reads 64.5 to 66.0 dB against 66 (design notes, Model)
    * - DR5
      - The paper's settling filter has a DC gain of 0.90 to 0.94 with this timing, which alone breaks model_match.
      - major
@@ -51,7 +51,7 @@ Findings of the plan review
      - major
      - The model takes each integrator's measured offset per slice and starts from the transistor x1 and x2 at cycle 33.
      - model_match at every corner.
-     - not built yet
+     - built: the model takes each integrator's op-amp offset from its loop bench; model_match's figures with measured parameters are not recorded yet
    * - DR7
      - Switches with Ron (C + Cpar) of 0.9 ns lose a third of each packet at ss_cold, and a vin gate whose time constant moves 0.4 ns gives about -64 dBc HD3.
      - major
@@ -75,7 +75,7 @@ Findings of the plan review
      - major
      - model_ideal takes the paper's own conditions.
      - model_ideal rows.
-     - not built yet
+     - open: 72.82 dB peak SNDR meets its row, umax reads 0.97 against 0.85 to 0.95 after three recorded attempts (design notes, Model)
    * - DR11
      - A 7 um right-plate NMOS at vcmi injects about 9 mV referred to the input each sample.
      - major
@@ -173,7 +173,7 @@ Findings of the first-release review
      - minor
      - The model takes three parts a path.
      - model_match.
-     - not built yet, the model is the next release
+     - built: the model's state packet, toggle and departing charge; model_match's figures are not recorded yet
    * - DR25
      - The charge that a departing path keeps depends on another path's decision time, an unshaped error at vin.
      - major
@@ -203,11 +203,11 @@ Cases of the second reading
      - Unequal CI1 of the eight paths multiply the bit stream by a pattern that repeats at 50 MHz, so quantization noise near multiples of 50 MHz folds into the band unshaped. A mismatch sigma of 0.1 % gives about -69.6 dB, which takes the planned 67.5 dB to about 65.4 dB. The model has no per-path capacitance, so its SNDR row cannot see it.
      - The SNDR budget carries a CI1 mismatch line (below). The model must take each path's CI1 from the mismatch sample and, once drawn, from the extraction, and CI1 is to be split into symmetrically placed units, enlarged if the line needs it.
      - The model rows with mismatch samples; the drawn first integrator.
-     - not built yet, on the pending list
+     - open: the model takes each path's CI1 from the mismatch sample of the schematic cells; the extraction waits for the redraw
    * - C2
      - The half-slice settling budget leaves no time for the switches and gate drivers in series with the op-amp, so the residue of int2 at the comparator strobe can reach about 0.32 while a model that takes alpha0 from the loop frequency over the full 1.25 ns reports 0.2.
      - int2_step measures the packet step of the second integrator at the real strobe, timed from the phase source edge, so switch and driver delay count. The model must take alpha0 from the half slice less the measured switch and driver delay.
-     - int2_settling row of the project's own configuration, every corner; the model's rule is on the pending list.
+     - int2_settling row of the project's own configuration, every corner; the model takes t_state from the measured switch and driver delay.
      - open: the case holds, with 0.204 (tt) and 0.566 (ss_cold) against 0.2, while the loop alone would leave 0.168 at ss_cold
    * - C3
      - A bias that stays in its zero-current state reads a start time of 0 against its own final current, so the start-up row passes for a dead bias.
