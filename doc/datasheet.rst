@@ -289,3 +289,20 @@ Each figure below names its source and the run that made it. Schematic figures c
      - met
 
 The model's noise figure (noise_rms, about 270 uV at tt and 235 uV at ss_cold referred to the input) is an estimate from .noise of the first integrator's loop and its sampler, because ngspice has no periodic noise analysis and its devices are silent in transient. The unmet rows, their best figures and their attempts are listed in signoff/pending and in the design notes.
+
+Plots
+-----
+
+.. image:: model_spectrum.png
+
+.. image:: model_sndr.png
+
+The two plots above come from the model with the block figures of the ss_cold run, sample 1, of ``signoff sim signoff/suipa.toml model --corner ss_cold``, the worst corner of the sndr row, redrawn by ``python3 tools/plot_model.py build/signoff/suipa.sim.model/spec/model/ss_cold_sample_1``. The script rebuilds the model's parameters from the run's log and stops unless it gives the run's own SNDR. The SNDR peaks at 66.1 dB near -4 dBFS. Below about -12 dBFS the in-band floor of about -77 dBFS is set mostly by the noise estimate from .noise (235 uV referred to the input at ss_cold), about twice the kT/C of CI1 alone.
+
+.. image:: modulator_dc.png
+
+The modulator_dc waveform above is the first 400 ns at tt with u_dc = 0.5, from the clean-clone run of f9b6f87 (schematic), drawn by ``tools/plot_modulator.py``.
+
+.. image:: suipa_int1.png
+
+The layout of the first drawing of suipa_int1 (289 by 260 um), drawn by ``make layout-png`` from ``build/gds/suipa_int1.gds``.
