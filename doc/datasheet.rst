@@ -297,7 +297,7 @@ Plots
 
 .. image:: model_sndr.png
 
-The two plots above come from the model with the block figures of the ss_cold run, sample 1, of ``signoff sim signoff/suipa.toml model --corner ss_cold``, the worst corner of the sndr row, redrawn by ``python3 tools/plot_model.py build/signoff/suipa.sim.model/spec/model/ss_cold_sample_1``. The script rebuilds the model's parameters from the run's log and stops unless it gives the run's own SNDR. The SNDR peaks at 66.1 dB near -4 dBFS. Below about -12 dBFS the in-band floor of about -77 dBFS is set mostly by the noise estimate from .noise (235 uV referred to the input at ss_cold), about twice the kT/C of CI1 alone.
+The two plots above come from the model with the block figures of the ss_cold run, sample 1, of ``signoff sim signoff/suipa.toml model --corner ss_cold``, the worst corner of the sndr row, redrawn by ``python3 tools/plot_model.py build/signoff/suipa.sim.model/spec/model/ss_cold_sample_1``. The script rebuilds the model's parameters from the run's log and stops unless it gives the run's own SNDR. The SNDR peaks at 66.1 dB near -4 dBFS. Below about -12 dBFS the in-band floor of about -73 dBFS is set mostly by the noise estimate from .noise (235 uV referred to the input at ss_cold), about twice the kT/C of CI1 alone.
 
 .. image:: modulator_dc.png
 
