@@ -264,9 +264,9 @@ Each figure below names its source and the run that made it. Schematic figures c
      - met
    * - model_agreement
      - at most 10 mV RMS
-     - not yet run with measured parameters
+     - 8.59 mV, ss_cold
      - model against transistors
-     - open
+     - met
    * - published_sndr
      - 72.7 to 74.7 dB
      - 72.82 dB

@@ -51,7 +51,7 @@ Findings of the plan review
      - major
      - The model takes each integrator's measured offset per slice and starts from the transistor x1 and x2 at cycle 33.
      - model_match at every corner.
-     - built: the model takes each integrator's op-amp offset from its loop bench; model_match's figures with measured parameters are not recorded yet
+     - done: the model takes each integrator's op-amp offset from its loop bench, and model_match reads 1.73, 8.59 and 3.15 mV (tt, ss_cold, ff_hot)
    * - DR7
      - Switches with Ron (C + Cpar) of 0.9 ns lose a third of each packet at ss_cold, and a vin gate whose time constant moves 0.4 ns gives about -64 dBc HD3.
      - major
@@ -173,7 +173,7 @@ Findings of the first-release review
      - minor
      - The model takes three parts a path.
      - model_match.
-     - built: the model's state packet, toggle and departing charge; model_match's figures are not recorded yet
+     - done: the model's state packet, toggle and departing charge; model_match reads at most 8.59 mV (ss_cold)
    * - DR25
      - The charge that a departing path keeps depends on another path's decision time, an unshaped error at vin.
      - major

@@ -2,7 +2,7 @@
 
 SUIPA is a second-order, single-bit K-Delta-1-Sigma modulator for the IF channel of an FMCW radar receiver on IHP SG13G2. Eight time-interleaved paths at fs = 50 MHz share one switched-capacitor integrator per stage, so the loop runs at an effective 400 MS/s while each path and each op-amp is clocked at 50 MHz. The signal band is 3.125 MHz (OSR 64) and the target is 66 dB SNDR at -6 dBFS. The circuit is single-ended, uses sg13_lv devices, cap_cmim and rppd, and runs from one 1.2 V supply.
 
-This is the second release, with the third under way. The whole modulator runs on transistors as schematics and converts a DC input at every corner and under mismatch, with the phase timing of 0.5 ns gaps, and every locked transistor row is met there. The first integrator is drawn by a gdstk script with no DRC violation, but its extracted loop misses the phase-margin row, so its three rows of signoff/int1.toml stay open with their attempts until it is redrawn to a wiring budget. The third release so far adds the error-and-noise model of the K-path loop (suipa/model) with its model, model_match and model_ideal benches, and the eight-input path adder (rtl/suipa_adder.sv) with its Icarus benches and the stock OpenROAD flow. The model misses the SNDR row at ss_cold (64.5 dB against 66), model_ideal's maximum stable amplitude reads 0.97 against 0.85 to 0.95, and model_match has not yet run with measured parameters. Every row still missed is listed in signoff/pending. The reference manual for a user who integrates SUIPA is doc/datasheet.rst.
+This is the second release, with the third under way. The whole modulator runs on transistors as schematics and converts a DC input at every corner and under mismatch, with the phase timing of 0.5 ns gaps, and every locked transistor row is met there. The first integrator is drawn by a gdstk script with no DRC violation, but its extracted loop misses the phase-margin row, so its three rows of signoff/int1.toml stay open with their attempts until it is redrawn to a wiring budget. The third release so far adds the error-and-noise model of the K-path loop (suipa/model) with its model, model_match and model_ideal benches, and the eight-input path adder (rtl/suipa_adder.sv) with its Icarus benches and the stock OpenROAD flow. The model misses the SNDR row at ss_cold (64.5 dB against 66), model_ideal's maximum stable amplitude reads 0.97 against 0.85 to 0.95 and model_match agrees with the transistors within 1.7 to 8.6 mV RMS. Every row still missed is listed in signoff/pending. The reference manual for a user who integrates SUIPA is doc/datasheet.rst.
 
 ## Block diagram
 
@@ -71,7 +71,7 @@ Locked rows:
 | bias_startup | bias_startup.start_us, ramps of 1 and 100 us and a held zero state (us) | at most 5 | 0.037 | 0.032 | 0.032 | met |
 | sndr | model.sndr_db at -6 dBFS, two samples (dB) | at least 66 | 65.86 / 66.02 | 64.46 / 64.55 | 64.83 / 65.48 | missed, model |
 | supply_ripple | model.ripple_rejection_db, two samples (dB) | at least 25 | 55.9 / 57.3 | 56.0 / 61.4 | 47.1 / 47.9 | met, model |
-| model_agreement | model_match.x1_rms_mv (mV) | at most 10 | | | | open |
+| model_agreement | model_match.x1_rms_mv (mV) | at most 10 | 1.73 | 8.59 | 3.15 | met, model against schematic |
 | published_sndr, published_umax | model_ideal.sndr_db (dB), umax (FS) | 72.7 to 74.7, 0.85 to 0.95 | 72.82, 0.97 | | | sndr met, umax missed after three attempts |
 | adder_bench, adder_reset | adder_sim.failures, unknown_outputs | 0, 0 | 0, 0 | | | met |
 | adder_routed, adder_setup, adder_hold | adder_flow route_violations, setup and hold slack (ns) | 0, at least 0 | 0, 1.82, 0.17 | | | met |
