@@ -496,7 +496,7 @@ model_ideal runs Eq. 7 with Eq. 3's W(z) under the published conditions, which a
 
 The best figure is 0.97 against 0.85 to 0.95, and published_umax stays open. With g1 = 0.04 the loop was stable up to the top of the grid.
 
-model_match (``python3 -m suipa.model.match``) runs the transistor modulator for reset plus 64 cycles with a -6 dBFS, 1 MHz sine, starts the model from the transistor x1 and x2 at cycle 33 and replays the transistor decisions. A first run at tt with nominal parameters in place of the measured ones read 10.9 mV. The one-slice steps of that run carried a constant 0.45 to 0.8 mV a slice into each integrator, the size of the op-amp's systematic offset. With each integrator's offset and the other parameters from the block runs of the same corner, ``signoff sim signoff/suipa.toml model_match --corner tt,ss_cold,ff_hot`` reads an x1 difference of 1.73, 8.59 and 3.15 mV RMS (model against schematic), within the 10 mV row, in about 21 min a corner. x2 differs by 26.6, 65.0 and 12.8 mV RMS, since replayed decisions leave x2 without the loop's correction and the model's x2 is not judged.
+model_match (``python3 -m suipa.model.match``) runs the transistor modulator for reset plus 64 cycles with a -6 dBFS, 1 MHz sine, starts the model from the transistor x1 and x2 at cycle 33 and replays the transistor decisions. A first run at tt with nominal parameters in place of the measured ones read 10.9 mV. The one-slice steps of that run carried a constant 0.45 to 0.8 mV a slice into each integrator, the size of the op-amp's systematic offset. With each integrator's offset and the other parameters from the block runs of the same corner, ``signoff sim signoff/suipa.toml model_match --corner tt,ss_cold,ff_hot`` reads an x1 difference of 1.73, 8.59 and 3.15 mV RMS (model against schematic), within the 10 mV row, in about 21 min a corner. x2 differs by 26.6, 65.0 and 12.8 mV RMS, and has no row.
 
 Path adder
 ----------
