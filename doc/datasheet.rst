@@ -251,7 +251,7 @@ Each figure below names its source and the run that made it. Schematic figures c
      - at least 66 dB at -6 dBFS
      - 64.46 dB, ss_cold, sample 1
      - model
-     - missed
+     - missed after three attempts (best 65.37 dB at ss_cold, not kept)
    * - sndr_stretch
      - at least 72 dB
      - 64.46 dB, ss_cold

@@ -473,8 +473,69 @@ The first runs of the model bench (``signoff sim signoff/suipa.toml model --corn
      - 614 to 632, 366 to 368
      - 1.74, 1.78
 
-- The SNDR row misses at ss_cold and ff_hot and in one sample at tt. The figures were printed to six digits in these runs, and changes of a few parts per million in the block figures move the model's SNDR by about 0.25 dB, so a sample within that of the row is not a margin. The state packet has only about 1.3 ns at ss_cold after 0.7 ns of switch and driver delay, and the second integrator's loop is at 222 MHz. The faster op-amp with each integrator's own compensation is the lever, and no design attempt on this row is recorded yet.
+- The SNDR row misses at ss_cold and ff_hot and in one sample at tt. The figures were printed to six digits in these runs, and changes of a few parts per million in the block figures move the model's SNDR by about 0.25 dB, so a sample within that of the row is not a margin. The model bench now prints them at full precision.
 - The sampler deck of the model runs eight copies of the sampler branch. With the kit's mismatch sections in, their spread read as distortion (-60 and -53 dBc) and gave 51 dB, so the sampler and the comparator delay decks take the corner's header without the mismatch sections. The comparator offsets, the capacitors and the op-amp offsets keep the sample's mismatch.
+
+``tools/model_budget.py`` rebuilds the parameters of one model run from its log and gives the power mean of the SNDR of eight records (tone phase and noise seed stepped, since one record moves by about half a dB) with each error taken out in turn. On the two ss_cold runs above (model with schematic block figures, samples 1 and 2):
+
+.. list-table::
+   :header-rows: 1
+
+   * - case
+     - mean sndr_db, sample 1
+     - sample 2
+   * - as measured
+     - 64.57
+     - 64.66
+   * - int1 fully settled
+     - 66.58
+     - 67.10
+   * - decision 0.15 ns earlier
+     - 65.52
+     - 65.87
+   * - int1 loop 1.2 times faster
+     - 65.17
+     - 65.40
+   * - both state packets 0.2 ns longer
+     - 64.56
+     - 64.29
+   * - equal CI1 on every path
+     - 65.55
+     - 65.32
+   * - no noise
+     - 65.52
+     - 65.27
+   * - int2 fully settled, infinite gain, no distortion or no offsets
+     - 64.54 to 64.82
+     - 64.75 to 64.86
+
+The largest term is the first integrator's toggle. The decision lands about 0.95 ns after the strobe at 1 mV and the DAC node crosses its midpoint 0.38 ns later, so the toggle has about 1.2 ns of a 2.5 ns slice, against 1.3 ns for the state packet, and a longer state packet alone changes nothing. The CI1 mismatch of the sample folds noise from near the multiples of fs into the band and costs about 1 dB, as the noise does. The ideal loop of the paper gives 69.8 dB for the same tone (mean of eight records), so the row leaves about 4 dB for every error together.
+
+Three design attempts on the SNDR row, each run with ``signoff sim signoff/suipa.toml model --corner ss_cold`` (model with schematic block figures, samples 1 and 2) on a copy of the cells, and none kept:
+
+.. list-table::
+   :header-rows: 1
+
+   * - attempt
+     - change
+     - sndr_db at ss_cold
+     - other figures
+   * - 1
+     - toggle path: comparator tail and strobe buffer doubled (8/0.13 um, 6/0.13 um), DAC reference switches doubled
+     - 64.78, 64.87
+     - comparator delay 0.896 ns (0.958 before); the DAC midpoint did not move (t_dac1 0.381 ns), and the larger switch junctions on the plates slowed f_loop1 to 353 to 372 MHz
+   * - 2
+     - op-amp current and every width 1.25 times, Cc kept, Rz 0.96 kohm
+     - 65.59, 65.37
+     - f_loop1 414 to 440 MHz; int1_pm 57.3 deg at tt and 57.7 at ff_hot against 60. Rz from 0.53 to 1.7 kohm gave at most 57.3 deg at tt (int1_loop at tt, ss_cold and ff_hot)
+   * - 3
+     - first stage 1.25 times, second stage 1.6 times, Rz 0.75 kohm
+     - 64.94, 65.07
+     - f_loop1 392 to 413 MHz; int1_pm 59.4 deg at tt; the larger driver loads the first stage's output, so its pole moves no further out
+
+The best figure is 65.59 and 65.37 dB at ss_cold (attempt 2), not kept because int1_pm misses. The op-amp that shares one Miller network between both loops can't be made faster without losing int1's margin, which is the redraw's work: each integrator's own compensation and a faster first stage. The sndr row stays open with the first figures above.
+
+The planted circuit fault of the model, tests/faults/pair_bulk_on_vdd.patch, leaves the bulk of one op-amp input device on vdd while its partner's is on the tail, a slip of a symbol's default bulk. On a copy with the patch, opamp_ac reads a supply rejection of 18.1, 18.0 and 17.8 dB and an offset of 39, 63 and 89 mV (ss_cold, tt, ff_hot), and the model bench reads ripple_rejection_db 17.87 and 17.92 dB at ss_cold against 25 (``signoff sim signoff/suipa.toml model --corner ss_cold``, model with schematic block figures). A Miller capacitor at the wrong width, the slip first planned, would lower sndr_db, but a planted fault must fail a row that passes without it, and sndr misses. A decoupling capacitor of about 3.8 pF on vbp returned to vss, tried as well, moved the supply rejection only from 62.8 to 60.2 dB at ss_cold.
 
 model_ideal runs Eq. 7 with Eq. 3's W(z) under the published conditions, which are fixed in the module (beta f_un = 3 fs, infinite gain, no noise or offset, 2^16 slices, tone at bin 61 near fB/8, peak over -12 to 0 dBFS in 0.5 dB steps). It reads a peak SNDR of 72.82 dB at -2.5 dBFS with g1 = 0.00375 and 52.95 dB with the printed g1 = 0.04 (``python3 -m suipa.model.ideal``). The maximum stable amplitude missed its row in three attempts, each with its bound fixed before the run:
 
@@ -501,4 +562,4 @@ model_match (``python3 -m suipa.model.match``) runs the transistor modulator for
 Path adder
 ----------
 
-rtl/suipa_adder.sv takes y_k on the rising edge of ph1_k and all eight into a second rank on the falling edge of ph1_0, and registers the sum on the same edge. ``tools/adder_sim.py`` checks it in Icarus against the model's path_sum over a bit stream of the model, random cycles and edge cases (175 checks, no failure) and runs a reset test (no unknown output). ``flow/adder.sh`` runs the stock OpenROAD flow for ihp-sg13g2 at the slow and fast corners with a 5 % derate. It routes with no violation, with a worst setup slack of 1.82 ns (the 2.0 ns window from path 3 into the second rank) and a worst hold slack of 0.17 ns at the fast corner, in about 1 min (``signoff sim signoff/suipa.toml adder_sim adder_flow --corner tt``). The sum output is constrained to be valid within 10 ns of the falling edge of ph1_0, half a cycle, since the decimation filter is not defined yet.
+rtl/suipa_adder.sv takes y_k on the rising edge of ph1_k and all eight into a second rank on the falling edge of ph1_0, and registers the sum on the same edge. ``tools/adder_sim.py`` checks it in Icarus against the model's path_sum over a bit stream of the model, random cycles and edge cases (175 checks, no failure) and runs a reset test (no unknown output). ``flow/adder.sh`` runs the stock OpenROAD flow for ihp-sg13g2 at the slow and fast corners with a 5 % derate. It routes with no violation, with a worst setup slack of 1.82 ns (the 2.0 ns window from path 3 into the second rank) and a worst hold slack of 0.17 ns at the fast corner, in about 1 min (``signoff sim signoff/suipa.toml adder_sim adder_flow --corner tt``). The sum output is constrained to be valid within 10 ns of the falling edge of ph1_0, half a cycle, since the decimation filter is not defined yet. The planted logic fault tests/faults/first_rank_on_strobe.patch takes y_k on the falling edge of ph1_k, the strobe, and on a copy with the patch ``python3 tools/adder_sim.py`` reads 72 failures of 175 checks. The eight phases of both adder benches come from one module, benches/adder/suipa_phases.sv.

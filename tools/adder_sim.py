@@ -17,6 +17,7 @@ from suipa.model.loop import PATHS, SLICE, path_sum  # noqa: E402
 RTL = ROOT / "rtl" / "suipa_adder.sv"
 BENCH = ROOT / "benches" / "adder" / "suipa_adder_tb.sv"
 RESET_BENCH = ROOT / "benches" / "adder" / "suipa_adder_reset_tb.sv"
+PHASES = ROOT / "benches" / "adder" / "suipa_phases.sv"
 SEED = 20260
 MODEL_CYCLES = 96
 RANDOM_CYCLES = 32
@@ -103,9 +104,9 @@ def main(argv=None):
     try:
         bits, delays = stimulus()
         expected_checks = write_vectors(folder, bits, delays)
-        run(["iverilog", "-g2012", "-o", "main.vvp", args.rtl.resolve(), BENCH], folder)
+        run(["iverilog", "-g2012", "-o", "main.vvp", args.rtl.resolve(), PHASES, BENCH], folder)
         main_log = run(["vvp", "-n", "main.vvp", "+vectors=vectors.txt", "+expected=expected.txt"], folder)
-        run(["iverilog", "-g2012", "-o", "reset.vvp", args.rtl.resolve(), RESET_BENCH], folder)
+        run(["iverilog", "-g2012", "-o", "reset.vvp", args.rtl.resolve(), PHASES, RESET_BENCH], folder)
         reset_log = run(["vvp", "-n", "reset.vvp"], folder)
         for line in main_log.splitlines():
             if line.startswith("mismatch"):

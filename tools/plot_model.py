@@ -3,7 +3,6 @@
 
 import argparse
 import math
-import re
 import sys
 import time
 import tomllib
@@ -18,68 +17,20 @@ import numpy
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 from suipa.model import blocks
+from suipa.model.runs import RunError, read_run
 from suipa.model.loop import simulate
 from suipa.model.spectrum import BAND_HZ, SLICE_RATE, SLICES, TONE_BIN, blackman_harris, sndr_db, tone
 
-FIGURE = re.compile(r"^([A-Za-z_][A-Za-z0-9_]*) = (\S+)$")
-SEED = re.compile(r"^\.option\s.*\bseed=(\d+)\b", re.MULTILINE)
-POINT = re.compile(r"^\* (.+?)(?: sample (\d+))?$")
-LOGS = ("command.log", "run.log")
 TOLERANCE_DB = 0.01
 AMPLITUDES_DBFS = [-60 + 2 * i for i in range(24)] + [-12 + 0.5 * i for i in range(25)]
 LIMITS = ROOT / "signoff/suipa.limits.toml"
-
-
-class PlotError(Exception):
-    pass
-
-
-def read_log(folder):
-    """The figures of the run's log; any other line, or a name printed twice, fails."""
-    logs = [folder / name for name in LOGS if (folder / name).is_file()]
-    if not logs:
-        raise PlotError(f"{folder} holds neither {' nor '.join(LOGS)}")
-    figures = {}
-    for row, line in enumerate(logs[0].read_text().splitlines(), 1):
-        match = FIGURE.match(line.strip())
-        if not match:
-            raise PlotError(f"{logs[0]} line {row} is not 'name = value': {line.strip()!r}")
-        name, word = match.groups()
-        if name in figures:
-            raise PlotError(f"{logs[0]} prints {name} twice")
-        try:
-            figures[name] = float(word)
-        except ValueError:
-            raise PlotError(f"{logs[0]} line {row}: {name} = {word} is not a number") from None
-    return figures
-
-
-def read_point(folder):
-    """Corner, sample and seed from the header that signoff wrote for the run.
-
-    signoff hands the model SIGNOFF_SEED only for a mismatch sample, and the model then takes seed 1, as
-    the header's .option seed does, so that line holds the seed in both cases.
-    """
-    header = folder / "header.spice"
-    if not header.is_file():
-        raise PlotError(f"{header} is missing, so the run's seed is unknown")
-    text = header.read_text()
-    seeds = SEED.findall(text)
-    point = POINT.match(text.splitlines()[0]) if text else None
-    if len(seeds) != 1 or not point:
-        raise PlotError(f"{header} does not name one seed and the corner in its first line")
-    seed = int(seeds[0])
-    corner, sample = point.groups()
-    if sample is not None and int(sample) != seed:
-        raise PlotError(f"{header} is sample {sample} with seed {seed}")
-    return corner, sample, seed
 
 
 def sndr_row():
     for row in tomllib.loads(LIMITS.read_text()).get("spec", []):
         if row.get("figure") == "model.sndr_db":
             return float(row["min"])
-    raise PlotError(f"no row of {LIMITS} judges model.sndr_db")
+    raise RunError(f"no row of {LIMITS} judges model.sndr_db")
 
 
 def spectrum_dbfs(v):
@@ -126,18 +77,9 @@ def plot_sweep(path, amplitudes, sndrs, row, label, source):
 
 def run(folder, out):
     folder = folder.resolve()
-    figures = read_log(folder)
-    if "sndr_db" not in figures:
-        raise PlotError(f"the log of {folder} holds no sndr_db")
-    logged = figures.pop("sndr_db")
-    figures.pop("ripple_rejection_db", None)
-    corner, sample, seed = read_point(folder)
+    params, logged, corner, sample, seed = read_run(folder)
     label = corner if sample is None else f"{corner} sample {sample}"
     source = "/".join(folder.parts[-4:])
-    try:
-        params = blocks.parameters(figures, seed)
-    except KeyError as error:
-        raise PlotError(f"the log of {folder} holds no {error.args[0]}") from None
 
     # recomputed from the printed figures
     sndr = sndr_db(simulate(params, tone(0.5, TONE_BIN, SLICES)).v, TONE_BIN)
@@ -145,13 +87,13 @@ def run(folder, out):
     print(f"sndr_db_logged = {logged:.4f}")
     print(f"sndr_db_model = {sndr:.4f}")
     if not abs(sndr - logged) <= TOLERANCE_DB:
-        raise PlotError(f"the model gives {sndr:.4f} dB from the logged figures, the run {logged:.4f} dB")
+        raise RunError(f"the model gives {sndr:.4f} dB from the logged figures, the run {logged:.4f} dB")
 
     # amplitude sweep
     sndrs = [sndr_db(simulate(params, tone(10 ** (level / 20), TONE_BIN, SLICES)).v, TONE_BIN)
              for level in AMPLITUDES_DBFS]
     if not all(math.isfinite(value) for value in sndrs):
-        raise PlotError("the sweep gave an SNDR that is not finite")
+        raise RunError("the sweep gave an SNDR that is not finite")
     best = int(numpy.argmax(sndrs))
     print(f"peak_sndr_db = {sndrs[best]:.4f} at {AMPLITUDES_DBFS[best]:g} dBFS")
 
@@ -173,7 +115,7 @@ def main():
     start = time.process_time()
     try:
         run(arguments.folder, arguments.out)
-    except (PlotError, blocks.BlockError, ValueError) as error:
+    except (RunError, blocks.BlockError, ValueError) as error:
         print(f"plot_model: {error}", file=sys.stderr)
         return 1
     print(f"cpu_s = {time.process_time() - start:.1f}")

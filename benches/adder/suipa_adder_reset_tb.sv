@@ -12,7 +12,7 @@ module suipa_adder_reset_tb;
   localparam real STEP = 0.25;
 
   logic [7:0] y = '0;
-  logic [7:0] ph1 = '0;
+  logic [7:0] ph1;
   logic rst_n;
   logic [3:0] sum;
 
@@ -21,18 +21,7 @@ module suipa_adder_reset_tb;
 
   suipa_adder dut (.y(y), .ph1(ph1), .rst_n(rst_n), .sum(sum));
 
-  // phases
-  for (genvar k = 0; k < PATHS; k++) begin : phase
-    initial begin
-      #(START + SLICE * k - 0.75);
-      forever begin
-        ph1[k] = 1'b1;
-        #(WIDTH);
-        ph1[k] = 1'b0;
-        #(PERIOD - WIDTH);
-      end
-    end
-  end
+  suipa_phases #(.PERIOD(PERIOD), .SLICE(SLICE), .WIDTH(WIDTH), .START(START)) phases (.ph1(ph1));
 
   // decisions of a fixed seeded stream, 1.2 ns after each strobe
   for (genvar k = 0; k < PATHS; k++) begin : decision

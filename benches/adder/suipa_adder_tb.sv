@@ -14,7 +14,7 @@ module suipa_adder_tb;
   localparam int LATENCY = 3;
 
   logic [7:0] y = '0;
-  logic [7:0] ph1 = '0;
+  logic [7:0] ph1;
   logic rst_n = 1'b0;
   logic [3:0] sum;
 
@@ -58,18 +58,7 @@ module suipa_adder_tb;
       $fatal(1, "%0d slices and %0d sums do not make whole cycles", slices, cycles);
   end
 
-  // phases
-  for (genvar k = 0; k < PATHS; k++) begin : phase
-    initial begin
-      #(START + SLICE * k - 0.75);
-      forever begin
-        ph1[k] = 1'b1;
-        #(WIDTH);
-        ph1[k] = 1'b0;
-        #(PERIOD - WIDTH);
-      end
-    end
-  end
+  suipa_phases #(.PERIOD(PERIOD), .SLICE(SLICE), .WIDTH(WIDTH), .START(START)) phases (.ph1(ph1));
 
   initial begin
     #(START / 2);

@@ -16,8 +16,7 @@ def main():
     except (blocks.BlockError, ValueError) as error:
         print(f"model: {error}", file=sys.stderr)
         return 1
-    for name, value in figures.items():
-        print(f"{name} = {value:.17g}")
+    blocks.print_figures(figures)
 
     # -6 dBFS tone at the prime bin nearest 1 MHz
     try:

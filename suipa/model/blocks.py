@@ -463,3 +463,9 @@ def measure(sample=None):
     sample = sample_from() if sample is None else sample
     figures = measure_blocks(sample)
     return parameters(figures, sample.seed), figures
+
+
+def print_figures(figures):
+    """Every block figure at full precision, since a few ppm move the model's SNDR by a quarter of a dB."""
+    for name, value in figures.items():
+        print(f"{name} = {value:.17g}")

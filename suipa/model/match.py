@@ -102,8 +102,7 @@ def parameters(defaults):
         params, figures = blocks.measure()
     except blocks.BlockError as error:
         raise MatchError(str(error)) from error
-    for name, value in figures.items():
-        print(f"{name} = {value:.17g}")
+    blocks.print_figures(figures)
     return params
 
 

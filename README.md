@@ -69,7 +69,7 @@ Locked rows:
 | int2_pm | int2_loop.pm_deg, three branches on (deg) | at least 60 | 81.4 | 85.6 | 80.1 | met |
 | comparator_delay | comparator.delay_ns at 1 mV, worse polarity (ns) | at most 1.2, ss_cold | 0.603 | 0.958 | 0.530 | met |
 | bias_startup | bias_startup.start_us, ramps of 1 and 100 us and a held zero state (us) | at most 5 | 0.037 | 0.032 | 0.032 | met |
-| sndr | model.sndr_db at -6 dBFS, two samples (dB) | at least 66 | 65.86 / 66.02 | 64.46 / 64.55 | 64.83 / 65.48 | missed, model |
+| sndr | model.sndr_db at -6 dBFS, two samples (dB) | at least 66 | 65.86 / 66.02 | 64.46 / 64.55 | 64.83 / 65.48 | missed after three attempts, model |
 | supply_ripple | model.ripple_rejection_db, two samples (dB) | at least 25 | 55.9 / 57.3 | 56.0 / 61.4 | 47.1 / 47.9 | met, model |
 | model_agreement | model_match.x1_rms_mv (mV) | at most 10 | 1.73 | 8.59 | 3.15 | met, model against schematic |
 | published_sndr, published_umax | model_ideal.sndr_db (dB), umax (FS) | 72.7 to 74.7, 0.85 to 0.95 | 72.82, 0.97 | | | sndr met, umax missed after three attempts |
