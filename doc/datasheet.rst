@@ -182,7 +182,7 @@ Changes from the published design
 Performance
 -----------
 
-Each figure below names its source and the run that made it. Schematic figures come from ``signoff run signoff/suipa.toml`` in the clean-clone ``.ci/run`` of 09718d7, extracted figures from ``signoff run signoff/int1.toml`` in the same run, model figures from ``signoff sim signoff/suipa.toml model --corner C`` (two samples a corner) and logic figures from ``signoff sim signoff/suipa.toml adder_sim adder_flow --corner tt``. The worst corner is the one that gives the figure shown.
+Each figure below names its source and the run that made it. Schematic figures come from ``signoff run signoff/suipa.toml`` in the clean-clone ``.ci/run`` of f9b6f87 (the run of 18f6720 that closed the second release printed the same figures), extracted figures from ``signoff run signoff/int1.toml`` in the same run, model figures from ``signoff sim signoff/suipa.toml model --corner C`` (two samples a corner) and logic figures from ``signoff sim signoff/suipa.toml adder_sim adder_flow --corner tt``. The worst corner is the one that gives the figure shown.
 
 .. list-table::
    :header-rows: 1
@@ -287,6 +287,8 @@ Each figure below names its source and the run that made it. Schematic figures c
      - 0, 1.82 ns, 0.17 ns
      - logic, stock OpenROAD flow
      - met
+
+The project's own design rows of the plan are in the README with their figures. Of those, three stay unmet: opamp_offset (4.15 mV at ss_cold against 0.5 mV, four attempts), opamp_offset_sigma (1.44 mV over 30 samples against 1.2 mV, best 1.13 mV not kept) and comparator_offset_sigma (2.84 mV over 30 samples against 2 mV, three attempts, best 1.96 mV not kept), all from the schematic in the clean-clone run named above. The design notes (Op-amp and bias, Comparator and bias start-up) hold their attempts. int1_settling, int2_settling and int1_departure are met on the schematic (0.167, 0.173 and 0.472 mV at ss_cold).
 
 The model's noise figure (noise_rms, about 270 uV at tt and 235 uV at ss_cold referred to the input) is an estimate from .noise of the first integrator's loop and its sampler, because ngspice has no periodic noise analysis and its devices are silent in transient. The unmet rows, their best figures and their attempts are listed in signoff/pending and in the design notes.
 

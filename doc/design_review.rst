@@ -27,7 +27,7 @@ Findings of the plan review
      - blocker
      - NMOS StrongARM pair of 28/0.35 um (W L 9.8 um2), eight comparator inputs in the second integrator's load.
      - comparator_offset_sigma row of the project's own configuration (mismatch samples); int2_loop, whose netlist is the whole modulator.
-     - open: 2.84 mV sigma over 30 samples after three recorded attempts (best 1.96 mV, not kept for its load on x2); the model rows are not built yet
+     - open: 2.84 mV sigma over 30 samples after three recorded attempts (best 1.96 mV, not kept for its load on x2); the model bench takes the eight offsets of each sample by search, and taking every offset out moves its SNDR by less than 0.2 dB at ss_cold (design notes, Model)
    * - DR3
      - One whole-modulator transient can take 20 to 145 min, so CI overruns.
      - blocker
@@ -208,7 +208,7 @@ Cases of the second reading
      - The half-slice settling budget leaves no time for the switches and gate drivers in series with the op-amp, so the residue of int2 at the comparator strobe can reach about 0.32 while a model that takes alpha0 from the loop frequency over the full 1.25 ns reports 0.2.
      - int2_step measures the packet step of the second integrator at the real strobe, timed from the phase source edge, so switch and driver delay count. The model must take alpha0 from the half slice less the measured switch and driver delay.
      - int2_settling row of the project's own configuration, every corner; the model takes t_state from the measured switch and driver delay.
-     - open: the case holds, with 0.204 (tt) and 0.566 (ss_cold) against 0.2, while the loop alone would leave 0.168 at ss_cold
+     - done: int2_settling reads 0.072, 0.173 and 0.041 (tt, ss_cold, ff_hot) in the clean-clone run of f9b6f87 (schematic), and the model takes t_state from the switch and driver delay of its branch deck (1.28 to 1.40 ns at ss_cold)
    * - C3
      - A bias that stays in its zero-current state reads a start time of 0 against its own final current, so the start-up row passes for a dead bias.
      - bias_startup prints start_us only when the final current lies within 10 % of the operating point found with a nodeset, and a second case holds the core at zero current with the supply up, so only the start-up branch can start it.

@@ -52,7 +52,7 @@ The bench supplies vcm = 0.6 V and vcmi = 0.3 V through 50 ohm, vrefp = 1.0 V an
 
 ## Results
 
-The figures below are from the schematic cells with their estimated wire loads. The model, adder and model_ideal figures come from `signoff sim` of their benches in this release (model figures from the model on schematic block runs), not from a clean-clone run. The extracted figures of the drawn first integrator, and those of a cut that ran the modulator benches on the extracted cells, are in the design notes (sections Layout and Extracted modulator). `make test` runs every row again through `signoff run`.
+The figures below are from the schematic cells with their estimated wire loads. The model, adder and model_ideal figures come from `signoff sim` of their benches in this release (model figures from the model on schematic block runs), and `signoff run signoff/suipa.toml --release` on a clean clone of 40bfcc7 printed every figure of both tables below again unchanged (section Release). The extracted figures of the drawn first integrator, and those of a cut that ran the modulator benches on the extracted cells, are in the design notes (sections Layout and Extracted modulator). `make test` runs every row again through `signoff run`.
 
 Locked rows:
 
@@ -117,6 +117,17 @@ Printed figures without a row:
 
 The op-amp offset sigma over the 30 samples of the same run is 1.44 mV, and the comparator's 2.84 mV. The rows of the project's own, the loop figures, alpha0 (computed from them), bias_startup.startup_pct and the op-amp offset come from the same clean-clone run of f9b6f87 (schematic). The int1_step residue at 1.25 ns, the sampler_hd figures and comparator.dac_ns are from the first release and were not run again on these cells, because no row uses them. The departure at ss_cold (0.472 mV) is close to its limit, and it grows with the capacitance on vcm (design notes, Whole modulator). The comparator offset stays above 2 mV, since the third attempt's larger input pair lowered the extracted int1 margin below 60 deg. signoff/pending lists every miss with its cause.
 
+## Release
+
+`signoff run --release` judges the release bars, where an open row fails as it stands. It was run once on this release, on a clean clone of 40bfcc7 with ../shared beside it, after `make layout`: on signoff/suipa.toml from 17:13 to 18:50 UTC (spec group 5041 s, faults group 3 of 3 planted faults caught in 743 s, with one other single-thread ngspice run on the machine), then on signoff/int1.toml in 1.5 min. Every failure is a row of signoff/pending. The last lines were:
+
+```
+SIGNOFF FAIL suipa (not signed off): 2 passed; failed: spec; not applicable: logic, liberty, arcs, reference, rebuilt, goals
+SIGNOFF FAIL int1 (not signed off): 4 passed; failed: lvs, spec; not applicable: lef, rebuilt, goals
+```
+
+The spec group of suipa failed on sndr, published_umax, comparator_offset_sigma, opamp_offset and opamp_offset_sigma, and that of int1 on its two extracted rows, with its LVS. The planted faults are bias_startup_open, pair_bulk_on_vdd (fails supply_ripple, a model row) and first_rank_on_strobe in suipa, and isolated_well_margin in int1.
+
 ## Set-up
 
 The project needs ngspice, the IHP SG13G2 kit under `$PDK_ROOT` (default `/opt/pdk`), Python 3 and the sign-off tool `signoff`, which judges every row of `signoff/suipa.toml` against the locked limits. Only a last line of `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is on the pending list, which is the verdict of this release. The commands below first install numpy, scipy, control, pytest and gdstk from requirements.txt. The path adder also needs Icarus Verilog, Yosys and the stock OpenROAD flow for ihp-sg13g2 under `$FLOW_HOME` (default `/opt/orfs/flow`).
@@ -125,7 +136,7 @@ The project needs ngspice, the IHP SG13G2 kit under `$PDK_ROOT` (default `/opt/p
 make modulator      # the whole modulator at tt on u_dc = 0.5 (U_DC=-0.5 for the other input)
 make layout         # build/gds/suipa_int1.gds and its parts, with the kit's PCells made by KLayout
 make layout-trial   # DRC and LVS of every drawn cell against the schematic cells less their wire loads
-make test           # unit tests, signoff run on each configuration, the pending list (about an hour on 8 cores)
+make test           # unit tests, signoff run on each configuration, the pending list (about 100 min on 8 cores)
 ```
 
 The drawn first integrator has its own configuration, `signoff/int1.toml`, whose rows run on its extracted netlist. Its layout, checks and extracted figures are described in the design notes (section Layout).
