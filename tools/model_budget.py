@@ -14,7 +14,7 @@ sys.path.insert(0, str(ROOT))
 from suipa.model import blocks
 from suipa.model.loop import PATHS, simulate
 from suipa.model.runs import RunError, read_run
-from suipa.model.spectrum import SLICES, TONE_BIN, sndr_db
+from suipa.model.spectrum import SLICES, TONE_BIN, sndr_db, tone
 
 # one record moves by about half a dB with the tone's phase and the noise seed, so each case is the
 # power mean of several records
@@ -24,10 +24,9 @@ SETTLED_HZ = 1e12
 
 
 def mean_sndr_db(params, records=RECORDS):
-    slices = numpy.arange(SLICES)
     noise_power = []
     for record in range(records):
-        u = 0.5 * numpy.sin(2 * math.pi * TONE_BIN * slices / SLICES + PHASE_STEP * record)
+        u = tone(0.5, TONE_BIN, SLICES, phase=PHASE_STEP * record)
         sndr = sndr_db(simulate(replace(params, seed=params.seed + record), u).v, TONE_BIN)
         noise_power.append(10 ** (-sndr / 10))
     return -10 * math.log10(numpy.mean(noise_power))

@@ -22,8 +22,8 @@ def blackman_harris(length):
     return a0 - a1 * numpy.cos(phase) + a2 * numpy.cos(2 * phase) - a3 * numpy.cos(3 * phase)
 
 
-def tone(amplitude, bin, slices=SLICES):
-    return amplitude * numpy.sin(2 * math.pi * bin * numpy.arange(slices) / slices)
+def tone(amplitude, bin, slices=SLICES, phase=0.0):
+    return amplitude * numpy.sin(2 * math.pi * bin * numpy.arange(slices) / slices + phase)
 
 
 def band_bins(band_hz, slice_rate, slices):
