@@ -2,7 +2,7 @@
 
 SUIPA is a second-order, single-bit K-Delta-1-Sigma modulator for the IF channel of an FMCW radar receiver on IHP SG13G2. Eight time-interleaved paths at fs = 50 MHz share one switched-capacitor integrator per stage, so the loop runs at an effective 400 MS/s while each path and each op-amp is clocked at 50 MHz. The signal band is 3.125 MHz (OSR 64) and the target is 66 dB SNDR at -6 dBFS. The circuit is single-ended, uses sg13_lv devices, cap_cmim and rppd, and runs from one 1.2 V supply.
 
-This is the third release. The whole modulator runs on transistors as schematics and converts a DC input at every corner and under mismatch, with the phase timing of 0.5 ns gaps, and every locked transistor row is met there. The first integrator is drawn by a gdstk script with no DRC violation, but its extracted loop misses the phase-margin row, so its three rows of signoff/int1.toml stay open with their attempts until it is redrawn to a wiring budget. The third release adds the error-and-noise model of the K-path loop (suipa/model) with its model, model_match and model_ideal benches, and the eight-input path adder (rtl/suipa_adder.sv) with its Icarus benches and the stock OpenROAD flow. The model misses the SNDR row at ss_cold (64.5 dB against 66, best 65.4 dB in three recorded attempts, none kept), model_ideal's maximum stable amplitude reads 0.97 against 0.85 to 0.95 and model_match agrees with the transistors within 1.7 to 8.6 mV RMS. Every row still missed is listed in signoff/pending. The reference manual for a user who integrates SUIPA is doc/datasheet.rst.
+This is the third release. The whole modulator runs on transistors as schematics and converts a DC input at every corner and under mismatch, with the phase timing of 0.5 ns gaps, and every locked transistor row is met there. The first integrator is drawn by a gdstk script with no DRC violation, but its extracted loop misses the phase-margin row, so its three rows of signoff/int1.toml stay open with their attempts until it is redrawn to a wiring budget. The third release adds the error-and-noise model of the K-path loop (suipa/model) with its model, model_match and model_ideal benches, and the eight-input path adder (rtl/suipa_adder.sv) with its Icarus benches and the stock OpenROAD flow. The model misses the SNDR row at ss_cold (64.5 dB against 66, best 65.4 dB in three recorded attempts, none kept; model on schematic block runs of `signoff sim`, design notes, Model), model_ideal's maximum stable amplitude reads 0.97 against 0.85 to 0.95 and model_match agrees with the transistors within 1.7 to 8.6 mV RMS. Every row still missed is listed in signoff/pending. The reference manual for a user who integrates SUIPA is doc/datasheet.rst.
 
 ## Block diagram
 
