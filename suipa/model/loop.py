@@ -38,6 +38,13 @@ class Parameters:
     tau_comparator: float = 60e-12
     t_dac1: float = 0.1e-9
     t_dac2: float = 0.1e-9
+    t_enable: float = 0.0
+    delay_state1: float = 0.0
+    delay_state2: float = 0.0
+    delay_toggle1: float = 0.0
+    delay_toggle2: float = 0.0
+    departure_share1: float = 1.0
+    departure_share2: float = 1.0
     gain1: float = 1000.0
     gain2: float = 1000.0
     offset1: float = 0.0
@@ -232,13 +239,33 @@ def decision_time(overdrive, params):
     return max(params.t_comparator + params.tau_comparator * math.log(1e-3 / overdrive), 0.0)
 
 
-def departure(capacitance_ratio, beta, unsettled, sampled, gain):
+# packet timing, every lead taken from the packet's plate at 1 - 1/e of its move to the next strobe
+
+def state_lead(params, index):
+    """Lead of integrator index's state packet, less its calibrated start delay."""
+    return getattr(params, f"t_state{index}") - getattr(params, f"delay_state{index}")
+
+
+def dac_time(overdrive, params):
+    """From the strobe to the DACs' move: the decision, or the enable if that comes later (t_enable 0 follows
+    the decision)."""
+    return max(params.t_enable, decision_time(overdrive, params))
+
+
+def toggle_lead(overdrive, params, index):
+    """Lead of integrator index's toggle: the slice less the DAC's move, its plate and the start delay."""
+    return (SLICE - dac_time(overdrive, params) - getattr(params, f"t_dac{index}")
+            - getattr(params, f"delay_toggle{index}"))
+
+
+def departure(capacitance_ratio, beta, unsettled, sampled, gain, share=1.0):
     """Change of an integrator's final value when a path leaves its virtual ground at a strobe.
 
-    The virtual ground sits at -beta E - x/A (E the unsettled part, x the output), and the departing
-    plates keep C times it, so the final value moves by (C/CF)(-beta E - x/A).
+    The virtual ground sits at -share beta E - x/A (E the unsettled part, x the output, share 1 for a
+    single-pole loop), and the departing plates keep C times it, so the final value moves by
+    (C/CF)(-share beta E - x/A).
     """
-    return capacitance_ratio * (-beta * unsettled - sampled / gain)
+    return capacitance_ratio * (-share * beta * unsettled - sampled / gain)
 
 
 @dataclass
@@ -282,7 +309,7 @@ def _run(params, vin, forced=None, x1_start=0.0, x2_start=0.0, previous=None, ri
     tau1 = 1 / (2 * math.pi * params.f_loop1)
     tau2 = 1 / (2 * math.pi * params.f_loop2)
     decay1, decay2 = residue(SLICE, tau1), residue(SLICE, tau2)
-    state1, state2 = residue(params.t_state1, tau1), residue(params.t_state2, tau2)
+    state1, state2 = residue(state_lead(params, 1), tau1), residue(state_lead(params, 2), tau2)
     comparator_offset = params.comparator_offset
     noise = numpy.random.default_rng(params.seed).normal(0.0, 1.0, slices) * params.noise_rms
     held = (sampler(vin, params) + noise).tolist()
@@ -312,22 +339,21 @@ def _run(params, vin, forced=None, x1_start=0.0, x2_start=0.0, previous=None, ri
         # path of slice n - 4 leaves both virtual grounds
         # its plates keep C times vg = beta (x - x_final) = -beta E, so the final value moves by -(C/CF) beta E,
         # down while x is still rising; with finite gain vg also holds -x/A, a leak of (C/CF)/A of x a slice
-        leaving1 = departure(leave1[(k + 4) % PATHS], beta1, unsettled1, x1, gain1)
-        leaving2 = departure(leave2, beta2, unsettled2, x2, gain2)
+        leaving1 = departure(leave1[(k + 4) % PATHS], beta1, unsettled1, x1, gain1, params.departure_share1)
+        leaving2 = departure(leave2, beta2, unsettled2, x2, gain2, params.departure_share2)
 
         # state packet at the ph2 edge, dac still at the previous bit
         packet1 = a1[k] * (held[n] - vfs * old) - g1 * x2 + (a1[k] + g1) * offset1[n]
         packet2 = c1 * x1 - a2 * vfs * old + (c1 + a2) * offset2
 
-        # toggle when the decision lands
+        # toggle when the dacs move
         toggle1 = toggle2 = 0.0
         toggle_residue1 = toggle_residue2 = 0.0
         if vn != old:
-            landed = decision_time(overdrive, params)
             toggle1 = a1[k] * vfs * (old - vn)
             toggle2 = a2 * vfs * (old - vn)
-            toggle_residue1 = residue(SLICE - landed - params.t_dac1, tau1)
-            toggle_residue2 = residue(SLICE - landed - params.t_dac2, tau2)
+            toggle_residue1 = residue(toggle_lead(overdrive, params, 1), tau1)
+            toggle_residue2 = residue(toggle_lead(overdrive, params, 2), tau2)
 
         # a departure starts at this strobe, one slice before the next
         settled1, unsettled1 = integrator_step(settled1, unsettled1, decay1, (
