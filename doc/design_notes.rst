@@ -1,7 +1,7 @@
 Design notes
 ============
 
-Every transistor is sized from the tables that the project generates on the kit's sg13_lv models. Each design failure met on the way is kept below with its cause and fix. Figures come from the schematic unless a note says otherwise, and each names the bench that made it.
+Every transistor is sized from the tables that the project generates on the kit's sg13_lv models. Each design failure met on the way is kept below with its cause and fix. Figures come from the schematic unless a note says otherwise, and each names the bench that made it. Where a figure names no commit, the commit of its run was not recorded, and the figure dates from the commit that added it to this file.
 
 Tables
 ------
@@ -37,10 +37,158 @@ The Ron tables settle the mid-rail conduction risk of the plan. A plain transmis
      - PMOS 0.8 um, NMOS 0.5 um
      - L 0.13 um
 
+Cells
+-----
+
+Every block is a hand-written ngspice subcircuit under ``cells/``. suipa_loop holds both integrators, the sixteen DACs and the level decoupling, so the modulator, the loop benches and the step benches share one netlist.
+
+.. list-table::
+   :header-rows: 1
+
+   * - cell
+     - ports
+   * - suipa_bias
+     - vbp vbn vdd vss
+   * - suipa_opamp
+     - inp inm out vbp vbn vdd vss
+   * - suipa_bootswitch
+     - in out ph vdd vss
+   * - suipa_branch1
+     - vin dac x2 vcm vcmi vg ph1 ph2 vdd vss
+   * - suipa_branch2
+     - x1 dac vcm vrefp vrefn vcmi vg ph1 ph2 vdd vss
+   * - suipa_int1
+     - vin x2 vcm vcmi rst dac0..7 ph1_0..7 ph2_0..7 x1 fb1 vbp vbn vdd vss
+   * - suipa_int2
+     - x1 vcm vrefp vrefn vcmi rst dac0..7 ph1_0..7 ph2_0..7 x2 fb2 vbp vbn vdd vss
+   * - suipa_comparator
+     - inp inm ph q qb vdd vss
+   * - suipa_dac
+     - q qb vrefp vrefn dac vdd vss
+   * - suipa_loop
+     - vin x1_in x2_in vcm vcmi vrefp vrefn rst1 rst2 y0 yb0 .. y7 yb7 ph1_0..7 ph2_0..7 x1 fb1 x2 fb2 vdd vss
+   * - suipa_modulator
+     - vin vcm vcmi vrefp vrefn rst ph1_0..7 ph2_0..7 y0..y7 vdd vss
+
+The level above each integrator joins x1 to fb1 and x2 to fb2, and the loop benches break the loop there. The vin, x1 and CI2-to-vcm switches have a bootstrapped NMOS gate beside their PMOS (Switch choice).
+
 CPU time of one run
 -------------------
 
-``tools/cpu_time.py CORNER`` runs the modulator_dc deck for reset plus 10 cycles (240 ns) on one core and scales its CPU time by 16. The results are in the README. Short plain ngspice runs of the deck on the schematic at tt (20 to 80 ns, not part of the benches) set the step control. The first deck, with reltol 1e-4, a 50 ps step ceiling and an operating point, took about 2.3 s of CPU a nanosecond after a 51 s operating point, which is about two hours a run. The modulator bench now sets reltol 1e-3 and trtol 20, lets the step grow to 500 ps between edges, and starts from zero with uic, so no operating point is needed. Over the first 60 ns this takes 926 time points where reltol 1e-4 takes 3130, and x1 and x2 stay within 7 mV of the reltol 1e-4 waveform over the first 80 ns. The KLU solver saved about 15 % but stopped in a 1.3 us run at ss_cold on a timestep too small at 1.16 us, where the default sparse solver runs on, so the bench keeps the sparse solver.
+``tools/cpu_time.py CORNER`` runs the modulator_dc deck for reset plus 10 cycles (240 ns) on one core and scales its CPU time by 16.
+
+.. list-table::
+   :header-rows: 1
+
+   * - deck
+     - load
+     - corner
+     - CPU of reset plus 10 cycles
+     - times 16
+   * - first release
+     - six to eight other runs
+     - ss_cold
+     - 154.5 s
+     - 41.2 min
+   * - first release
+     - six to eight other runs
+     - ff_hot
+     - 179.5 s
+     - 47.9 min
+   * - first release, run again
+     - two to three other runs
+     - ss_cold
+     - 185.1 s
+     - 49.4 min
+   * - 0.5 ns gaps, two DACs a path
+     - two to three other runs
+     - ss_cold
+     - 189.5 s
+     - 50.5 min
+   * - 0.5 ns gaps, two DACs a path
+     - two to three other runs
+     - ff_hot
+     - 198.1 s
+     - 52.8 min
+
+The first-release deck was run again beside the new one on the same machine, because the machine's speed had moved between the two releases. The new phases keep 16 edge instants a cycle, and the new deck costs 2 % more than the first release's, which is the eight added DACs. The commits of these runs were not recorded, and the figures were recorded with the README of each release. One whole modulator_dc run with the new phases took 40 min of wall time at tt (``signoff sim signoff/suipa.toml modulator_dc --corner tt --at u_dc=0.5``, two to five other runs on the machine, commit not recorded). This is over the 25 min budget and under the 50 min bound, with no device cut, and modulator_cpu_time stays on the pending list. The configuration sets patience = 2, so a run can take up to 100 min of wall time under the load of CI. In the extracted cut (Extracted modulator), one int1_step run at tt took 13 min 39 s of wall time against 11 min 4 s from the schematics, and one int1_loop run 44 s against 28 s (``signoff sim signoff/suipa.toml BENCH --corner tt``, one or two other runs on the machine), so a modulator bench with the drawn cells extracted is about a quarter slower.
+
+Short plain ngspice runs of the deck on the schematic at tt (20 to 80 ns, not part of the benches) set the step control. The first deck, with reltol 1e-4, a 50 ps step ceiling and an operating point, took about 2.3 s of CPU a nanosecond after a 51 s operating point, which is about two hours a run. The modulator bench now sets reltol 1e-3 and trtol 20, lets the step grow to 500 ps between edges, and starts from zero with uic, so no operating point is needed. Over the first 60 ns this takes 926 time points where reltol 1e-4 takes 3130, and x1 and x2 stay within 7 mV of the reltol 1e-4 waveform over the first 80 ns. The KLU solver saved about 15 % but stopped in a 1.3 us run at ss_cold on a timestep too small at 1.16 us, where the default sparse solver runs on, so the bench keeps the sparse solver.
+
+Printed figures
+---------------
+
+These figures are printed without a row of their own. Unless noted, they come from the clean-clone ``.ci/run`` of f9b6f87 (schematic), the run that gives the README's results. alpha0 = exp(-pi f_loop / 400 MHz) is computed from ugf_mhz.
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - target
+     - tt
+     - ss_cold
+     - ff_hot
+   * - int1_loop.ugf_mhz (MHz), pm_reset_deg (deg)
+     - 205 MHz, 45 deg
+     - 516, 66.9
+     - 373, 68.7
+     - 618, 69.7
+   * - int2_loop.ugf_mhz (MHz), pm_reset_deg (deg)
+     - 205 MHz, 45 deg
+     - 300, 69.1
+     - 226, 80.3
+     - 365, 64.9
+   * - alpha0 of int1 and int2
+     - at most 0.2
+     - 0.017, 0.095
+     - 0.053, 0.169
+     - 0.008, 0.057
+   * - int1_step.residue at 1.25 ns (first release)
+     - alpha0 of int1 within 0.03
+     - -0.018
+     - 0.322
+     - -0.003
+   * - sampler_hd.hd2_dbc, hd3_dbc (dBc, reltol 1e-7, first release)
+     - -80
+     - -81.9, -92.5
+     - -90.7, -96.3
+     - -82.5, -90.9
+   * - sampler_hd.vin_tau_ns (ns), vin_tau_spread_ps (ps), first release
+     - 0.15 ns, 30 ps
+     - 0.065, 10
+     - 0.095, 19
+     - 0.062, 13
+   * - comparator.dac_ns, dac within 8 mV of its level from the strobe (ns), first release
+     -
+     - 1.59
+     - 2.34
+     - 1.33
+   * - bias_startup.startup_pct, start-up branch once started (%)
+     - under 1
+     - 0.23
+     - 0.31
+     - 0.16
+   * - int1_charge, switch-charge share (mV)
+     - 2
+     - 1.49
+     - 2.13
+     -
+
+The first-release figures were not run again on the present cells, because no row uses them, and the commits of their runs were not recorded. The int1_charge share comes from ``signoff sim signoff/suipa.toml int1_charge --corner C`` (Op-amp and bias), commit not recorded. The op-amp's systematic offset (2.77 mV at tt) enters the DC error in full, because the right plates sit at vcmi in ph1 and at the virtual ground in ph2, and the int1_charge share still holds finite-gain terms. The departure at ss_cold (0.472 mV) is close to its limit, and it grows with the capacitance on vcm (Whole modulator).
+
+Release runs
+------------
+
+``signoff run --release`` judges the release bars, where an open row fails as it stands. The second release closed with the clean-clone ``.ci/run`` of 18f6720 (42 min on 8 cores with no other run, exit 0, ``SIGNOFF OPEN`` on both configurations with every failure on the pending list), which printed the same figures for every row as the clean-clone run of f9b6f87.
+
+The third release was run once with ``--release``, on a clean clone of 40bfcc7 with ../shared beside it, after ``make layout``. On signoff/suipa.toml it ran from 17:13 to 18:50 UTC (spec group 5041 s, faults group 3 of 3 planted faults caught in 743 s, with one other single-thread ngspice run on the machine), then on signoff/int1.toml in 1.5 min. The last lines were:
+
+.. code-block:: text
+
+   SIGNOFF FAIL suipa (not signed off): 2 passed; failed: spec; not applicable: logic, liberty, arcs, reference, rebuilt, goals
+   SIGNOFF FAIL int1 (not signed off): 4 passed; failed: lvs, spec; not applicable: lef, rebuilt, goals
+
+The spec group of suipa failed on sndr, published_umax, comparator_offset_sigma, opamp_offset and opamp_offset_sigma, and that of int1 on its two extracted rows, with its LVS. Every failure is a row of signoff/pending. The planted faults are bias_startup_open, pair_bulk_on_vdd (fails supply_ripple, a model row) and first_rank_on_strobe in suipa, and isolated_well_margin in int1. The run printed every figure of the locked rows as listed in the README. The lock has since marked published_umax out of reach with its three attempts (Model), so it stays printed as unmet.
 
 Design failures
 ---------------
@@ -88,8 +236,8 @@ Switches and integrators
 - The dummies were driven one stage early, so they injected before their switch opened. They now take the next, later stage of the driver chain.
 - The first step benches preset the plates through an ideal switch with a stand-in amplifier, and the operating point failed with floating plates. int1_step and int2_step now use the real integrators, op-amps, bias, DACs and comparators, start with every ph1 high and the tested integrator in reset, and lift the state to mid-scale with eight real packets before the measured one.
 - A first version of the new step benches let later dumps happen at different levels in the two runs of opposite packets, so the level-dependent response of the op-amp left 1 to 2 % in the final value. No clock edge now follows the strobe of the measured packet.
-- The second integrator leaves 0.26 (tt) and 0.62 (ss_cold) of a packet at the strobe, against 0.2 (int2_step). At ss_cold the left-plate drive comes on about 0.3 ns after the source edge, the 200 fF CI1 on the shared dac node bumps it by about 70 mV and slows the CI3 plates (about 0.45 ns), and x2 starts about 0.65 ns after the edge and then settles with about 0.66 ns. Giving int1 its own DACs brought 0.617 to 0.511, and closing the CI3 plates with the right plate brought 0.531. A faster second loop with less excess delay is needed, and the row stays open.
-- At ss_cold the CI1 left plate of int1 settles with 0.35 to 0.4 ns, because the DAC switch (about 450 ohm) and the CI1 transmission gate (about 600 ohm) are in series on 200 fF, beyond the 0.15 ns budget. The int1 packet step misses its expectation there.
+- The second integrator leaves 0.26 (tt) and 0.62 (ss_cold) of a packet at the strobe, against 0.2 (int2_step). At ss_cold the left-plate drive comes on about 0.3 ns after the source edge, the 200 fF CI1 on the shared dac node bumps it by about 70 mV and slows the CI3 plates (about 0.45 ns), and x2 starts about 0.65 ns after the edge and then settles with about 0.66 ns. Giving int1 its own DACs brought 0.617 to 0.511, and closing the CI3 plates with the right plate brought 0.531. The 0.5 ns gaps with the state packet ahead of the decision then met int2_settling at every corner (0.173 at ss_cold in the clean-clone run of f9b6f87).
+- At ss_cold the CI1 left plate of int1 settles with 0.35 to 0.4 ns, because the DAC switch (about 450 ohm) and the CI1 transmission gate (about 600 ohm) are in series on 200 fF, beyond the 0.15 ns budget. The int1 packet step of the first release misses its expectation there, and int1_settling is met since the 0.5 ns gaps (0.167 at ss_cold) with the 0.15 design target still missed.
 - sampler_hd read -67 dBc HD3 at ff_hot, which was integration error. HD3 at ff_hot reads -67, -77, -86 and -91 dBc at reltol 1e-4 to 1e-7, and the voltage held across CI1 shows -95 dBc or better. The bench runs at reltol 1e-7, and its figures are upper bounds.
 - A negative settling time came from an edge taken too early. The time constant is measured from 4.9 ns.
 - The bulk of the bootstrapped NMOS saw vin plus vdd against its gate. The switch and its lift device now sit in an isolated p-well whose body follows the input while on.
@@ -97,9 +245,9 @@ Switches and integrators
 - Reset does not hold x1 at vcmi. At ss_cold the 3.2 kohm reset switch against CF1 (about 5 ns) lets the packets of the lifting level build up about 0.2 V on CF1, so the first version of int1_step started the measured packet at 0.77 V and the worst sequence drove x1 past the 0.85 V swing. The lifting level is now 0.47 V, and x1 starts at 0.53 V.
 - A departing path kept a charge that depended on the decision time. Without retiming, the settled int1 packet moved by 1.78 mV referred to vin between decisions at 1 mV and 100 mV at ss_cold (plain ngspice run of the int1_step deck with the ph2 port of path 0's int1 DAC at vdd), against 0.5 mV. A DAC that moved on an enable 0.70 ns after the ph2 source edge at ss_cold (1.2 ns after the strobe) gave 0.405 mV (int1_step, ss_cold), but it is not kept (see below).
 - The retimed DAC was slow on the 200 fF of CI1 behind the transmission gate. The reference switches were doubled to 16 um (PMOS) and 8 um (NMOS) with their drivers, which cut the time from the enable to within 8 mV of the level at ss_cold from about 1.26 ns to 1.05 ns (plain ngspice run of the DAC alone on 600 ohm and 200 fF).
-- With the retimed DAC the first integrator left 0.350 of the toggle and 0.337 of the state packet at ss_cold in the worst sequence (int1_step), against 0.2, while it leaves 0.015 at tt. At ss_cold the op-amp slews: x1 moves at about 62 V/us with the virtual ground 50 mV off for about 0.6 ns, against 150 V/us in the plan, and the CI1 left plate needs about 1 ns to go from vin to the DAC level (plain ngspice run of the int1_step deck, vin 0.96 V). The fixed DAC instant then leaves the toggle about 1.0 ns before the next strobe. More op-amp current for slew is needed, and the row stays open.
-- With the retimed DAC cell in both integrators, the second integrator left 0.259 of the toggle at 10 mV (0.283 at 1 mV) and 0.187 of the state packet at ss_cold (int2_step), against 0.2, and 0.069 at tt. The retimed DAC cell adds its gated latch to the int2 path as well, so dac2 comes within 8 mV of its level 1.51 ns after the strobe at ss_cold against 1.46 ns before, although its switches are twice as wide. Driving both switch gates from the latch output with skewed drivers saved about 50 ps on the rising edge but left the falling edge 20 ps make-before-break at ss_cold, so it was not kept. The row waits for the faster op-amp.
-- The retimed DAC grew from 8 to 32 devices, and sixteen of them added 384 devices to every modulator run. The second integrator's DACs, whose enable was tied high, went back to the first-release cell, which saved 192 devices. The first signoff run with the retimed DAC in the first integrator then stopped in a modulator_dc mismatch sample at tt with a timestep too small at 595.6 ns on node vrefp, about 0.6 ns after ph2_2 rose, which is when path 2's enable comes at tt. The likely cause, not yet simulated on its own, is a decision that lands after the enable: the comparator's NAND latch holds q and qb both high for a moment, both gating NANDs pull low, and the gated latch is set and reset at once while the doubled reference switches both conduct. Both integrators therefore keep the first-release suipa_dac (8/0.13 um PMOS, 4/0.13 um NMOS, no retiming), and the int1_departure row is open. A retimed DAC needs a gate that takes only a complete decision, and it must run in the whole modulator under mismatch before it is kept.
+- With the retimed DAC the first integrator left 0.350 of the toggle and 0.337 of the state packet at ss_cold in the worst sequence (int1_step), against 0.2, while it leaves 0.015 at tt. At ss_cold the op-amp slews: x1 moves at about 62 V/us with the virtual ground 50 mV off for about 0.6 ns, against 150 V/us in the plan, and the CI1 left plate needs about 1 ns to go from vin to the DAC level (plain ngspice run of the int1_step deck, vin 0.96 V). The fixed DAC instant then leaves the toggle about 1.0 ns before the next strobe. The retimed DAC was dropped (below), and with the DAC that follows the decision the row is met.
+- With the retimed DAC cell in both integrators, the second integrator left 0.259 of the toggle at 10 mV (0.283 at 1 mV) and 0.187 of the state packet at ss_cold (int2_step), against 0.2, and 0.069 at tt. The retimed DAC cell adds its gated latch to the int2 path as well, so dac2 comes within 8 mV of its level 1.51 ns after the strobe at ss_cold against 1.46 ns before, although its switches are twice as wide. Driving both switch gates from the latch output with skewed drivers saved about 50 ps on the rising edge but left the falling edge 20 ps make-before-break at ss_cold, so it was not kept. With the first-release DAC the row is met (below).
+- The retimed DAC grew from 8 to 32 devices, and sixteen of them added 384 devices to every modulator run. The second integrator's DACs, whose enable was tied high, went back to the first-release cell, which saved 192 devices. The first signoff run with the retimed DAC in the first integrator then stopped in a modulator_dc mismatch sample at tt with a timestep too small at 595.6 ns on node vrefp, about 0.6 ns after ph2_2 rose, which is when path 2's enable comes at tt. The likely cause, not yet simulated on its own, is a decision that lands after the enable: the comparator's NAND latch holds q and qb both high for a moment, both gating NANDs pull low, and the gated latch is set and reset at once while the doubled reference switches both conduct. Both integrators therefore keep the first-release suipa_dac (8/0.13 um PMOS, 4/0.13 um NMOS, no retiming), and int1_departure had to be met without retiming, which it is (below and Whole modulator). A retimed DAC needs a gate that takes only a complete decision, and it must run in the whole modulator under mismatch before it is kept.
 - With the first-release DAC in both integrators, signoff run in .ci/run from a clean clone of e025c22 (schematic) gives residues of 0.024, 0.167 and 0.014 for int1 and 0.072, 0.173 and 0.041 for int2 (tt, ss_cold, ff_hot), and a departure of 0.010, 0.430 and 0.004 mV, so int1_settling, int2_settling and int1_departure are met at every corner. The DAC that follows the decision at once starts the toggle early enough at ss_cold, and the 0.15 design target is missed only at ss_cold.
 
 Comparator and bias start-up
@@ -160,15 +308,15 @@ Whole modulator
 
 - The operating point of the whole modulator failed under mismatch samples (gmin and source stepping, then the transient operating point, stopped with a timestep too small), so the dc_transfer_mismatch runs produced nothing. The bench now powers on from zero with uic and holds rst for two cycles, so every state starts from reset.
 - The first modulator_dc deck took about two hours of CPU, against 25 min in the plan. See CPU time above.
-- The DC error at tt is 0.0137 FS at both inputs, an offset of about 5.5 mV referred to vin, and one of the two mismatch samples of signoff run reads 0.0215 FS. The right plates sit at vcmi in ph1 and at the virtual ground in ph2, so the op-amp's systematic offset of 2.8 mV enters in full. The remaining 2.7 mV is taken to be switch charge, which was not measured on its own. A lower systematic offset in the op-amp, or a right-plate level taken from the virtual ground, is needed before the random share fits, and the row stays open.
+- With the first-release timing the DC error at tt was 0.0137 FS at both inputs, an offset of about 5.5 mV referred to vin, and one of the two mismatch samples of signoff run read 0.0215 FS. The right plates sit at vcmi in ph1 and at the virtual ground in ph2, so the op-amp's systematic offset of 2.8 mV enters in full, and the remaining 2.7 mV was taken to be switch charge. With the 0.5 ns gaps the clean-clone run of f9b6f87 reads 0.0078 and 0.0098 FS at tt, at most 0.0137 FS at any corner (ss_cold, u_dc = -0.5) and 0.0156 and 0.0000 FS in the two mismatch samples (schematic), so dc_transfer_typical, dc_transfer and dc_transfer_mismatch are met. The systematic offset still enters in full, and opamp_offset stays listed (Op-amp and bias). int1_charge now measures the switch-charge share on its own (Printed figures).
 
 - The ss_cold run at u_dc = +0.5 stopped at 3180.86 ns with a timestep too small on node vcm (signoff run, clean clone of e025c22). The same deck run again in plain ngspice with the levels and comparator nodes saved stopped at the same instant, 0.86 ns after ph2_4 rose, while path 4's CI2 plate sat on vcm through its bootstrapped switch and path 0 had just begun to sample. The levels had no capacitance of their own beyond the switch and gate loads, so each packet and each strobe moved them through the bench's source impedance (vcm by 8 mV and vcmi by 5 mV at comparator 4's strobe, vrefn by 4 mV when path 4 dumped). With 2 pF of MIM on each of vcm, vcmi, vrefp and vrefn the same deck ran to the end and read 0.0078 FS (schematic). The decoupling now sits in suipa_loop, and with it ``signoff sim signoff/suipa.toml modulator_dc --corner ss_cold`` reads 0.0078 FS at +0.5 and 0.0117 FS at -0.5 (schematic).
 
-- The decoupling cost the first integrator's step bench. In the clean-clone run of 2e83ccf (schematic), int1_step reads 0.036, 0.205 and 0.019 (tt, ss_cold, ff_hot) against 0.024, 0.167 and 0.014 before, and its departure figure reads 802.9 mV at tt, 1.46 mV at ss_cold and 797.5 mV at ff_hot. The large figures mean that comparator 0, which decides on the bench's input against vcm, no longer decides 1 at 1 mV of overdrive (toggle_residue_1mv -0.81 at tt). The likely cause is the comparator's kick at the strobe (32.7 fC, comparator bench), which 2 pF on vcm now holds for about 0.1 ns while the bench input behind 50 ohm recovers at once, so the decision sees a dynamic offset of several millivolts. In the modulator the same kick lands on x2, which the op-amp drives, and on the decoupled vcm. This was not yet simulated on its own, and int1_settling and int1_departure are listed until it is. int2_step still reads 0.077, 0.181 and 0.046. Decoupling that keeps the ss_cold run alive without slowing vcm's recovery (a smaller capacitor, or one on vcmi, vrefp and vrefn alone) is the next step.
+- The decoupling cost the first integrator's step bench. In the clean-clone run of 2e83ccf (schematic), int1_step reads 0.036, 0.205 and 0.019 (tt, ss_cold, ff_hot) against 0.024, 0.167 and 0.014 before, and its departure figure reads 802.9 mV at tt, 1.46 mV at ss_cold and 797.5 mV at ff_hot. The large figures mean that comparator 0, which decides on the bench's input against vcm, no longer decides 1 at 1 mV of overdrive (toggle_residue_1mv -0.81 at tt). The likely cause is the comparator's kick at the strobe (32.7 fC, comparator bench), which 2 pF on vcm now holds for about 0.1 ns while the bench input behind 50 ohm recovers at once, so the decision sees a dynamic offset of several millivolts. In the modulator the same kick lands on x2, which the op-amp drives, and on the decoupled vcm. This was not simulated on its own, and int1_settling and int1_departure were listed until the decoupling below met them again in f9b6f87. int2_step still reads 0.077, 0.181 and 0.046. Decoupling that keeps the ss_cold run alive without slowing vcm's recovery (a smaller capacitor, or one on vcmi, vrefp and vrefn alone) is the next step.
 
 - Plain ngspice runs of the int1_step deck at ss_cold with more nodes saved (schematic) split the cost between the levels. The state packet left 0.205 with 2 pF on every level, 0.196 without it on vcm, 0.174 without it on vcmi and 0.167 with none. The input pulse that sets path 0's sample also reaches the three paths that sample next, and their right-plate current pulls vcmi by about 35 mV at 50.4 ns. A capacitor on vcmi keeps part of that on the op-amp input while the packet settles. Comparator 0 failed at 1 mV because its kick stayed on the decoupled vcm while its bench input, behind 50 ohm alone, recovered at once. With 2 pF on that input as well, it decided at 1 mV again.
 - In the same kind of runs (schematic), the departure then grew with the capacitance on vcm, and read 0.43, 0.47, 0.56 and 0.66 mV at ss_cold with none, 0.25 pF, 0.5 pF and 2 pF (the last with 2 pF on both comparator inputs). The two decisions come 0.18 ns apart, and at 52 ns, when path 5 leaves the virtual ground, x1 still differs between the two runs by 0.5 to 0.8 mV. Path 5 keeps a charge that depends on it, which leaves 60 to 80 uV in the settled x1. vcm carries the CI2 packets of the second integrator and the comparator kicks, and the int1 bench takes it as the CG1 level, so a larger capacitor holds each of them longer. The capacitance on vrefp and vrefn made no difference to either figure.
-- vcm therefore keeps 0.25 pF (12 ps on 50 ohm), vcmi has none, vrefp and vrefn keep 2 pF, and comparator 0 of the step benches stays on its 50 ohm source. ``signoff sim signoff/suipa.toml int1_step int2_step --corner ss_cold`` (schematic) then reads 0.167 with a departure of 0.472 mV for int1 and 0.173 for int2, and modulator_dc at ss_cold and ff_hot ran to the end (figures in the README).
+- vcm therefore keeps 0.25 pF (12 ps on 50 ohm), vcmi has none, vrefp and vrefn keep 2 pF, and comparator 0 of the step benches stays on its 50 ohm source. ``signoff sim signoff/suipa.toml int1_step int2_step --corner ss_cold`` (schematic) then reads 0.167 with a departure of 0.472 mV for int1 and 0.173 for int2, and modulator_dc at ss_cold and ff_hot ran to the end. The clean-clone run of f9b6f87 printed the same step figures, and int1_settling and int1_departure left the pending list with it.
 - Raising every bias current by about 1.3 times (the beta-multiplier resistor at 8.8 um instead of 10 um) cut the departure to 0.458 mV and lifted int2's loop to 265 MHz at ss_cold. It was not kept, because the op-amp gain at ff_hot fell to 49.59 dB and the int1 margin at tt to 60.8 deg (``signoff sim signoff/suipa.toml opamp_ac int1_loop int2_loop --corner tt,ss_cold,ff_hot``, schematic).
 
 Crossings
@@ -212,7 +360,7 @@ Capacitor array
 
 CI1 and CF1 are built from one unit of 8.13 by 8.13 um (about 100 fF). Each CI1 takes two units and CF1 sixteen, in a core of eight columns and four rows inside a ring of dummies whose plates are tied to vss. The two units of a path mirror each other through the centre of the array, one in the bottom and one in the top core row, and CF1 fills the two middle rows the same way, so every path and CF1 share one centroid. Every column has the same lane for the same role, and the tracks and lanes of the right plates are kept apart from those of the left plates. CG1 stays in each branch cell beside its switches.
 
-The wiring that extraction adds between the two plates of a path is 3.79 to 3.85 fF, a spread of 0.062 fF or 0.031 % of CI1, against the 0.05 % that the path-mismatch line of the SNDR budget allows. This is from ``signoff extract layout/trial/cells.toml suipa_int1`` (extracted, Magic). The drawn CF1 has 0.55 % less MIM area than the schematic's single 1.6 pF device, which LVS accepts within its 1 %, and the added perimeter keeps the capacitance within about 0.3 %.
+The wiring that extraction adds between the two plates of a path is 3.79 to 3.85 fF, a spread of 0.062 fF or 0.031 % of CI1, against the 0.05 % that the first path-mismatch line of the SNDR budget asked for. The kit's own random mismatch of cap_cmim (1 % over the root of the area in um2) gives 0.087 % for a 132 um2 CI1 however it is split, so the array removes gradients only, and the budget now carries the random term (design review, DR41). This is from ``signoff extract layout/trial/cells.toml suipa_int1`` (extracted, Magic). The drawn CF1 has 0.55 % less MIM area than the schematic's single 1.6 pF device, which LVS accepts within its 1 %, and the added perimeter keeps the capacitance within about 0.3 %.
 
 Isolated p-well
 ~~~~~~~~~~~~~~~
@@ -447,7 +595,7 @@ Model
 
 ``suipa/model`` holds the lifted K-path loop at slice rate (V. Saxena and R. J. Baker, "Synthesis of Higher-Order K-Delta-1-Sigma Modulators for Wideband ADCs", Sections II to IV), with the settling form of the plan's timing and three packets a path: the state packet at the ph2 edge with the previous DAC level, the toggle when the decision lands, and the charge that a departing path keeps. The model bench (``python3 -m suipa.model``) takes every parameter from block runs of its own corner and sample: int1_loop and int2_loop with the feedback factor and each op-amp's offset, opamp_ac, eight comparators searched together, the comparator's delay at 1, 10 and 100 mV, one branch of each integrator for the switch and driver delay and the cell capacitors, .noise of int1's loop and the vin sampler. ngspice has no periodic noise analysis, so noise_rms is an estimate from .noise. One run takes about 3.5 min on one core.
 
-The first runs of the model bench (``signoff sim signoff/suipa.toml model --corner C`` at tt, ss_cold and ff_hot, two samples each, model with schematic block figures) read:
+The first runs of the model bench (``signoff sim signoff/suipa.toml model --corner C`` at tt, ss_cold and ff_hot, two samples each, model with schematic block figures) read as below. The commit of these runs was not recorded. The figures were recorded in c8d9c4d (tt, ss_cold) and 5580ad4 (ff_hot), and the release run of 40bfcc7 printed the same sndr_db and ripple_rejection_db.
 
 .. list-table::
    :header-rows: 1
@@ -476,7 +624,7 @@ The first runs of the model bench (``signoff sim signoff/suipa.toml model --corn
 - The SNDR row misses at ss_cold and ff_hot and in one sample at tt. The figures were printed to six digits in these runs, and changes of a few parts per million in the block figures move the model's SNDR by about 0.25 dB, so a sample within that of the row is not a margin. The model bench now prints them at full precision.
 - The sampler deck of the model runs eight copies of the sampler branch. With the kit's mismatch sections in, their spread read as distortion (-60 and -53 dBc) and gave 51 dB, so the sampler and the comparator delay decks take the corner's header without the mismatch sections. The comparator offsets, the capacitors and the op-amp offsets keep the sample's mismatch.
 
-``tools/model_budget.py`` rebuilds the parameters of one model run from its log and gives the power mean of the SNDR of eight records (tone phase and noise seed stepped, since one record moves by about half a dB) with each error taken out in turn. On the two ss_cold runs above (model with schematic block figures, samples 1 and 2):
+``tools/model_budget.py`` rebuilds the parameters of one model run from its log and gives the power mean of the SNDR of eight records (tone phase and noise seed stepped, since one record moves by about half a dB) with each error taken out in turn. On the two ss_cold runs above (model with schematic block figures, samples 1 and 2, ``python3 tools/model_budget.py`` on their run folders, figures recorded in 7d5fbc9, commit of the run not recorded):
 
 .. list-table::
    :header-rows: 1
@@ -511,7 +659,7 @@ The first runs of the model bench (``signoff sim signoff/suipa.toml model --corn
 
 The largest term is the first integrator's toggle. The decision lands about 0.95 ns after the strobe at 1 mV and the DAC node crosses its midpoint 0.38 ns later, so the toggle has about 1.2 ns of a 2.5 ns slice, against 1.3 ns for the state packet, and a longer state packet alone changes nothing. The CI1 mismatch of the sample folds noise from near the multiples of fs into the band and costs about 1 dB, as the noise does. The ideal loop of the paper gives 69.8 dB for the same tone (mean of eight records), so the row leaves about 4 dB for every error together.
 
-Three design attempts on the SNDR row, each run with ``signoff sim signoff/suipa.toml model --corner ss_cold`` (model with schematic block figures, samples 1 and 2) on a copy of the cells, and none kept:
+Three design attempts on the SNDR row, each run with ``signoff sim signoff/suipa.toml model --corner ss_cold`` (model with schematic block figures, samples 1 and 2) on a copy of the cells, and none kept. The copies were not committed, and the figures were recorded in 7d5fbc9.
 
 .. list-table::
    :header-rows: 1
@@ -537,7 +685,7 @@ The best figure is 65.59 and 65.37 dB at ss_cold (attempt 2), not kept because i
 
 The planted circuit fault of the model, tests/faults/pair_bulk_on_vdd.patch, leaves the bulk of one op-amp input device on vdd while its partner's is on the tail, a slip of a symbol's default bulk. On a copy with the patch, opamp_ac reads a supply rejection of 18.1, 18.0 and 17.8 dB and an offset of 39, 63 and 89 mV (ss_cold, tt, ff_hot), and the model bench reads ripple_rejection_db 17.87 and 17.92 dB at ss_cold against 25 (``signoff sim signoff/suipa.toml model --corner ss_cold``, model with schematic block figures). A Miller capacitor at the wrong width, the slip first planned, would lower sndr_db, but a planted fault must fail a row that passes without it, and sndr misses. A decoupling capacitor of about 3.8 pF on vbp returned to vss, tried as well, moved the supply rejection only from 62.8 to 60.2 dB at ss_cold.
 
-model_ideal runs Eq. 7 with Eq. 3's W(z) under the published conditions, which are fixed in the module (beta f_un = 3 fs, infinite gain, no noise or offset, 2^16 slices, tone at bin 61 near fB/8, peak over -12 to 0 dBFS in 0.5 dB steps). It reads a peak SNDR of 72.82 dB at -2.5 dBFS with g1 = 0.00375 and 52.95 dB with the printed g1 = 0.04 (``python3 -m suipa.model.ideal``). The maximum stable amplitude missed its row in three attempts, each with its bound fixed before the run:
+model_ideal runs Eq. 7 with Eq. 3's W(z) under the published conditions, which are fixed in the module (beta f_un = 3 fs, infinite gain, no noise or offset, 2^16 slices, tone at bin 61 near fB/8, peak over -12 to 0 dBFS in 0.5 dB steps). It reads a peak SNDR of 72.82 dB at -2.5 dBFS with g1 = 0.00375 and 52.95 dB with the printed g1 = 0.04 (``python3 -m suipa.model.ideal``, commit not recorded, figures recorded in c8d9c4d, printed again by the release run of 40bfcc7). The maximum stable amplitude missed its row in three attempts, each with its bound fixed before the run:
 
 .. list-table::
    :header-rows: 1
@@ -555,11 +703,11 @@ model_ideal runs Eq. 7 with Eq. 3's W(z) under the published conditions, which a
      - attempt 2 on the single-path loop, since Algorithm 1 scales the loop before the K-path integrators are mapped in
      - 0.97, 1.00
 
-The best figure is 0.97 against 0.85 to 0.95, and published_umax stays open. With g1 = 0.04 the loop was stable up to the top of the grid.
+The best figure is 0.97 against 0.85 to 0.95. The lock marks published_umax out of reach with these three attempts, so the row stays printed as unmet. With g1 = 0.04 the loop was stable up to the top of the grid.
 
-model_match (``python3 -m suipa.model.match``) runs the transistor modulator for reset plus 64 cycles with a -6 dBFS, 1 MHz sine, starts the model from the transistor x1 and x2 at cycle 33 and replays the transistor decisions. A first run at tt with nominal parameters in place of the measured ones read 10.9 mV. The one-slice steps of that run carried a constant 0.45 to 0.8 mV a slice into each integrator, the size of the op-amp's systematic offset. With each integrator's offset and the other parameters from the block runs of the same corner, ``signoff sim signoff/suipa.toml model_match --corner tt,ss_cold,ff_hot`` reads an x1 difference of 1.73, 8.59 and 3.15 mV RMS (model against schematic), within the 10 mV row, in about 21 min a corner. x2 differs by 26.6, 65.0 and 12.8 mV RMS, and has no row.
+model_match (``python3 -m suipa.model.match``) runs the transistor modulator for reset plus 64 cycles with a -6 dBFS, 1 MHz sine, starts the model from the transistor x1 and x2 at cycle 33 and replays the transistor decisions. A first run at tt with nominal parameters in place of the measured ones read 10.9 mV. The one-slice steps of that run carried a constant 0.45 to 0.8 mV a slice into each integrator, the size of the op-amp's systematic offset. With each integrator's offset and the other parameters from the block runs of the same corner, ``signoff sim signoff/suipa.toml model_match --corner tt,ss_cold,ff_hot`` reads an x1 difference of 1.73, 8.59 and 3.15 mV RMS (model against schematic), within the 10 mV row, in about 21 min a corner (commit not recorded, figures recorded in 5e549a1, printed again by the release run of 40bfcc7). x2 differs by 26.6, 65.0 and 12.8 mV RMS, and has no row.
 
 Path adder
 ----------
 
-rtl/suipa_adder.sv takes y_k on the rising edge of ph1_k and all eight into a second rank on the falling edge of ph1_0, and registers the sum on the same edge. ``tools/adder_sim.py`` checks it in Icarus against the model's path_sum over a bit stream of the model, random cycles and edge cases (175 checks, no failure) and runs a reset test (no unknown output). ``flow/adder.sh`` runs the stock OpenROAD flow for ihp-sg13g2 at the slow and fast corners with a 5 % derate. It routes with no violation, with a worst setup slack of 1.82 ns (the 2.0 ns window from path 3 into the second rank) and a worst hold slack of 0.17 ns at the fast corner, in about 1 min (``signoff sim signoff/suipa.toml adder_sim adder_flow --corner tt``). The sum output is constrained to be valid within 10 ns of the falling edge of ph1_0, half a cycle, since the decimation filter is not defined yet. The planted logic fault tests/faults/first_rank_on_strobe.patch takes y_k on the falling edge of ph1_k, the strobe, and on a copy with the patch ``python3 tools/adder_sim.py`` reads 72 failures of 175 checks. The eight phases of both adder benches come from one module, benches/adder/suipa_phases.sv.
+rtl/suipa_adder.sv takes y_k on the rising edge of ph1_k and all eight into a second rank on the falling edge of ph1_0, and registers the sum on the same edge. ``tools/adder_sim.py`` checks it in Icarus against the model's path_sum over a bit stream of the model, random cycles and edge cases (175 checks, no failure) and runs a reset test (no unknown output). ``flow/adder.sh`` runs the stock OpenROAD flow for ihp-sg13g2 at the slow and fast corners with a 5 % derate. It routes with no violation, with a worst setup slack of 1.82 ns (the 2.0 ns window from path 3 into the second rank) and a worst hold slack of 0.17 ns at the fast corner, in about 1 min (``signoff sim signoff/suipa.toml adder_sim adder_flow --corner tt``, commit not recorded, figures recorded in c8d9c4d, printed again by the release run of 40bfcc7). The sum output is constrained to be valid within 10 ns of the falling edge of ph1_0, half a cycle, since the decimation filter is not defined yet. The planted logic fault tests/faults/first_rank_on_strobe.patch takes y_k on the falling edge of ph1_k, the strobe, and on a copy with the patch ``python3 tools/adder_sim.py`` reads 72 failures of 175 checks. The eight phases of both adder benches come from one module, benches/adder/suipa_phases.sv.
