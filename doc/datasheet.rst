@@ -35,11 +35,13 @@ The loop is the second-order CIFB loop of V. Saxena and R. J. Baker, "Synthesis 
      - 0.00375
      - CG1 / CF1 = 6 fF / 1.6 pF
    * - c1
-     - 0.222
+     - 0.223
      - CI2 / CF2 = 100 fF / 450 fF
    * - a2
      - 0.1
      - CI3 / CF2 = 45 fF / 450 fF
+
+The coefficients are those of the model (suipa/model/loop.py). The MIM sizes of the cells give 99.96 fF for CI2 and 450.1 fF for CF2 with the kit's area and perimeter terms, a ratio of 0.2221, and the model bench takes the measured capacitors of each corner and sample in place of the nominal c1.
 
 Pins
 ----
@@ -129,12 +131,32 @@ Operating conditions
      - -40 to 125 C
      -
 
+Every figure of this datasheet was taken with the levels driven through the source impedances above, which are those of the voltage plan (SUIPA architecture, Voltage plan) and of the testbenches' source (benches/stimulus.inc). suipa_loop holds its own decoupling on the levels:
+
+.. list-table::
+   :header-rows: 1
+
+   * - net
+     - on-chip decoupling (MIM)
+     - time constant with its source
+   * - vcm
+     - 0.25 pF
+     - 12 ps
+   * - vcmi
+     - none
+     -
+   * - vrefp, vrefn
+     - 2 pF each
+     - 40 ps
+
+The decoupling on vcm is kept small on purpose. Each comparator kicks vcm at its strobe and each CI2 path dumps onto it, and a slower vcm raised the departure of the first integrator at ss_cold from 0.43 mV with no capacitor to 0.47 mV with 0.25 pF and 0.66 mV with 2 pF (design notes, Whole modulator). A vcm source with more capacitance or a higher impedance than above must therefore be checked with int1_step before use. vcmi carries no capacitor, because one slowed the first integrator's state packet at ss_cold.
+
 The characterisation corners are tt (1.2 V, 27 C), ss_cold (ss, 1.08 V, -40 C, passives wcs) and ff_hot (ff, 1.32 V, 125 C, passives bcs). Full scale is VFS = 0.4 V, so an input of u FS is vin = 0.6 V + 0.4 u V, and -6 dBFS is an amplitude of 0.2 V.
 
 Timing
 ------
 
-Ts = 20 ns and one slice is T = 2.5 ns. Times of path k are in ns modulo 20 from the rising edge of ph1_0, at the start of each 100 ps edge.
+Ts = 20 ns and one slice is T = 2.5 ns. Times of path k are in ns modulo 20 from the rising edge of ph1_0 in the testbenches' phase source (benches/stimulus.inc), at the start of each 100 ps edge. The adder's constraints (flow/constraint.sdc) and its testbenches take their origin 0.75 ns later, so there ph1_k rises at 2.5k - 0.75 and falls at 2.5k + 8.75. The shift is common to every clock, so it changes no timing path.
 
 .. list-table::
    :header-rows: 1
@@ -156,7 +178,38 @@ Ts = 20 ns and one slice is T = 2.5 ns. Times of path k are in ns modulo 20 from
 
 Both gaps between the phases are 0.5 ns and both phases last 9.5 ns, so every edge coincides with another and a cycle has 16 edge instants. The decision of comparator k must be valid within 1.2 ns of its strobe at 1 mV of overdrive.
 
-suipa_adder captures y_k on the rising edge of ph1_k, 9.3 ns after the latest valid decision. All eight bits pass into a second rank on the falling edge of ph1_0, 2.0 ns after the last first-rank change and 0.5 ns before the next, and the sum is registered once per fs cycle. The eight bits so taken are the decisions of eight consecutive slices, paths 4 to 7 of one cycle and paths 0 to 3 of the next.
+suipa_adder captures y_k on the rising edge of ph1_k, 9.3 ns after the latest valid decision. All eight bits pass into a second rank on the falling edge of ph1_0, 2.0 ns after the last first-rank change and 0.5 ns before the next, and their sum is registered on the following falling edge of ph1_0. The eight bits so taken are the decisions of eight consecutive slices, paths 4 to 7 of one cycle and paths 0 to 3 of the next.
+
+.. list-table::
+   :header-rows: 1
+
+   * - event, for the slices strobed from 20m - 0.5 (path 4) to 20m + 17 (path 3)
+     - time (ns)
+   * - last first-rank capture (ph1_3 rises)
+     - 20m + 27.5
+   * - second rank (ph1_0 falls)
+     - 20m + 29.5
+   * - sum[3:0] registered (ph1_0 falls)
+     - 20m + 49.5
+   * - sum[3:0] valid at the adder's outputs, at the latest
+     - 20m + 59.5
+
+The latency is therefore 32.5 ns from the last strobe of a group and two fs cycles from the strobe of its path 0. The self-checking testbench, run by tools/adder_sim.py, reads each sum at the third rising edge of ph1_0 after the strobe of its path 0 (20m + 60), with every decision between 0.6 and 1.2 ns after its strobe. The routed adder is constrained to deliver sum within 10 ns of the falling edge of ph1_0 that registers it, which leaves the other half cycle to the wiring and to a reader that takes sum on the next falling edge of ph1_0 (20m + 69.5). rst_n clears both ranks and the sum asynchronously.
+
+Reset
+-----
+
+rst is active high. While it is asserted, a switch across each feedback capacitor shorts CF1 and CF2, so x1 and x2 sit near vcmi (0.3 V, -0.75 FS) and every comparator decides 0. The characterised sequence, used by every modulator testbench, is:
+
+1. The supply and the phases start at 0 ns with rst asserted. The bias and both op-amps start within the first fs cycle.
+2. rst stays asserted for two fs cycles and falls at 38.75 ns (50 ohm source, 100 ps edge), between the rising edges of ph1_7 and ph1_0.
+3. Both integrators swing out and the loop settles within about 60 ns at tt. dc_error discards the first 32 cycles after reset.
+
+The testbench steps the supply with the phases. With a supply ramp the bias needs up to 5 us to start (bias_startup row, 1 and 100 us ramps), so rst should stay asserted until the bias has started. The adder's rst_n is separate and asynchronous, and the reset testbench checks that no output is unknown once it is released between edges.
+
+.. image:: modulator_dc.png
+
+The waveform above is the first 400 ns of modulator_dc at tt with u_dc = 0.5, from the clean-clone run of f9b6f87 (schematic), drawn by ``tools/plot_modulator.py`` from that run's folder. While the bias and the op-amps start in the first cycle, x2 passes above vcm once and comparators 2 and 3 decide 1 for a few slices. x1 and x2 then sit near vcmi until rst falls. Both integrators swing out to about 0.96 V and 0.81 V, and the loop settles well before cycle 33, where dc_error starts.
 
 Changes from the published design
 ---------------------------------
@@ -182,115 +235,240 @@ Changes from the published design
 Performance
 -----------
 
-Each figure below names its source and the run that made it. Schematic figures come from ``signoff run signoff/suipa.toml`` in the clean-clone ``.ci/run`` of f9b6f87 (the run of 18f6720 that closed the second release printed the same figures), extracted figures from ``signoff run signoff/int1.toml`` in the same run, model figures from ``signoff sim signoff/suipa.toml model --corner C`` (two samples a corner) and logic figures from ``signoff sim signoff/suipa.toml adder_sim adder_flow --corner tt``. The worst corner is the one that gives the figure shown.
+Every figure below names its source and its run, listed after the table. Rows without corners show their single figure under tt.
 
 .. list-table::
    :header-rows: 1
 
    * - row
      - limit
-     - figure, worst corner
+     - tt
+     - ss_cold
+     - ff_hot
      - source
+     - run
      - status
-   * - dc_transfer, dc_transfer_typical
-     - at most 0.02 FS
-     - 0.0137 FS, ss_cold, u_dc = -0.5
+   * - dc_transfer_typical, dc_transfer, u_dc = +0.5 / -0.5 (FS)
+     - at most 0.02
+     - 0.0078 / 0.0098
+     - 0.0098 / 0.0137
+     - 0.0039 / 0.0020
      - schematic
+     - A
      - met
-   * - dc_transfer_mismatch
-     - at most 0.02 FS
-     - 0.0156 FS, tt, sample 1
+   * - dc_transfer_mismatch, u_dc = +0.5, samples 1 / 2 (FS)
+     - at most 0.02, tt
+     - 0.0156 / 0.0000
+     -
+     -
      - schematic
+     - A
      - met
-   * - power
-     - at most 6 mW at tt
-     - 2.81 mW
+   * - power, u_dc = +0.5 / -0.5 (mW)
+     - at most 6, tt
+     - 2.79 / 2.81
+     - 1.51 / 1.53
+     - 5.49 / 5.53
      - schematic
+     - A
      - met
-   * - opamp_gain
-     - at least 50 dB
-     - 52.2 dB, ff_hot
+   * - opamp_gain (dB)
+     - at least 50
+     - 58.7
+     - 59.6
+     - 52.2
      - schematic
+     - A
      - met
-   * - opamp_psrr
-     - at least 35 dB at 1 MHz
-     - 48.6 dB, ff_hot
+   * - opamp_psrr at 1 MHz (dB)
+     - at least 35
+     - 59.3
+     - 62.6
+     - 48.6
      - schematic
+     - A
      - met
-   * - int1_ugf, int1_pm
-     - at least 150 MHz, 60 deg
-     - 373 MHz ss_cold, 61.1 deg ff_hot
+   * - int1_ugf, four branches on (MHz)
+     - at least 150
+     - 516
+     - 373
+     - 618
      - schematic
+     - A
      - met
-   * - int1_extracted_ugf
-     - at least 150 MHz
-     - 288 MHz, ss_cold
+   * - int1_pm, three branches on (deg)
+     - at least 60
+     - 61.7
+     - 68.4
+     - 61.1
+     - schematic
+     - A
+     - met
+   * - int2_pm, three branches on (deg)
+     - at least 60
+     - 81.4
+     - 85.6
+     - 80.1
+     - schematic
+     - A
+     - met
+   * - int1_extracted_ugf (MHz)
+     - at least 150
+     - 378
+     - 288
+     - 467
      - extracted int1
+     - A
      - figures met, judged on the schematic
-   * - int1_extracted_pm
-     - at least 60 deg
-     - 57.5 deg, ff_hot
+   * - int1_extracted_pm (deg)
+     - at least 60
+     - 57.9
+     - 63.0
+     - 57.5
      - extracted int1
+     - A
      - missed after four attempts
-   * - int2_pm
-     - at least 60 deg
-     - 80.1 deg, ff_hot
+   * - comparator_delay at 1 mV (ns)
+     - at most 1.2, ss_cold
+     - 0.603
+     - 0.958
+     - 0.530
      - schematic
+     - F at tt and ff_hot, A at ss_cold
      - met
-   * - comparator_delay
-     - at most 1.2 ns at 1 mV, ss_cold
-     - 0.958 ns
+   * - bias_startup (us)
+     - at most 5
+     - 0.037
+     - 0.032
+     - 0.032
      - schematic
+     - A
      - met
-   * - bias_startup
-     - at most 5 us
-     - 0.037 us, tt
-     - schematic
-     - met
-   * - sndr
-     - at least 66 dB at -6 dBFS
-     - 64.46 dB, ss_cold, sample 1
+   * - sndr at -6 dBFS, samples 1 / 2 (dB)
+     - at least 66
+     - 65.86 / 66.02
+     - 64.46 / 64.55
+     - 64.83 / 65.48
      - model
-     - missed after three attempts (best 65.37 dB at ss_cold, not kept)
-   * - sndr_stretch
-     - at least 72 dB
-     - 64.46 dB, ss_cold
+     - B
+     - missed after three attempts (best 65.59 / 65.37 at ss_cold, not kept)
+   * - sndr_stretch (dB)
+     - at least 72
+     - 65.86 / 66.02
+     - 64.46 / 64.55
+     - 64.83 / 65.48
      - model
+     - B
      - stretch, printed
-   * - supply_ripple
-     - at least 25 dB
-     - 47.1 dB, ff_hot
+   * - supply_ripple, samples 1 / 2 (dB)
+     - at least 25
+     - 55.9 / 57.3
+     - 56.0 / 61.4
+     - 47.1 / 47.9
      - model
+     - B
      - met
-   * - model_agreement
-     - at most 10 mV RMS
-     - 8.59 mV, ss_cold
-     - model against transistors
+   * - model_agreement, x1 (mV RMS)
+     - at most 10
+     - 1.73
+     - 8.59
+     - 3.15
+     - model against schematic
+     - C
      - met
-   * - published_sndr
-     - 72.7 to 74.7 dB
-     - 72.82 dB
+   * - published_sndr (dB)
+     - 72.7 to 74.7
+     - 72.82
+     -
+     -
      - model, ideal op-amps
+     - D
      - met
-   * - published_umax
-     - 0.85 to 0.95 FS
-     - 0.97 FS
+   * - published_umax (FS)
+     - 0.85 to 0.95
+     - 0.97
+     -
+     -
      - model, ideal op-amps
-     - missed after three attempts
+     - D
+     - out of reach after three attempts, printed as unmet
    * - adder_bench, adder_reset
      - no failure, no unknown output
      - 0 of 175 checks, 0
+     -
+     -
      - logic, Icarus
+     - E
      - met
    * - adder_routed, adder_setup, adder_hold
      - no violation, slack at least 0
      - 0, 1.82 ns, 0.17 ns
+     -
+     -
      - logic, stock OpenROAD flow
+     - E
      - met
 
-The project's own design rows of the plan are in the README with their figures. Of those, three stay unmet: opamp_offset (4.15 mV at ss_cold against 0.5 mV, four attempts), opamp_offset_sigma (1.44 mV over 30 samples against 1.2 mV, best 1.13 mV not kept) and comparator_offset_sigma (2.84 mV over 30 samples against 2 mV, three attempts, best 1.96 mV not kept), all from the schematic in the clean-clone run named above. The design notes (Op-amp and bias, Comparator and bias start-up) hold their attempts. int1_settling, int2_settling and int1_departure are met on the schematic (0.167, 0.173 and 0.472 mV at ss_cold).
+Runs:
 
-The model's noise figure (noise_rms, about 270 uV at tt and 235 uV at ss_cold referred to the input) is an estimate from .noise of the first integrator's loop and its sampler, because ngspice has no periodic noise analysis and its devices are silent in transient. The unmet rows, their best figures and their attempts are listed in signoff/pending and in the design notes.
+- A: ``.ci/run`` on a clean clone of f9b6f87, which runs ``signoff run signoff/suipa.toml`` (schematic cells with their estimated wire loads, the seeds that signoff fixes) and ``signoff run signoff/int1.toml`` (suipa_int1 extracted, the other blocks of its bench from their schematics). The clean-clone run of 18f6720 printed the same figures, and the release run of 40bfcc7 printed them again for every locked row.
+- B: ``signoff sim signoff/suipa.toml model --corner CORNER`` at each corner with two mismatch samples, the model on block runs of the schematic cells. The commit of these runs was not recorded. The figures were recorded in c8d9c4d (tt, ss_cold) and 5580ad4 (ff_hot), and the release run of 40bfcc7 printed them again.
+- C: ``signoff sim signoff/suipa.toml model_match --corner tt,ss_cold,ff_hot``, commit not recorded (figures recorded in 5e549a1), printed again by the release run of 40bfcc7.
+- D: the model_ideal bench (``python3 -m suipa.model.ideal``), commit not recorded (figures recorded in c8d9c4d), printed again by the release run of 40bfcc7.
+- E: ``signoff sim signoff/suipa.toml adder_sim adder_flow --corner tt``, commit not recorded (figures recorded in c8d9c4d), printed again by the release run of 40bfcc7.
+- F: the comparator bench of the first release, commit not recorded (figures recorded in f3967f6). The row judges ss_cold alone, so later runs do not print the other corners.
+
+The design rows of the project's own configuration, from run A (schematic):
+
+.. list-table::
+   :header-rows: 1
+
+   * - row
+     - limit
+     - tt
+     - ss_cold
+     - ff_hot
+     - status
+   * - int1_settling, residue at the next strobe
+     - at most 0.2
+     - 0.024
+     - 0.167
+     - 0.014
+     - met
+   * - int2_settling, residue at the next strobe
+     - at most 0.2
+     - 0.072
+     - 0.173
+     - 0.041
+     - met
+   * - int1_departure (mV)
+     - at most 0.5
+     - 0.002
+     - 0.472
+     - 0.008
+     - met
+   * - opamp_offset (mV)
+     - -0.5 to 0.5
+     - 2.77
+     - 4.15
+     - -1.58
+     - missed after four attempts
+   * - opamp_offset_sigma, 30 samples (mV)
+     - at most 1.2, tt
+     - 1.44
+     -
+     -
+     - missed, best 1.13 not kept
+   * - comparator_offset_sigma, 30 samples (mV)
+     - at most 2, tt
+     - 2.84
+     -
+     -
+     - missed after three attempts, best 1.96 not kept
+
+The design notes (Op-amp and bias, Comparator and bias start-up, Model) hold the attempts on every missed row.
+
+The model's noise figure (noise_rms, about 270 uV at tt and 235 uV at ss_cold referred to the input, run B) is an estimate from .noise of the first integrator's loop and its sampler, because ngspice has no periodic noise analysis and its devices are silent in transient.
 
 Plots
 -----
@@ -299,12 +477,8 @@ Plots
 
 .. image:: model_sndr.png
 
-The two plots above come from the model with the block figures of the ss_cold run, sample 1, of ``signoff sim signoff/suipa.toml model --corner ss_cold``, the worst corner of the sndr row, redrawn by ``python3 tools/plot_model.py build/signoff/suipa.sim.model/spec/model/ss_cold_sample_1``. The script rebuilds the model's parameters from the run's log and stops unless it gives the run's own SNDR. The SNDR peaks at 66.1 dB near -4 dBFS. Below about -12 dBFS the in-band floor of about -73 dBFS is set mostly by the noise estimate from .noise (235 uV referred to the input at ss_cold), about twice the kT/C of CI1 alone.
-
-.. image:: modulator_dc.png
-
-The modulator_dc waveform above is the first 400 ns at tt with u_dc = 0.5, from the clean-clone run of f9b6f87 (schematic), drawn by ``tools/plot_modulator.py``.
+The two plots above come from the model with the block figures of an ss_cold run, sample 1, of ``signoff sim signoff/suipa.toml model --corner ss_cold``, the worst corner of the sndr row, redrawn by ``python3 tools/plot_model.py build/signoff/suipa.sim.model/spec/model/ss_cold_sample_1``. The commit of that run was not recorded, and the plots were committed in 3beca27 with the script of that commit. The script rebuilds the model's parameters from the run's log and stops unless it gives the run's own SNDR. The SNDR peaks at 66.1 dB near -4 dBFS. Below about -12 dBFS the in-band floor of about -73 dBFS is set mostly by the noise estimate from .noise (235 uV referred to the input at ss_cold), about twice the kT/C of CI1 alone.
 
 .. image:: suipa_int1.png
 
-The layout of the first drawing of suipa_int1 (289 by 260 um), drawn by ``make layout-png`` from ``build/gds/suipa_int1.gds``.
+The layout of the first drawing of suipa_int1 (289 by 260 um), drawn by ``make layout-png`` from ``build/gds/suipa_int1.gds`` at b81240c, the last commit that changed the drawing's picture.

@@ -5,6 +5,7 @@ set slice 2.5
 set phase_width 9.5
 
 # ph1_k rises at 2.5k - 0.75 ns and falls at 2.5k + 8.75 ns, modulo the period
+# the origin is 0.75 ns after the rising edge of ph1_0, where the datasheet counts from, and a shift common to every clock changes no path
 for {set k 0} {$k < 8} {incr k} {
     set rise [expr {fmod($slice * $k - 0.75 + $period, $period)}]
     create_clock -name ph1_$k -period $period -waveform [list $rise [expr {$rise + $phase_width}]] [get_ports "ph1\[$k\]"]
