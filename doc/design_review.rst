@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed once before any circuit existed, by reading and hand calculation (Design review of the SUIPA plan). A second reading of the plan and the specification added three cases, listed after the first fourteen. The first release and the changed timing of the plan were then reviewed again, and findings DR15 to DR26 came from that review. Each finding below names its failing case, its severity, the fix carried by the design and the test or run that covers it. The status says what was run by the close of the second release. Figures are in the results table of the README, each with the run that made it.
+The plan was reviewed once before any circuit existed, by reading and hand calculation (Design review of the SUIPA plan). A second reading of the plan and the specification added three cases (C1 to C3). The first release and the changed timing of the plan were then reviewed (DR15 to DR26), then the second release with its drawn first integrator (DR27 to DR36) and the third release with its model (DR37 to DR50). Each finding names its failing case, its severity, the fix carried by the plan and the test or run that covers it. The status says what stands in the third release. Figures without a run named here are in the results table of the README, each with the run that made it.
 
 Findings of the plan review
 ---------------------------
@@ -27,13 +27,13 @@ Findings of the plan review
      - blocker
      - NMOS StrongARM pair of 28/0.35 um (W L 9.8 um2), eight comparator inputs in the second integrator's load.
      - comparator_offset_sigma row of the project's own configuration (mismatch samples); int2_loop, whose netlist is the whole modulator.
-     - open: 2.84 mV sigma over 30 samples after three recorded attempts (best 1.96 mV, not kept for its load on x2); the model bench takes the eight offsets of each sample by search, and taking every offset out moves its SNDR by less than 0.2 dB at ss_cold (design notes, Model)
+     - open: 2.84 mV sigma over 30 samples after three recorded attempts (best 1.96 mV, not kept for its load on x2); the model bench takes the eight offsets of each sample by search, and taking every offset out moves its SNDR by less than 0.2 dB at ss_cold (design notes, Model) but up to 1.66 dB at ff_hot (DR50)
    * - DR3
      - One whole-modulator transient can take 20 to 145 min, so CI overruns.
      - blocker
      - Saved nodes only, step control in the modulator benches, power-on from zero without an operating point, minutes set on the long benches.
-     - tools/cpu_time.py (reset plus 10 cycles at ss_cold and ff_hot, times 16), recorded in the README; the time of CI itself.
-     - open, see the README
+     - tools/cpu_time.py (reset plus 10 cycles at ss_cold and ff_hot, times 16), recorded in the design notes (CPU time of one run); the time of CI itself.
+     - open: reset plus 10 cycles times 16 gives 50.5 min at ss_cold and 52.8 min at ff_hot against 25 min, and the release run of 40bfcc7 took 97 min on signoff/suipa.toml (design notes, CPU time of one run, Release runs)
    * - DR4
      - With alpha0 = 0.3 in the second integrator the model gives 66 to 67 dB, which fails at a slow corner.
      - major
@@ -45,7 +45,7 @@ Findings of the plan review
      - major
      - The model is to use W = (1 - a)(1 + a z^-1)/(1 - a^2 z^-1).
      - int1_step (residue at 1.25 ns after the ph2 source edge); model_match.
-     - open: in the first release the residue at 1.25 ns missed alpha0 by more than 0.03 at ss_cold (0.322 against 0.053) and by 0.005 at tt; the step benches now judge the residue at the real strobe, and the model is not built yet
+     - done in the model, whose packets settle through the measured loop from their measured start, and model_match reads 1.73, 8.59 and 3.15 mV. The 1.25 ns step of the first release missed alpha0 at ss_cold (0.322 against 0.053), the step benches now judge the residue at the real strobe, and the model's residues are not yet calibrated to them (DR39)
    * - DR6
      - With replayed decisions a constant error of 0.2 mV a slice grows to 5 mV RMS of x1.
      - major
@@ -75,7 +75,7 @@ Findings of the plan review
      - major
      - model_ideal takes the paper's own conditions.
      - model_ideal rows.
-     - open: 72.82 dB peak SNDR meets its row, umax reads 0.97 against 0.85 to 0.95 after three recorded attempts (design notes, Model)
+     - published_sndr met at 72.82 dB; published_umax out of reach at 0.97 after three recorded attempts, marked in the lock and printed as unmet (DR45)
    * - DR11
      - A 7 um right-plate NMOS at vcmi injects about 9 mV referred to the input each sample.
      - major
@@ -137,7 +137,7 @@ Findings of the first-release review
      - major
      - The residue rows use the worst sequence: previous decision opposite, input at an end of its range.
      - int1_step and int2_step.
-     - done as a measurement; the rows are open at ss_cold, where int1 slews at about 62 V/us
+     - done: int1_settling and int2_settling take the worst sequence and are met (0.167 and 0.173 at ss_cold, schematic)
    * - DR19
      - At ff, 125 C and 1.08 V the op-amp gain is 50.05 dB and int1's margin 62 to 63 deg, and extraction lowers both.
      - major
@@ -186,6 +186,182 @@ Findings of the first-release review
      - Systematic offset at most 0.5 mV from a second-stage current that tracks the mirror; random sigma at most 1.2 mV.
      - opamp_offset and opamp_offset_sigma rows; dc_transfer and dc_transfer_mismatch.
      - open: the attempts are in the design notes; sigma is 1.44 mV over 30 samples with the kept op-amp
+
+Findings of the drawn-integrator review
+---------------------------------------
+
+The second release, with the first integrator drawn, was reviewed from a clean-clone CI run, the netlists, the extraction of suipa_int1 by net, the wiring runs of the design notes and a trial of signoff/int1.toml with suipa_int1 listed alone. DR27 to DR31 came from measured figures and runs on copies of the second release, and DR32 to DR36 from hand calculation on the project's own measurements.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 28 20 12
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+     - status
+   * - DR27
+     - The drawing had no wiring budget. The first drawing of suipa_int1 carries 3.6 pF of wiring (vg 354 fF, each right plate 70 to 118 fF, each left plate 93 to 128 fF, x1 and fb1 256 fF) against about 0.1 pF of estimates, and its extracted loop gives 57.9 deg at tt with a state packet of 0.41 at ss_cold.
+     - blocker
+     - A floor plan around the summing node (CF1 beside the op-amp and out of the CI1 array, switches at the array's edge, a compact op-amp) and a budget for each net, checked on the first drawing's extraction scaled to it before anything is drawn.
+     - The budget of each net against ``signoff extract``; int1_extracted_ugf, int1_extracted_pm; int1_settling with int1 extracted.
+     - open: the redraw to the budget is not done, and the first drawing keeps its 3623 fF (design notes, Wiring of the drawn first integrator)
+   * - DR28
+     - One Miller network inside the shared op-amp serves two loops with opposite needs. Cc 0.36 pF brought the extracted int1 to 61.9 to 69.2 deg but cut int2 from 206 to 189 MHz at ss_cold, while int2 with its own 0.2 pF reached 290 MHz and a residue of 0.039 at ss_cold.
+     - major
+     - suipa_opamp gains a comp port, and each integrator cell holds its own nulling resistor and Miller capacitor.
+     - int1_ac, int1_loop, int2_loop, int2_step.
+     - open: the cells still hold the network inside suipa_opamp (opamp_comp_port on the pending list)
+   * - DR29
+     - signoff/int1.toml lists the undrawn blocks of its bench with no layout, so signoff judges int1_extracted_ugf and int1_extracted_pm on the schematic, and they can't pass whatever int1 does.
+     - major
+     - signoff/int1.toml lists suipa_int1 alone, int1_ac includes the other blocks' schematics as its environment, and the drawn cells lose their wire estimates.
+     - ``signoff run signoff/int1.toml``, lvs and spec.
+     - open: int1_extracted_ugf reads 378, 288 and 467 MHz but is judged on the schematic, and LVS fails on the wire loads
+   * - DR30
+     - The schematic's wire estimates (1 to 10 fF a net) were 10 to 35 times below the drawing, so the schematic rows were met with no room for the wiring (int1 61.7 deg at tt, residue 0.167 at ss_cold).
+     - major
+     - The schematic cells carry estimates equal to the budget, or to the extraction where larger, and the undrawn int2 the same, scaled. Design targets on that schematic are 66 deg for int1 and a residue of 0.15.
+     - int1_loop and int1_step on the schematic.
+     - open: the cells keep the first estimates, and the switch's extracted estimates were tried and not kept (design notes, Bootstrapped switch, second drawing)
+   * - DR31
+     - The bias gives about 60 % of its tt current at ss_cold, where int1's worst state packet starts about 1 ns late behind a 40 mV kick on vg. An op-amp scaled by 1.5 with its Cc left 0.210 against 0.167, although its loop rose from 373 to 420 MHz.
+     - major
+     - More current raises gm1 over Cc, with the second stage raised further for margin and every device widened in proportion so that the gain holds.
+     - int1_step at ss_cold, with the waveform of the worst sequence.
+     - open: two op-amp scalings on the SNDR row lost int1_pm (57.3 and 59.4 deg at tt) and were not kept (design notes, Model)
+   * - DR32
+     - Listing suipa_bootswitch with its layout puts the drawn switch into int2 as well, and with the first drawing int2_step read 0.578 at ss_cold against 0.173.
+     - blocker
+     - Budget lines for the switch's gate and control nets, int2_step at ss_cold with the drawn switch and op-amp before the cells move to extraction, and a switch cell for each integrator if one drawing can't serve both.
+     - int2_step at ss_cold with the extracted switch.
+     - open: the second drawing gave 0.235 and was not kept, and the modulator benches stay on the schematic cells
+   * - DR33
+     - The budget's lines, applied to the first drawing through the one-group runs, still leave int1's state packet near 0.22 at ss_cold, and 5 to 8 fF of switch estimates moved the departure from 0.472 to 0.493 mV.
+     - major
+     - Left-plate and x1 lines of 20 and 60 fF. The scaled first drawing must give at most 0.18 and 0.45 mV with the well junctions in, and the schematic's own residue without wiring must come down from 0.159 to about 0.12.
+     - tools/int1_parasitics.py with each group scaled to its line; int1_step.
+     - open: the scaled run is not recorded
+   * - DR34
+     - More op-amp current at fixed widths lowers the gain. Raising every bias current by 1.3 gave 49.59 dB at ff_hot, and the crossing at ff, 125 C, 1.08 V is already at 50.05 dB.
+     - major
+     - Current rises only with every device widened in proportion, and opamp_ac keeps 52 dB at ff_hot and at the crossing.
+     - opamp_ac at every corner and at the crossings.
+     - open: the crossing reads 50.05 dB (crossings on the pending list)
+   * - DR35
+     - An extracted modulator run took about a quarter longer (int1_step 13 min 39 s against 11 min 4 s), which puts the estimated runs near 62 to 65 min, past the 50 min bound.
+     - major
+     - tools/cpu_time.py times the extracted deck at ss_cold and ff_hot before the benches switch over, and the run-time cuts come first.
+     - The CPU-time figures and the time of CI (design notes, CPU time of one run).
+     - open: the modulator benches stay on the schematic, and the extracted deck has not been timed
+   * - DR36
+     - int2 run nearer 60 deg for speed would leave its reset margin under 45 deg at ff_hot, where reset already costs 15 deg (80.1 against 64.9), since CF2 is about 1.2 kohm at 300 MHz beside the 3.2 kohm reset switch.
+     - minor
+     - int2 trades margin only while its reset margin holds 45 deg at ff_hot, and a reset switch of 10 kohm or more moves the lag below the crossover.
+     - int2_loop's pm_reset_deg at every corner.
+     - holds: int2 is unchanged, with 64.9 deg in reset at ff_hot
+
+Findings of the third-release review
+------------------------------------
+
+The third release was reviewed from a clean-clone CI run, the model and its bench (run again at ss_cold and tt on a copy, with about 40 cases on its parameters, and at ff_hot for DR48 and DR50), the paper's equations, an independent slice-rate loop, the model's tests, the adder and its flow. DR46 to DR49 came from hand calculation on the project's records, and their figures are estimates from the design notes' measurements. Figures of the model in this table are of the uncalibrated third-release model.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 28 20 12
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+     - status
+   * - DR37
+     - The SNDR budget could not give 66 dB at ss_cold. It left out the CI1 mismatch (-71.5 dB in sample 1) and took the noise at 2.4 kT/CI1 where .noise gives 3.8, its own lines add up to about 66.6 dB at best, and the model reads 64.5 and 64.6 dB there.
+     - blocker
+     - The budget is rebuilt from the model's own terms and the kit's mismatch (SUIPA architecture, Budgets). The row closes only with the decision-time terms taken out and, for margin, more CI1 area or less noise.
+     - tools/model_budget.py on the model runs of the new design, every corner and sample.
+     - open: sndr reads 64.46 and 64.55 dB at ss_cold with CI1 at 200 fF (model, run B of the README), and no run of the new design exists
+   * - DR38
+     - The DACs follow the decisions, so the toggle residue and the departing charge follow the overdrive, the largest single loss of the uncalibrated model (66.8 and 67.2 dB without it against 64.6 and 64.7 dB). The fixed-instant DAC was tied to the departure row, which is met at 0.472 mV, so it never came in.
+     - major
+     - Two timings are candidates: A, the DACs follow the decision, and B, a retiming latch in each path passes a complete decision to both DACs once its delayed ph2_k is high. The calibrated model and the step benches choose (DR46, DR47).
+     - int1_step and int2_step at ss_cold and ff_hot at 1, 10 and 100 mV for both timings; the calibrated model for both.
+     - open: the cells use timing A, suipa_retime is not built, and the model takes an enable time for the DACs but no comparison is recorded
+   * - DR39
+     - The model's two largest terms were not calibrated. At ss_cold its int1 residues were 0.047 (state) and 0.041 (toggle) against 0.167 on int1_step, while its departure moved 1.5 to 2.2 mV against 0.472 mV, and it timed the toggle at the DAC node's midpoint but the state packet at the plate's 63 % point. Each correction alone moves the result by about 2 dB, in opposite directions.
+     - blocker
+     - Both packets are timed at the plate, and each packet of each integrator gets a start delay from a short packet deck in the model bench, with alpha0 and gamma0 still from the measured loop. The model's residue and departure for that deck's sequence stay within 15 % of the deck's at every corner, and never below it.
+     - A row of the project's own on the model bench; model_match.
+     - open: the model takes plate timing and start delays, but the packet deck and its row are not in the repository, so every model figure above is uncalibrated
+   * - DR40
+     - sndr_db is one record a sample, and one record moves by 0.4 to 0.5 dB with the noise seed (ss_cold 63.9 to 65.5 dB over ten seeds), which at tt decided the row.
+     - major
+     - sndr_db is the SNDR of the in-band error power over eight records, tone phase and noise seed stepped from fixed seeds, with the spread printed.
+     - The model bench's printed spread.
+     - open: the bench prints one record a sample, and only tools/model_budget.py averages eight
+   * - DR41
+     - The CI1 array was asked for a 0.05 % match, but the kit's cap_cmim has a random sigma of 1 % over the root of the area in um2, so a 132 um2 CI1 holds 0.087 % however it is split. The plan also took CI1 from the extraction, which has no random term.
+     - major
+     - The array removes gradients only. The model takes each path's CI1 as its mismatch draw plus the extracted difference, and the budget carries -71.5 dB for it.
+     - tools/model_budget.py's equal-CI1 case on the extracted int1.
+     - open: the model takes the mismatch draw of the schematic cells, and the extracted difference waits for the redraw
+   * - DR42
+     - With the budget's wire loads no op-amp point met margin, residue and gain together in a first cut (58.1 and 58.0 deg at tt and ff_hot, 0.294 at ss_cold), and widening every device keeps 50.05 dB at the crossing.
+     - major
+     - Cc is sized for the margin, the gain comes from device length, the branch drivers are sized for their lines, and every change is judged on int1_step and the calibrated model with the budget's loads.
+     - int1_loop at tt and ff_hot, int1_step at ss_cold, opamp_ac at the crossing.
+     - open: no new op-amp point is recorded
+   * - DR43
+     - The model's tests are weak. Of 26 one-line changes to the model (time constant doubled, departure sign swapped, noise doubled, band one bin short and others), 22 passed the tests.
+     - major
+     - Every term of the model gets a test with a known answer that fails a factor of 2, a swapped sign or a swapped edge, and model_ideal gets its own test.
+     - The unit tests.
+     - open: no such tests have been added
+   * - DR44
+     - The extracted benches, the model's packet decks and, with timing B, eight retiming latches add CPU to a CI run that took 97 min as the release run, against CI's 120 min limit. Extraction alone brings CI near 113 min and an ff_hot modulator run near 71 min.
+     - blocker
+     - tools/cpu_time.py on the new deck before anything is adopted, the step benches' repeated power-on resets cut first, the sparse solver tried on the transient decks, and CI's own time recorded at every landing.
+     - The CPU-time figures and the time of CI.
+     - open: the last timed runs are those of the design notes (CPU time of one run, Release runs)
+   * - DR45
+     - published_umax reads 0.97 against 0.85 to 0.95. The toolbox's stable-range search, a quantizer bound of 7 and a state bound of 0.6 all give 0.94 to 1.0 on an independent loop, and the paper does not state its definition.
+     - minor
+     - Kept as measured with its three attempts and marked out of reach in the lock. No definition is chosen after the run to meet the figure.
+     - model_ideal.
+     - out of reach: the lock lists the three attempts, and the row stays printed as unmet at 0.97
+   * - DR46
+     - Timing B with the enable 1.2 ns after the strobe left 0.350 of the toggle and 0.337 of the state packet at ss_cold, because the CI1 left plate took about 1 ns to move from vin to the DAC level and x1 followed at about 62 V/us.
+     - blocker
+     - The plate path (left-plate switch, DAC switches and their drivers) moves a 0.8 V step on CI1 to within 1 % in about 0.5 ns at ss_cold, with either timing. B is taken only if the step benches and the calibrated model show it better than A.
+     - int1_step at ss_cold with enable delays of 0.45 to 0.70 ns and decisions at 1, 10 and 100 mV; the plate's waveform in the design notes.
+     - open: the plate path is unchanged and not run
+   * - DR47
+     - The case for timing B rested on the uncalibrated model, whose two errors both favour it. On transistors B moved the departure only from 0.43 to 0.47 mV down to 0.405 mV.
+     - major
+     - A and B are compared with tools/model_budget.py on calibrated parameters, both samples, every corner, before either is built into the modulator.
+     - A comparison table in the design notes.
+     - open: no comparison is recorded
+   * - DR48
+     - At ff_hot the noise of 3.8 kT/CI1 is 0.32 to 0.34 mV, about -70.4 dB against the signal. The model reads 65.03 and 65.23 dB there, and with CI1 at 300 fF and settling and decision time taken out still only 65.8 and 65.9 dB.
+     - blocker
+     - CI1 of 300 to 400 fF with CF1 and CG1 scaled, or less of the op-amp's share of the noise, or a larger full scale. The budget holds for ss_cold and ff_hot both, with a target for every line.
+     - tools/model_budget.py at ff_hot and tt as well as ss_cold.
+     - open: CI1 is 200 fF, and sndr reads 64.83 and 65.48 dB at ff_hot (model, run B of the README)
+   * - DR49
+     - A residue tolerance of 30 % in the calibration admits about 0.5 dB of SNDR, more than the budget's margin, and a packet deck that starts from rest misses the previous toggle, which can still be moving by up to 35 mV.
+     - major
+     - The packet deck runs the step bench's worst sequence with its previous slices, and the model's residue and departure stay within 15 % of the deck's and never below them.
+     - The model bench's calibration row.
+     - open: the packet deck and its row are not in the repository (DR39)
+   * - DR50
+     - At ff_hot the errors that the budget called small are not. Taken out alone, the eight comparator offsets were worth 1.66 dB in sample 1 (0.35 in sample 2), the sampler's HD2 of -78.9 dBc 0.6 dB and the op-amp offsets up to 0.8 dB.
+     - major
+     - A target for every line at every corner: comparator offsets at most -75 dB (2 mV sigma or less, with int2's own compensation carrying the larger pair's load on x2), HD2 and HD3 under -85 dBc at ff_hot, op-amp systematic offset at most 0.5 mV.
+     - tools/model_budget.py with each of these taken out at ff_hot; comparator_offset_sigma, sampler_hd, opamp_offset.
+     - open: comparator_offset_sigma reads 2.84 mV, opamp_offset 4.15 mV at ss_cold and -1.58 mV at ff_hot, and sampler_hd's HD2 -82.5 dBc at ff_hot in the first release
 
 Cases of the second reading
 ---------------------------
@@ -240,4 +416,4 @@ The plan's SNDR budget at -6 dBFS gets one more line. Unequal CI1 fold a share o
    * - total with sigma 0.05 %
      - about 67 dB
 
-A CI1 matched to 0.05 % between paths is therefore a requirement on the drawn first integrator, which will split each CI1 into common-centroid units.
+The drawn first integrator splits each CI1 into common-centroid units, which removes gradients. The third-release review found the 0.05 % line out of reach, because the kit's random mismatch of cap_cmim gives 0.087 % for a 200 fF CI1 however it is split (DR41), and found the noise line low (DR37). The budget is therefore rebuilt from the model's own terms for ss_cold and ff_hot (SUIPA architecture, Budgets), and this table is kept as the second reading's estimate.
