@@ -149,7 +149,7 @@ Every figure of this datasheet was taken with the levels driven through the sour
      - 2 pF each
      - 40 ps
 
-The decoupling on vcm is kept small on purpose. Each comparator kicks vcm at its strobe and each CI2 path dumps onto it, and a slower vcm raised the departure of the first integrator at ss_cold from 0.43 mV with no capacitor to 0.47 mV with 0.25 pF and 0.66 mV with 2 pF (design notes, Whole modulator). A vcm source with more capacitance or a higher impedance than above must therefore be checked with int1_step before use. vcmi carries no capacitor, because one slowed the first integrator's state packet at ss_cold.
+The decoupling on vcm is kept small. Each comparator kicks vcm at its strobe and each CI2 path dumps onto it, and a slower vcm raised the departure of the first integrator at ss_cold from 0.43 mV with no capacitor to 0.47 mV with 0.25 pF and 0.66 mV with 2 pF (design notes, Whole modulator). A vcm source with more capacitance or a higher impedance than above must therefore be checked with int1_step before use. vcmi carries no capacitor, because one slowed the first integrator's state packet at ss_cold.
 
 The characterisation corners are tt (1.2 V, 27 C), ss_cold (ss, 1.08 V, -40 C, passives wcs) and ff_hot (ff, 1.32 V, 125 C, passives bcs). Full scale is VFS = 0.4 V, so an input of u FS is vin = 0.6 V + 0.4 u V, and -6 dBFS is an amplitude of 0.2 V.
 
@@ -199,7 +199,7 @@ The latency is therefore 32.5 ns from the last strobe of a group and two fs cycl
 Reset
 -----
 
-rst is active high. While it is asserted, a switch across each feedback capacitor shorts CF1 and CF2, so x1 and x2 sit near vcmi (0.3 V, -0.75 FS) and every comparator decides 0. The characterised sequence, used by every modulator testbench, is:
+rst is active high. While it is asserted, a switch across each feedback capacitor shorts CF1 and CF2, so x1 and x2 sit near vcmi (0.3 V, -0.75 FS) and every comparator decides 0 once the bias has started. The characterised sequence, used by modulator_dc and the step testbenches, is:
 
 1. The supply and the phases start at 0 ns with rst asserted. The bias and both op-amps start within the first fs cycle.
 2. rst stays asserted for two fs cycles and falls at 38.75 ns (50 ohm source, 100 ps edge), between the rising edges of ph1_7 and ph1_0.

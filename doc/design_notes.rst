@@ -188,7 +188,7 @@ The third release was run once with ``--release``, on a clean clone of 40bfcc7 w
    SIGNOFF FAIL suipa (not signed off): 2 passed; failed: spec; not applicable: logic, liberty, arcs, reference, rebuilt, goals
    SIGNOFF FAIL int1 (not signed off): 4 passed; failed: lvs, spec; not applicable: lef, rebuilt, goals
 
-The spec group of suipa failed on sndr, published_umax, comparator_offset_sigma, opamp_offset and opamp_offset_sigma, and that of int1 on its two extracted rows, with its LVS. Every failure is a row of signoff/pending. The planted faults are bias_startup_open, pair_bulk_on_vdd (fails supply_ripple, a model row) and first_rank_on_strobe in suipa, and isolated_well_margin in int1. The run printed every figure of the locked rows as listed in the README. The lock has since marked published_umax out of reach with its three attempts (Model), so it stays printed as unmet.
+The spec group of suipa failed on sndr, published_umax, comparator_offset_sigma, opamp_offset and opamp_offset_sigma, and that of int1 on its two extracted rows, with its LVS. Every failure is a row of signoff/pending. The planted faults are bias_startup_open, pair_bulk_on_vdd (fails supply_ripple, a model row) and first_rank_on_strobe in suipa, and isolated_well_margin in int1. The run printed every figure of the locked rows as listed in the README. The locked limits have since marked published_umax out of reach with its three attempts (Model), so it stays printed as unmet.
 
 Design failures
 ---------------
@@ -703,7 +703,7 @@ model_ideal runs Eq. 7 with Eq. 3's W(z) under the published conditions, which a
      - attempt 2 on the single-path loop, since Algorithm 1 scales the loop before the K-path integrators are mapped in
      - 0.97, 1.00
 
-The best figure is 0.97 against 0.85 to 0.95. The lock marks published_umax out of reach with these three attempts, so the row stays printed as unmet. With g1 = 0.04 the loop was stable up to the top of the grid.
+The best figure is 0.97 against 0.85 to 0.95. The locked limits mark published_umax out of reach with these three attempts, so the row stays printed as unmet. With g1 = 0.04 the loop was stable up to the top of the grid.
 
 model_match (``python3 -m suipa.model.match``) runs the transistor modulator for reset plus 64 cycles with a -6 dBFS, 1 MHz sine, starts the model from the transistor x1 and x2 at cycle 33 and replays the transistor decisions. A first run at tt with nominal parameters in place of the measured ones read 10.9 mV. The one-slice steps of that run carried a constant 0.45 to 0.8 mV a slice into each integrator, the size of the op-amp's systematic offset. With each integrator's offset and the other parameters from the block runs of the same corner, ``signoff sim signoff/suipa.toml model_match --corner tt,ss_cold,ff_hot`` reads an x1 difference of 1.73, 8.59 and 3.15 mV RMS (model against schematic), within the 10 mV row, in about 21 min a corner (commit not recorded, figures recorded in 5e549a1, printed again by the release run of 40bfcc7). x2 differs by 26.6, 65.0 and 12.8 mV RMS, and has no row.
 

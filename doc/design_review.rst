@@ -75,7 +75,7 @@ Findings of the plan review
      - major
      - model_ideal takes the paper's own conditions.
      - model_ideal rows.
-     - published_sndr met at 72.82 dB; published_umax out of reach at 0.97 after three recorded attempts, marked in the lock and printed as unmet (DR45)
+     - published_sndr met at 72.82 dB; published_umax out of reach at 0.97 after three recorded attempts, marked so in the locked limits and printed as unmet (DR45)
    * - DR11
      - A 7 um right-plate NMOS at vcmi injects about 9 mV referred to the input each sample.
      - major
@@ -329,9 +329,9 @@ The third release was reviewed from a clean-clone CI run, the model and its benc
    * - DR45
      - published_umax reads 0.97 against 0.85 to 0.95. The toolbox's stable-range search, a quantizer bound of 7 and a state bound of 0.6 all give 0.94 to 1.0 on an independent loop, and the paper does not state its definition.
      - minor
-     - Kept as measured with its three attempts and marked out of reach in the lock. No definition is chosen after the run to meet the figure.
+     - Kept as measured with its three attempts and marked out of reach in the locked limits. No definition is chosen after the run to meet the figure.
      - model_ideal.
-     - out of reach: the lock lists the three attempts, and the row stays printed as unmet at 0.97
+     - out of reach: the locked limits list the three attempts, and the row stays printed as unmet at 0.97
    * - DR46
      - Timing B with the enable 1.2 ns after the strobe left 0.350 of the toggle and 0.337 of the state packet at ss_cold, because the CI1 left plate took about 1 ns to move from vin to the DAC level and x1 followed at about 62 V/us.
      - blocker
