@@ -322,7 +322,7 @@ Whole modulator
 Crossings
 ---------
 
-``make crossings`` runs each block's shortest bench through ``tools/crossings.py``, which calls ``signoff sim crossings/suipa.toml BENCH --corner CORNER`` at ss_cold and at three corners of its own: ff at 125 C and 1.08 V (ff_hot_low), ss at -40 C and 1.08 V with bcs passives (ss_cold_bcs), and ff at 125 C and 1.32 V with wcs passives (ff_hot_wcs). The configuration lies outside signoff/, so CI does not run it. The table below was written by that run on the schematic cells of this release. At ss_cold and ss_cold_bcs the op-amp's systematic offset (4.15 and 4.25 mV) misses the opamp_offset row, and ``signoff sim`` then exits with 1. The first version of the tool took any non-zero exit for a run that had failed and dropped its figures, so opamp_ac printed none at those two crossings. The tool now keeps the figures of a run that exited with 0 or reported a missed row, and reports a crossing as not run when it printed no figure, left a row not measured or exited non-zero without a missed row (tests/test_crossings.py). The opamp_ac rows were written again by ``python3 tools/crossings.py opamp_ac`` on the same cells. At ff_hot_low the op-amp gain is 50.05 dB, which meets the row but not the 2 dB margin, and the crossings stay on the pending list.
+``make crossings`` runs each block's shortest bench through ``tools/crossings.py``, which calls ``signoff sim crossings/suipa.toml BENCH --corner CORNER`` at ss_cold and at three corners of its own: ff at 125 C and 1.08 V (ff_hot_low), ss at -40 C and 1.08 V with bcs passives (ss_cold_bcs), and ff at 125 C and 1.32 V with wcs passives (ff_hot_wcs). The configuration lies outside signoff/, so CI does not run it. The table below was written by that run on the schematic cells of this release (commit of the run not recorded, table committed in a22f199). At ss_cold and ss_cold_bcs the op-amp's systematic offset (4.15 and 4.25 mV) misses the opamp_offset row, and ``signoff sim`` then exits with 1. The first version of the tool took any non-zero exit for a run that had failed and dropped its figures, so opamp_ac printed none at those two crossings. The tool now keeps the figures of a run that exited with 0 or reported a missed row, and reports a crossing as not run when it printed no figure, left a row not measured or exited non-zero without a missed row (tests/test_crossings.py). The opamp_ac rows were written again by ``python3 tools/crossings.py opamp_ac`` on the same cells (committed in e62b82f). At ff_hot_low the op-amp gain is 50.05 dB, which meets the row but not the 2 dB margin, and the crossings stay on the pending list.
 
 .. include:: crossings.rst
 
