@@ -111,7 +111,7 @@ CPU time of one run
      - 198.1 s
      - 52.8 min
 
-The first-release deck was run again beside the new one on the same machine, because the machine's speed had moved between the two releases. The new phases keep 16 edge instants a cycle, and the new deck costs 2 % more than the first release's, which is the eight added DACs. The commits of these runs were not recorded, and the figures were recorded with the README of each release. One whole modulator_dc run with the new phases took 40 min of wall time at tt (``signoff sim signoff/suipa.toml modulator_dc --corner tt --at u_dc=0.5``, two to five other runs on the machine, commit not recorded). This is over the 25 min budget and under the 50 min bound, with no device cut, and modulator_cpu_time stays on the pending list. The configuration sets patience = 2, so a run can take up to 100 min of wall time under the load of CI. In the extracted cut (Extracted modulator), one int1_step run at tt took 13 min 39 s of wall time against 11 min 4 s from the schematics, and one int1_loop run 44 s against 28 s (``signoff sim signoff/suipa.toml BENCH --corner tt``, one or two other runs on the machine), so a modulator bench with the drawn cells extracted is about a quarter slower.
+The first-release deck was run again beside the new one on the same machine, because the machine's speed had moved between the two releases. The new phases keep 16 edge instants a cycle, and the new deck costs 2 % more than the first release's, which is the eight added DACs. The commits of these runs were not recorded, and the figures were recorded with the README of each release. One whole modulator_dc run with the new phases took 40 min of wall time at tt (``signoff sim signoff/suipa.toml modulator_dc --corner tt --at u_dc=0.5``, two to five other runs on the machine, commit not recorded). This is over the 25 min budget and under the 50 min bound, with no device cut, and modulator_cpu_time stays on the pending list. The configuration sets patience = 2, so a run can take up to 100 min of wall time under the load of CI. In ``.ci/run`` from a clean clone of f9b6f87 the spec group of ``signoff run signoff/suipa.toml`` took 44 min and the whole of ``.ci/run`` 47 min, with one or two other runs on the machine. In the extracted cut (Extracted modulator), one int1_step run at tt took 13 min 39 s of wall time against 11 min 4 s from the schematics, and one int1_loop run 44 s against 28 s (``signoff sim signoff/suipa.toml BENCH --corner tt``, one or two other runs on the machine), so a modulator bench with the drawn cells extracted is about a quarter slower.
 
 Short plain ngspice runs of the deck on the schematic at tt (20 to 80 ns, not part of the benches) set the step control. The first deck, with reltol 1e-4, a 50 ps step ceiling and an operating point, took about 2.3 s of CPU a nanosecond after a 51 s operating point, which is about two hours a run. The modulator bench now sets reltol 1e-3 and trtol 20, lets the step grow to 500 ps between edges, and starts from zero with uic, so no operating point is needed. Over the first 60 ns this takes 926 time points where reltol 1e-4 takes 3130, and x1 and x2 stay within 7 mV of the reltol 1e-4 waveform over the first 80 ns. The KLU solver saved about 15 % but stopped in a 1.3 us run at ss_cold on a timestep too small at 1.16 us, where the default sparse solver runs on, so the bench keeps the sparse solver.
 

@@ -77,7 +77,7 @@ make modulator      # the whole modulator at tt on u_dc = 0.5 (U_DC=-0.5 for the
 make test           # unit tests, signoff run on each configuration, and the open items
 ```
 
-Both install numpy, scipy, control, pytest and gdstk from requirements.txt first. The open items are kept in signoff/pending, each with its cause, and `make test` prints them before and after the runs, so CI (`.ci/run`, which calls `make test`) prints them too. The last timed `.ci/run`, on a clean clone of f9b6f87 before the model and adder benches were added, took 47 min on 8 cores with one or two other runs on the machine. The release run of 40bfcc7, which holds them, took 97 min on signoff/suipa.toml and 1.5 min on signoff/int1.toml.
+Both install numpy, scipy, control, pytest and gdstk from requirements.txt first. The open items are kept in signoff/pending, each with its cause, and `make test` prints them before and after the runs, so CI (`.ci/run`, which calls `make test`) prints them too. The last timed `.ci/run`, on a clean clone of 18f6720 before the model and adder benches were added, took 42 min on 8 cores with no other run on the machine. The release run of 40bfcc7, which holds them, took 97 min on signoff/suipa.toml and 1.5 min on signoff/int1.toml.
 
 Other targets are `make layout` (GDS of the drawn first integrator under build/gds), `make layout-trial` (DRC and LVS of every drawn cell against the schematic cells less their wire loads), `make layout-png`, `make crossings` and `make tables`.
 
