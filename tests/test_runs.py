@@ -33,7 +33,7 @@ def run_folder(tmp_path, lines, seed=3, sample=3):
 
 def test_run_rebuilds_its_parameters(tmp_path):
     params = Parameters(comparator_offset=tuple(1e-3 * k for k in range(8)))
-    lines = [f"{name} = {value:.17g}" for name, value in figures_of(params).items()] + ["sndr_db = 64.5"]
+    lines = [f"{name} = {value:.17g}" for name, value in figures_of(params).items()] + ["sndr_db = 64.5", "sndr_lowest_db = 64.1", "sndr_highest_db = 65.0"]
     rebuilt, logged, corner, sample, seed = read_run(run_folder(tmp_path, lines))
     assert (logged, corner, sample, seed) == (64.5, "ss_cold", "3", 3)
     assert rebuilt.comparator_offset == params.comparator_offset
@@ -48,7 +48,7 @@ def test_garbled_or_short_run_fails(tmp_path, lines):
 
 
 def test_missing_header_fails(tmp_path):
-    (tmp_path / "command.log").write_text("sndr_db = 64.5\n")
+    (tmp_path / "command.log").write_text("sndr_db = 64.5\nsndr_lowest_db = 64.1\nsndr_highest_db = 65.0\n")
     with pytest.raises(RunError, match="seed"):
         read_run(tmp_path)
 

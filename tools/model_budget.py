@@ -7,29 +7,14 @@ import sys
 from dataclasses import replace
 from pathlib import Path
 
-import numpy
-
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 from suipa.model import blocks
-from suipa.model.loop import PATHS, simulate
+from suipa.model.loop import PATHS
 from suipa.model.runs import RunError, read_run
-from suipa.model.spectrum import SLICES, TONE_BIN, sndr_db, tone
+from suipa.model.records import records_sndr
 
-# one record moves by about half a dB with the tone's phase and the noise seed, so each case is the
-# power mean of several records
-RECORDS = 8
-PHASE_STEP = 0.7
 SETTLED_HZ = 1e12
-
-
-def mean_sndr_db(params, records=RECORDS):
-    noise_power = []
-    for record in range(records):
-        u = tone(0.5, TONE_BIN, SLICES, phase=PHASE_STEP * record)
-        sndr = sndr_db(simulate(replace(params, seed=params.seed + record), u).v, TONE_BIN)
-        noise_power.append(10 ** (-sndr / 10))
-    return -10 * math.log10(numpy.mean(noise_power))
 
 
 def cases(params):
@@ -62,7 +47,7 @@ def main():
         print(f"seed = {seed}")
         print(f"sndr_db_logged = {logged:.4f}")
         for name, case in cases(params).items():
-            print(f"mean_sndr_db_{name} = {mean_sndr_db(case):.2f}", flush=True)
+            print(f"mean_sndr_db_{name} = {records_sndr(case).mean_db:.2f}", flush=True)
     except (RunError, blocks.BlockError, ValueError) as error:
         print(f"model_budget: {error}", file=sys.stderr)
         return 1

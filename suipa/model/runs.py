@@ -6,6 +6,7 @@ FIGURE = re.compile(r"^([A-Za-z_][A-Za-z0-9_]*) = (\S+)$")
 SEED = re.compile(r"^\.option\s.*\bseed=(\d+)\b", re.MULTILINE)
 POINT = re.compile(r"^\* (.+?)(?: sample (\d+))?$")
 LOGS = ("command.log", "run.log")
+SNDR_NAMES = ("sndr_db", "sndr_lowest_db", "sndr_highest_db")
 
 
 class RunError(Exception):
@@ -56,9 +57,14 @@ def read_point(folder):
 def read_run(folder):
     """Parameters rebuilt from the figures that a run of the model bench printed, with its logged SNDR."""
     figures = read_log(folder)
-    if "sndr_db" not in figures:
-        raise RunError(f"the log of {folder} holds no sndr_db")
+
+    # a log without the spread is of the one-record bench, whose sndr_db means something else
+    for name in SNDR_NAMES:
+        if name not in figures:
+            raise RunError(f"the log of {folder} holds no {name}")
     logged = figures.pop("sndr_db")
+    for name in SNDR_NAMES[1:]:
+        figures.pop(name)
     figures.pop("ripple_rejection_db", None)
     corner, sample, seed = read_point(folder)
     try:
