@@ -71,4 +71,6 @@ def read_run(folder):
         params = blocks.parameters(figures, seed)
     except KeyError as error:
         raise RunError(f"the log of {folder} holds no {error.args[0]}") from None
+    except (blocks.BlockError, ValueError) as error:
+        raise RunError(f"the log of {folder}: {error}") from None
     return params, logged, corner, sample, seed
