@@ -318,18 +318,40 @@ def test_opamp_offsets_enter_through_every_input_capacitor():
     assert x2[1] == pytest.approx(0.323 * 2e-3, rel=1e-9)
 
 
-def test_noise_power_of_the_held_input():
+@pytest.mark.parametrize("rms", [1e-3, 0.25e-3])
+def test_noise_power_of_the_held_input(rms):
     slices = 2 ** 14
     vin, decisions, previous = held_level(slices)
-    params = quiet(noise_rms=1e-3, seed=5)
+    params = quiet(noise_rms=rms, seed=5)
     x1, _ = loop.replay(params, vin, decisions, 0.0, 0.0, previous=previous)
     held = numpy.diff(x1) / 0.125
-    assert numpy.var(held) == pytest.approx(1e-6, rel=0.04)
-    assert abs(numpy.mean(held)) < 4 * 1e-3 / math.sqrt(slices)
+    assert numpy.var(held) == pytest.approx(rms ** 2, rel=0.04)
+    assert abs(numpy.mean(held)) < 4 * rms / math.sqrt(slices)
+    if rms < 1e-3:
+        return
     again, _ = loop.replay(params, vin, decisions, 0.0, 0.0, previous=previous)
     other, _ = loop.replay(dataclasses.replace(params, seed=6), vin, decisions, 0.0, 0.0, previous=previous)
     assert numpy.array_equal(again, x1)
     assert not numpy.allclose(other, x1)
+
+
+def test_noise_is_added_after_the_sampler():
+    # HD2 of -20 dBc makes the sampler's slope 1.8 at 0.4 V, which would scale noise taken before it
+    slices = 2 ** 14
+    vin, decisions, previous = held_level(slices)
+    params = quiet(noise_rms=1e-3, seed=5, hd2_dbc=-20.0)
+    x1, _ = loop.replay(params, vin, decisions, 0.0, 0.0, previous=previous)
+    held = numpy.diff(x1) / 0.125
+    assert numpy.var(held) == pytest.approx(1e-6, rel=0.04)
+    assert numpy.mean(held) == pytest.approx(0.4 ** 2, rel=0.01)
+
+
+def test_supply_ripple_enters_as_int1_offset():
+    vin, decisions, previous = held_level(8)
+    params = quiet(cg1=6e-15, supply_to_offset=0.01)
+    ripple = numpy.full(8, 0.02)
+    x1, _ = loop.replay(params, vin, decisions, 0.0, 0.0, previous=previous, ripple=ripple)
+    assert x1[1] == pytest.approx((0.125 + 0.00375) * 0.01 * 0.02, rel=1e-9)
 
 
 def test_positive_comparator_offset_decides_high_on_a_low_x2():
@@ -450,11 +472,11 @@ def test_band_edges_dc_bins_and_tone_bins(bin, place):
 
 
 def test_simulate_sums_paths_from_slice_minus_four():
-    result = loop.simulate(Parameters.ideal(), spectrum.tone(0.5, 163, 256))
+    u = numpy.random.default_rng(7).uniform(-0.9, 0.9, 512)
+    result = loop.simulate(Parameters.ideal(), u)
     ones = (result.v > 0).astype(int)
     assert result.s[0] == -1
-    assert result.s[1] == ones[4:12].sum()
-    assert result.s[7] == ones[52:60].sum()
+    assert result.s[1:].tolist() == [ones[8 * m - 4:8 * m + 4].sum() for m in range(1, 64)]
 
 
 # records
