@@ -19,6 +19,7 @@ sys.path.insert(0, str(ROOT))
 from suipa.model import blocks
 from suipa.model.runs import RunError, read_run
 from suipa.model.loop import simulate
+from suipa.model.records import records_sndr
 from suipa.model.spectrum import BAND_HZ, SLICE_RATE, SLICES, TONE_BIN, blackman_harris, sndr_db, tone
 
 TOLERANCE_DB = 0.01
@@ -46,7 +47,7 @@ def plot_spectrum(path, params, sndr, label, source):
 
     figure, axes = pyplot.subplots(figsize=(8.9, 4.0))
     axes.semilogx(frequency[shown], level[shown], linewidth=0.5, color="black",
-                  label=f"-6 dBFS at bin {TONE_BIN}, SNDR {sndr:.2f} dB")
+                  label=f"-6 dBFS at bin {TONE_BIN}, first record, SNDR {sndr:.2f} dB")
     axes.axvline(BAND_HZ, color="tab:red", linestyle="--", linewidth=0.8, label=f"band edge {BAND_HZ / 1e6:g} MHz")
     axes.set_xlim(50e3, 200e6)
     axes.set_ylim(-160, 0)
@@ -82,7 +83,8 @@ def run(folder, out):
     source = "/".join(folder.parts[-4:])
 
     # recomputed from the printed figures
-    sndr = sndr_db(simulate(params, tone(0.5, TONE_BIN, SLICES)).v, TONE_BIN)
+    records = records_sndr(params)
+    sndr = records.mean_db
     print(f"seed = {seed}")
     print(f"sndr_db_logged = {logged:.4f}")
     print(f"sndr_db_model = {sndr:.4f}")
@@ -99,7 +101,7 @@ def run(folder, out):
 
     out.mkdir(parents=True, exist_ok=True)
     spectrum_path, sweep_path = out / "model_spectrum.png", out / "model_sndr.png"
-    plot_spectrum(spectrum_path, params, sndr, label, source)
+    plot_spectrum(spectrum_path, params, -10 * math.log10(records.error[0]), label, source)
     plot_sweep(sweep_path, AMPLITUDES_DBFS, sndrs, sndr_row(), label, source)
     for path in (spectrum_path, sweep_path):
         print(f"{path}: {path.stat().st_size / 1e3:.1f} kB")
