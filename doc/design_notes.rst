@@ -511,6 +511,84 @@ The first runs of the model bench (``signoff sim signoff/suipa.toml model --corn
 
 The largest term is the first integrator's toggle. The decision lands about 0.95 ns after the strobe at 1 mV and the DAC node crosses its midpoint 0.38 ns later, so the toggle has about 1.2 ns of a 2.5 ns slice, against 1.3 ns for the state packet, and a longer state packet alone changes nothing. The CI1 mismatch of the sample folds noise from near the multiples of fs into the band and costs about 1 dB, as the noise does. The ideal loop of the paper gives 69.8 dB for the same tone (mean of eight records), so the row leaves about 4 dB for every error together.
 
+One record moves the SNDR by 0.4 to 0.5 dB with the noise seed and the tone phase, enough to decide the row in one sample. The model bench therefore logs sndr_db as the SNDR of the in-band error power averaged over eight records, record r taking the sample's seed plus r for its noise and a tone phase of 0.7 r rad, and prints the worst and best record as sndr_lowest_db and sndr_highest_db. ``tools/model_budget.py`` runs the same eight records for every case and gives each error's share of the in-band error against the signal, 10 log10 of the error power that the case takes out, as 'under' a bound when that is within two standard errors of the paired records. The two ss_cold runs of commit c88190b (``signoff sim signoff/suipa.toml model --corner ss_cold --samples 2 -j 2``, model with schematic block figures) logged 64.57 dB (records 64.27 to 64.76 dB) and 64.66 dB (64.34 to 64.92 dB). ``python3 tools/model_budget.py`` on both run folders at commit 46b83b3 gave:
+
+.. list-table::
+   :header-rows: 1
+
+   * - case taken out
+     - sample 1 (dB)
+     - term (dB against the signal)
+     - sample 2 (dB)
+     - term (dB against the signal)
+   * - nothing
+     - 64.57
+     -
+     - 64.66
+     -
+   * - both integrators' residues, with the departure
+     - 66.61
+     - -68.8
+     - 66.33
+     - -69.6
+   * - the departure alone
+     - 66.77
+     - -68.6
+     - 66.88
+     - -68.6
+   * - int1's residues, with its departure
+     - 66.58
+     - -68.9
+     - 67.10
+     - -68.3
+   * - decision time (decision at the strobe)
+     - 66.90
+     - -68.4
+     - 67.09
+     - -68.3
+   * - noise
+     - 65.52
+     - -71.6
+     - 65.27
+     - -73.5
+   * - CI1 mismatch
+     - 65.55
+     - -71.5
+     - 65.32
+     - -73.2
+   * - comparator offsets
+     - 64.13
+     - adds -74.3
+     - 64.55
+     - under -77.7
+   * - op-amp offsets
+     - 64.98
+     - -75.0
+     - 64.63
+     - under -77.6
+   * - sampler distortion
+     - 64.82
+     - under -74.0
+     - 64.86
+     - under -74.6
+   * - finite gain
+     - 64.78
+     - under -74.0
+     - 64.82
+     - under -75.1
+   * - none, timing B (enable 1.05 ns after the strobe)
+     - 66.31
+     - -69.4
+     - 66.84
+     - -68.7
+   * - everything (the loop's own quantization)
+     - 68.65
+     - -66.7
+     - 68.84
+     - -66.8
+
+The residues are part of the loop filter. With them out the loop is the delayed-integrator loop of Eq. 7, whose quantization alone reads 68.65 and 68.84 dB here against 69.8 dB for the paper's settling, so the settling case gains less than the departure alone although it removes the departure too. Taking the comparator offsets out of sample 1 lowers its SNDR by 0.44 dB, beyond the spread of the paired records.
+
 Three design attempts on the SNDR row, each run with ``signoff sim signoff/suipa.toml model --corner ss_cold`` (model with schematic block figures, samples 1 and 2) on a copy of the cells, and none kept:
 
 .. list-table::
