@@ -4,12 +4,13 @@ import math
 import os
 import re
 import subprocess
-from dataclasses import dataclass
+from dataclasses import dataclass, replace
 from pathlib import Path
 
 import numpy
 
-from suipa.measure import read_wrdata
+from suipa.measure import MeasureError, read_wrdata
+from suipa.model import loop
 from suipa.model.loop import PATHS, Parameters
 
 ROOT = Path(__file__).resolve().parents[2]
@@ -21,6 +22,21 @@ SEARCH_RANGE = 0.02
 SEARCH_STEPS = 10
 NOISE_START = 1e3
 NOISE_STOP = 100e9
+
+# packet decks, in their own time (the step benches' less 36 ns)
+PACKET_STROBE = 13.5e-9
+PACKET_DEPARTURE = 16e-9
+PACKET_SETTLED = 20e-9
+PACKET_FIGURES = ("state_residue", "toggle_residue", "toggle_residue_1mv", "departure_mv")
+# capacitance that leaves each virtual ground with a path, over its feedback capacitor (nominal)
+LEAVING = {1: (200 + 6) / 1600, 2: (100 + 45) / 450}
+# printed beside the parameters, and no parameter
+CALIBRATION_REPORT = tuple(
+    [f"int{index}_{kind}_{name}" for index in (1, 2) for kind in ("deck", "model", "ratio")
+     for name in PACKET_FIGURES]
+    + [f"int{index}_{name}" for index in (1, 2)
+       for name in ("deck_level_mv", "deck_ground_departure_mv", "model_departure_share1_mv")]
+    + ["calibration_ratio_min", "calibration_ratio_max"])
 
 # ngspice prints these for a run that must not be trusted; the kit's OSDI vmax warnings are not among them
 LOG_ERRORS = re.compile(r"\berror\b|timestep too small|singular matrix|no such vector|simulation\(s\) aborted|"
@@ -274,6 +290,83 @@ def plate_delay(time, phase, plate, edge_after, settled_at, vdd):
     return edge_time(time, plate, level, edge, rising=after > before) - edge
 
 
+def packet_waves(folder, integrator, run):
+    """Time, decision, measured plate, virtual ground, the departing path's right-plate gate and path 0's
+    ph1 source of one run."""
+    try:
+        time, (strobe, decision, plate, ground, gate) = read_wrdata(folder / f"{integrator}_packet_{run}.txt", 5)
+    except MeasureError as error:
+        raise BlockError(str(error)) from None
+    return time, decision, plate, ground, gate, strobe
+
+
+def check_decision(time, decision, vdd, decides, name):
+    """Comparator 0 must hold 0 up to its measured strobe and then decide as its run asks."""
+    before = numpy.interp(PACKET_STROBE - 0.2e-9, time, decision) / vdd
+    after = numpy.interp(PACKET_DEPARTURE, time, decision) / vdd
+    if before > 0.2:
+        raise BlockError(f"{name}: comparator 0 reads {before * vdd:.3f} V before its strobe, not 0")
+    if (after > 0.8) != decides or 0.2 < after < 0.8:
+        raise BlockError(f"{name}: comparator 0 reads {after * vdd:.3f} V after its strobe, where "
+                         f"{'1' if decides else '0'} was asked")
+
+
+def toggle_plate_delay(time, decision, plate, still_time, still_plate, vdd):
+    """From the decision (comparator output at half supply) to 1 - 1/e of the toggle's move at the plate.
+
+    The run without a toggle is taken off first, so that the state packet, whose plate may still be moving
+    when the decision lands, does not count.
+    """
+    time = numpy.asarray(time, dtype=float)
+    decided = edge_time(time, decision, vdd / 2, PACKET_STROBE, rising=True)
+    move = numpy.asarray(plate, dtype=float) - numpy.interp(time, still_time, still_plate)
+    before = numpy.interp(decided, time, move)
+    after = numpy.interp(PACKET_SETTLED, time, move)
+    if abs(after - before) < 0.05:
+        raise BlockError(f"the toggle moved the plate {1e3 * (after - before):.1f} mV, too little to time")
+    level = before + (1 - math.exp(-1)) * (after - before)
+    return edge_time(time, move, level, decided, rising=after > before) - decided
+
+
+def departing_ground(time, ground, gate, vdd):
+    """Virtual ground when the departing path's right plate opens (its gate at half supply)."""
+    opened = edge_time(time, gate, vdd / 2, PACKET_DEPARTURE - 0.5e-9, rising=False)
+    return float(numpy.interp(opened, time, ground))
+
+
+def packet_figures(sample, integrator):
+    """The packet deck's figures, the toggle's plate timing and the departure that vg alone would give.
+
+    t_dac is the toggle's plate delay after the 1 mV decision, and t_plate the earliest time after the strobe
+    at which a DAC move passes the plate's switch, from the 100 mV decision.
+    """
+    index = int(integrator[-1])
+    result = run_deck(sample, f"{integrator}_packet", packet_deck(sample, integrator), latches=False)
+    figures = {f"{integrator}_deck_{name}": number(result, name) for name in PACKET_FIGURES}
+    figures[f"{integrator}_deck_level_mv"] = number(result, "level_mv")
+    if integrator == "int2":
+        peak = number(result, "peak_mv")
+        if peak >= 1e3 * VCM:
+            raise BlockError(f"int2_packet: x2 reaches {peak:.1f} mV, so the other comparators do not all "
+                             f"decide 0 as the model's sequence has them")
+    waves = {run: packet_waves(sample.folder, integrator, run) for run in (1, 3, 4, 5)}
+    for run, decides in ((1, True), (3, False), (4, True), (5, True)):
+        check_decision(waves[run][0], waves[run][1], sample.vdd, decides, f"{integrator}_packet run {run}")
+    # the 1 mV decision lands after the plate's switch is on, and the 100 mV one before it
+    still_time, _, still_plate, *_ = waves[3]
+    time, decision, plate, *_ = waves[4]
+    figures[f"t_dac{index}"] = toggle_plate_delay(time, decision, plate, still_time, still_plate, sample.vdd)
+    time, decision, plate, *_ = waves[5]
+    early = toggle_plate_delay(time, decision, plate, still_time, still_plate, sample.vdd)
+    strobe = edge_time(time, waves[5][5], sample.vdd / 2, PACKET_STROBE - 1e-9, rising=False)
+    decided = edge_time(time, decision, sample.vdd / 2, PACKET_STROBE, rising=True)
+    figures[f"t_plate{index}"] = decided + early - strobe - figures[f"t_dac{index}"]
+    slow, fast = (departing_ground(waves[run][0], waves[run][3], waves[run][4], sample.vdd) for run in (4, 5))
+    ratio = loop.DECK_LEVELS[index].ratio
+    figures[f"{integrator}_deck_ground_departure_mv"] = 1e3 * LEAVING[index] * abs(slow - fast) / ratio
+    return figures
+
+
 def harmonics_dbc(samples):
     """HD2 and HD3 of samples taken at equally spaced phases of one period."""
     samples = numpy.asarray(samples, dtype=float)
@@ -353,14 +446,15 @@ def noise_deck(sample):
 
 
 def comparator_deck(sample, overdrive):
-    """comparator.sp at the given overdrive, with the 50 % crossing of each dac node after it."""
+    """comparator.sp at the given overdrive."""
     lines = replaced(expand(BENCHES / "comparator.sp"), r"^\.param on=", f".param on={overdrive:g} step=30m")
-    after = control(
-        "meas tran dac1_half_pos trig v(ph1_source_0) val=$&half fall=2 targ v(dac1) val=0.6 rise=1 td=25n",
-        "meas tran dac1_half_neg trig v(ph1_source_0) val=$&half fall=3 targ v(dac1) val=0.6 fall=1 td=45n",
-        "meas tran dac2_half_pos trig v(ph1_source_0) val=$&half fall=2 targ v(dac2) val=0.6 rise=1 td=25n",
-        "meas tran dac2_half_neg trig v(ph1_source_0) val=$&half fall=3 targ v(dac2) val=0.6 fall=1 td=45n")
-    return compose(f"model comparator at {overdrive * 1e3:g} mV", sample, lines, after, nominal=True)
+    return compose(f"model comparator at {overdrive * 1e3:g} mV", sample, lines, nominal=True)
+
+
+def packet_deck(sample, integrator):
+    """The packet deck of one integrator; comparator 0 decides at 1 mV, so it takes no mismatch draw."""
+    return compose(f"model {integrator} packet", sample, expand(BENCHES / f"model/{integrator}_packet.sp"),
+                   nominal=True)
 
 
 def measure_blocks(sample):
@@ -392,17 +486,11 @@ def measure_blocks(sample):
     for k, offset in enumerate(offsets):
         figures[f"comparator_offset{k}"] = offset
 
-    # comparator and dac delays
+    # comparator delays
     delays = []
     for overdrive in OVERDRIVES:
         result = run_deck(sample, f"comparator_{overdrive * 1e3:g}mv", comparator_deck(sample, overdrive))
         delays.append(number(result, "delay_ns") * 1e-9)
-        if overdrive == OVERDRIVES[0]:
-            positive = number(result, "delay_pos")
-            negative = number(result, "delay_neg")
-            for index in ("1", "2"):
-                figures[f"t_dac{index}"] = worst(number(result, f"dac{index}_half_pos") - positive,
-                                                 number(result, f"dac{index}_half_neg") - negative)
     for overdrive, delay in zip(OVERDRIVES, delays):
         figures[f"comparator_delay_{overdrive * 1e3:g}mv"] = delay
     figures["t_comparator"], figures["tau_comparator"] = comparator_fit(OVERDRIVES, delays)
@@ -438,6 +526,12 @@ def measure_blocks(sample):
                       latches=False)
     samples = [number(result, f"sample_{j}") for j in range(PATHS)]
     figures["hd2_dbc"], figures["hd3_dbc"] = harmonics_dbc(samples)
+
+    # packets of the step benches' worst sequence, and the toggles' plate delays
+    # the bootstrapped switches hold floating nodes, so these decks start from the transient fallback;
+    # comparator 0's decisions are checked in the waves instead
+    for integrator in ("int1", "int2"):
+        figures.update(packet_figures(sample, integrator))
     return figures
 
 
@@ -452,16 +546,57 @@ def parameters(figures, seed):
         t_state1=figures["t_state1"], t_state2=figures["t_state2"],
         t_comparator=figures["t_comparator"], tau_comparator=figures["tau_comparator"],
         t_dac1=figures["t_dac1"], t_dac2=figures["t_dac2"],
+        t_plate1=figures["t_plate1"], t_plate2=figures["t_plate2"],
+        delay_state1=figures["delay_state1"], delay_state2=figures["delay_state2"],
+        delay_toggle1=figures["delay_toggle1"], delay_toggle2=figures["delay_toggle2"],
+        departure_share1=figures["departure_share1"], departure_share2=figures["departure_share2"],
         gain1=figures["gain1"], gain2=figures["gain2"], offset1=figures["offset1"], offset2=figures["offset2"],
         comparator_offset=tuple(figures[f"comparator_offset{k}"] for k in range(PATHS)),
         noise_rms=figures["noise_rms"], hd2_dbc=figures["hd2_dbc"], hd3_dbc=figures["hd3_dbc"],
         supply_to_offset=figures["supply_to_offset"], seed=seed).check()
 
 
+def ratio(model, deck, floor=0.0):
+    """model over deck, each taken at floor at least; a deck figure that is not positive fails."""
+    if not deck > 0 and floor <= 0:
+        raise BlockError(f"a deck figure of {deck!r} can't be a reference")
+    return max(model, floor) / max(deck, floor)
+
+
+def calibration(figures, seed):
+    """Start delays and departing shares from the packet decks, with the model's figures beside the decks'."""
+    start = {**figures, "delay_state1": 0.0, "delay_state2": 0.0, "delay_toggle1": 0.0, "delay_toggle2": 0.0,
+             "departure_share1": 1.0, "departure_share2": 1.0}
+    params = parameters(start, seed)
+    decks = {index: {name: figures[f"int{index}_deck_{name}"] for name in PACKET_FIGURES} for index in (1, 2)}
+    result = {}
+    try:
+        params = loop.calibrate(params, decks)
+    except ValueError as error:
+        raise BlockError(f"calibration: {error}") from None
+
+    ratios = []
+    for index in (1, 2):
+        kept = loop.sequence(replace(params, **{f"departure_share{index}": 1.0}), index)["departure_mv"]
+        result[f"int{index}_model_departure_share1_mv"] = float(kept)
+        model = loop.sequence(params, index)
+        for name in PACKET_FIGURES:
+            floor = loop.DEPARTURE_FLOOR if name == "departure_mv" else 0.0
+            result[f"int{index}_model_{name}"] = float(model[name])
+            result[f"int{index}_ratio_{name}"] = ratio(float(model[name]), decks[index][name], floor)
+            ratios.append(result[f"int{index}_ratio_{name}"])
+        for name in (f"delay_state{index}", f"delay_toggle{index}", f"departure_share{index}"):
+            result[name] = float(getattr(params, name))
+    result["calibration_ratio_min"] = min(ratios)
+    result["calibration_ratio_max"] = max(ratios)
+    return result
+
+
 def measure(sample=None):
     """Parameters of the sample and the block figures they came from."""
     sample = sample_from() if sample is None else sample
     figures = measure_blocks(sample)
+    figures.update(calibration(figures, sample.seed))
     return parameters(figures, sample.seed), figures
 
 

@@ -5,7 +5,7 @@ Voltages are about vcm. Slice n belongs to path k = n mod 8 and starts at the st
 """
 
 import math
-from dataclasses import dataclass, field, fields
+from dataclasses import dataclass, field, fields, replace
 
 import numpy
 
@@ -39,6 +39,8 @@ class Parameters:
     t_dac1: float = 0.1e-9
     t_dac2: float = 0.1e-9
     t_enable: float = 0.0
+    t_plate1: float = 0.0
+    t_plate2: float = 0.0
     delay_state1: float = 0.0
     delay_state2: float = 0.0
     delay_toggle1: float = 0.0
@@ -253,9 +255,13 @@ def dac_time(overdrive, params):
 
 
 def toggle_lead(overdrive, params, index):
-    """Lead of integrator index's toggle: the slice less the DAC's move, its plate and the start delay."""
-    return (SLICE - dac_time(overdrive, params) - getattr(params, f"t_dac{index}")
-            - getattr(params, f"delay_toggle{index}"))
+    """Lead of integrator index's toggle: the slice less the DAC's move, its plate and the start delay.
+
+    A DAC that moves before the plate's own ph2 switch is on reaches the plate only with that switch, so
+    the move counts from t_plate at the earliest.
+    """
+    moved = max(dac_time(overdrive, params), getattr(params, f"t_plate{index}"))
+    return SLICE - moved - getattr(params, f"t_dac{index}") - getattr(params, f"delay_toggle{index}")
 
 
 def departure(capacitance_ratio, beta, unsettled, sampled, gain, share=1.0):
@@ -293,10 +299,14 @@ def _checked_parameters(params):
     return params.check()
 
 
-def _run(params, vin, forced=None, x1_start=0.0, x2_start=0.0, previous=None, ripple=None):
+def _run(params, vin, forced=None, x1_start=0.0, x2_start=0.0, previous=None, ripple=None, overdrives=None,
+         x1_held=None, x2_held=None):
     _checked_parameters(params)
     slices = len(vin)
     ripple = numpy.zeros(slices) if ripple is None else _checked_signal(ripple, "ripple", slices)
+    overdrives = None if overdrives is None else _checked_signal(overdrives, "overdrives", slices).tolist()
+    x1_held = None if x1_held is None else _checked_signal(x1_held, "x1_held", slices).tolist()
+    x2_held = None if x2_held is None else _checked_signal(x2_held, "x2_held", slices).tolist()
     history = [-1] * PATHS if previous is None else [int(value) for value in previous]
     if len(history) != PATHS or any(value not in (-1, 1) for value in history):
         raise ValueError(f"previous must hold {PATHS} decisions of +-1")
@@ -328,9 +338,11 @@ def _run(params, vin, forced=None, x1_start=0.0, x2_start=0.0, previous=None, ri
         x2 = settled2 - unsettled2
         x1_out[n] = x1
         x2_out[n] = x2
+        input1 = x1 if x1_held is None else x1_held[n]
+        input2 = x2 if x2_held is None else x2_held[n]
 
         # strobe of comparator k
-        overdrive = x2 + comparator_offset[k]
+        overdrive = input2 + comparator_offset[k] if overdrives is None else overdrives[n]
         vn = (1 if overdrive > 0 else -1) if forced is None else forced[n]
         v[n] = vn
         old = history[k]
@@ -343,8 +355,8 @@ def _run(params, vin, forced=None, x1_start=0.0, x2_start=0.0, previous=None, ri
         leaving2 = departure(leave2, beta2, unsettled2, x2, gain2, params.departure_share2)
 
         # state packet at the ph2 edge, dac still at the previous bit
-        packet1 = a1[k] * (held[n] - vfs * old) - g1 * x2 + (a1[k] + g1) * offset1[n]
-        packet2 = c1 * x1 - a2 * vfs * old + (c1 + a2) * offset2
+        packet1 = a1[k] * (held[n] - vfs * old) - g1 * input2 + (a1[k] + g1) * offset1[n]
+        packet2 = c1 * input1 - a2 * vfs * old + (c1 + a2) * offset2
 
         # toggle when the dacs move
         toggle1 = toggle2 = 0.0
@@ -386,6 +398,160 @@ def replay(params, vin, decisions, x1_start, x2_start, previous=None, ripple=Non
     _, x1, x2 = _run(params, vin, forced=decisions.astype(int).tolist(), x1_start=x1_start, x2_start=x2_start,
                      previous=previous, ripple=ripple)
     return x1, x2
+
+
+
+# packet decks
+
+# slices of a packet deck's sequence: a cycle of lifting packets, path 0's measured packet, then three more
+DECK_SLICES = 12
+MEASURED = 8
+DECK_RUNS = {"high": (1, 10e-3), "low": (-1, 10e-3), "still": (1, -10e-3), "slow": (1, 1e-3), "fast": (1, 100e-3)}
+
+
+@dataclass(frozen=True)
+class DeckLevels:
+    """State input of a packet deck about vcm: path 0's two samples, the lifting level and the base level."""
+    sample: float
+    lift: float
+    base: float
+    ratio: float
+
+
+# int1 samples vin, int2 samples x1; the departure is referred to that input through CI1/CF1 or CI2/CF2
+DECK_LEVELS = {1: DeckLevels(sample=0.36, lift=-0.13, base=-0.4, ratio=0.125),
+               2: DeckLevels(sample=0.21, lift=-0.04, base=-0.18, ratio=0.223)}
+
+
+def deck_figures(start, strobe, final, ratio):
+    """The packet deck's figures from the integrator's output in each run, read as the step benches read it."""
+    def difference(values, first, second):
+        return values[first] - values[second]
+
+    def fraction(first, second):
+        step = difference(final, first, second) - difference(start, first, second)
+        if step == 0:
+            raise ValueError(f"runs {first} and {second} hold the same packet")
+        return (difference(final, first, second) - difference(strobe, first, second)) / step
+
+    return {"state_residue": fraction("high", "low"),
+            "toggle_residue": fraction("high", "still"),
+            "toggle_residue_1mv": fraction("slow", "still"),
+            "departure_mv": 1e3 * abs(difference(final, "slow", "fast")) / ratio}
+
+
+def sequence(params, index, levels=None):
+    """The packet deck of integrator index (1 or 2) run through the model's own loop.
+
+    Every path but 0 decides -1 throughout, as in the step benches, and path 0 decides on its run's
+    overdrive after a -1. The other integrator's output is held (x2 at vcm for int1, x1 at the state input
+    for int2), and noise is left out, as in the deck.
+    """
+    if index not in (1, 2):
+        raise ValueError(f"integrator {index} has no packet deck")
+    levels = DECK_LEVELS[index] if levels is None else levels
+    quiet = replace(params, noise_rms=0.0)
+    state = numpy.full(DECK_SLICES, levels.base)
+    state[:MEASURED] = levels.lift
+    zeros = numpy.zeros(DECK_SLICES)
+    start, strobe, final = {}, {}, {}
+    for name, (sign, overdrive) in DECK_RUNS.items():
+        inputs = state.copy()
+        inputs[MEASURED] = sign * levels.sample
+        forced = [-1] * DECK_SLICES
+        forced[MEASURED] = 1 if overdrive > 0 else -1
+        overdrives = numpy.full(DECK_SLICES, -0.05)
+        overdrives[MEASURED] = overdrive
+        if index == 1:
+            _, output, _ = _run(quiet, inputs, forced=forced, overdrives=overdrives, x2_held=zeros)
+        else:
+            _, _, output = _run(quiet, zeros, forced=forced, overdrives=overdrives, x1_held=inputs)
+        start[name], strobe[name], final[name] = output[MEASURED], output[MEASURED + 1], output[MEASURED + 3]
+    return deck_figures(start, strobe, final, levels.ratio)
+
+
+# calibration against the packet decks
+
+CALIBRATION_LOW = 1.0
+CALIBRATION_HIGH = 1.15
+CALIBRATION_AIM = (CALIBRATION_LOW + CALIBRATION_HIGH) / 2
+# a departure under a twentieth of a millivolt is read as that floor, a tenth of int1's 0.5 mV row
+DEPARTURE_FLOOR = 0.05
+DELAY_RANGE = (-SLICE, SLICE)
+
+
+def _ratios(params, index, names, deck):
+    figures = sequence(params, index)
+    return [figures[name] / deck[name] for name in names]
+
+
+def _delay_for(params, index, field_name, names, deck, ratio, pick):
+    """The delay at which pick(ratios of names) equals ratio, by bisection; a residue grows with its delay."""
+    low, high = DELAY_RANGE
+    def value(delay):
+        return pick(_ratios(replace(params, **{field_name: delay}), index, names, deck))
+    if not value(low) <= ratio <= value(high):
+        raise ValueError(f"{field_name}: no delay within {low * 1e9:g} to {high * 1e9:g} ns gives "
+                         f"{ratio:g} of the deck")
+    for _ in range(60):
+        middle = (low + high) / 2
+        if value(middle) < ratio:
+            low = middle
+        else:
+            high = middle
+    return high
+
+
+def start_delay(params, index, packet, deck):
+    """Start delay of one packet of integrator index that puts the model's residues for the deck's sequence
+    in [1, 1.15] times the deck's, aimed at the middle and never below.
+
+    The toggle's one delay serves the 10 mV and the 1 mV decision, so it aims the mean of their two ratios
+    at the middle and then rises until neither is below the deck.
+    """
+    field_name = f"delay_{packet}{index}"
+    names = ["state_residue"] if packet == "state" else ["toggle_residue", "toggle_residue_1mv"]
+    for name in names:
+        if not deck[name] > 0:
+            raise ValueError(f"the deck's {name} = {deck[name]!r} is not a positive residue")
+    aimed = _delay_for(params, index, field_name, names, deck, CALIBRATION_AIM,
+                       lambda ratios: sum(ratios) / len(ratios))
+    floor = _delay_for(params, index, field_name, names, deck, CALIBRATION_LOW, min)
+    return max(aimed, floor)
+
+
+def departure_share(params, index, deck):
+    """Share of beta E that a departing path of integrator index keeps, aimed like the start delays.
+
+    Share 1 stays if the model's departure for the deck's sequence is already within [1, 1.15] of the deck's;
+    a departure under DEPARTURE_FLOOR is read as the floor. The model's departure is proportional to the share.
+    """
+    kept = sequence(replace(params, **{f"departure_share{index}": 1.0}), index)["departure_mv"]
+    if CALIBRATION_LOW <= floored_ratio(kept, deck["departure_mv"]) <= CALIBRATION_HIGH:
+        return 1.0
+    if not kept > 0:
+        raise ValueError(f"int{index} departs with nothing, so no share can reach the deck's departure")
+    return CALIBRATION_AIM * max(deck["departure_mv"], DEPARTURE_FLOOR) / kept
+
+
+def floored_ratio(model, deck):
+    return max(model, DEPARTURE_FLOOR) / max(deck, DEPARTURE_FLOOR)
+
+
+def calibrate(params, decks, passes=3):
+    """Parameters with every packet's start delay and every departing share from its deck.
+
+    decks = {1: figures, 2: figures}. The residues move a little with the share, so both are solved again
+    on each pass.
+    """
+    for _ in range(passes):
+        for index in (1, 2):
+            share = departure_share(params, index, decks[index])
+            params = replace(params, **{f"departure_share{index}": share})
+            for packet in ("state", "toggle"):
+                delay = start_delay(params, index, packet, decks[index])
+                params = replace(params, **{f"delay_{packet}{index}": delay})
+    return params.check()
 
 
 def path_sum(bits, first):

@@ -60,6 +60,8 @@ def read_run(folder):
         raise RunError(f"the log of {folder} holds no sndr_db")
     logged = figures.pop("sndr_db")
     figures.pop("ripple_rejection_db", None)
+    for name in blocks.CALIBRATION_REPORT:
+        figures.pop(name, None)
     corner, sample, seed = read_point(folder)
     try:
         params = blocks.parameters(figures, seed)
