@@ -400,7 +400,6 @@ def replay(params, vin, decisions, x1_start, x2_start, previous=None, ripple=Non
     return x1, x2
 
 
-
 # packet decks
 
 # slices of a packet deck's sequence: a cycle of lifting packets, path 0's measured packet, then three more
@@ -488,6 +487,7 @@ def _ratios(params, index, names, deck):
 def _delay_for(params, index, field_name, names, deck, ratio, pick):
     """The delay at which pick(ratios of names) equals ratio, by bisection; a residue grows with its delay."""
     low, high = DELAY_RANGE
+
     def value(delay):
         return pick(_ratios(replace(params, **{field_name: delay}), index, names, deck))
     if not value(low) <= ratio <= value(high):
