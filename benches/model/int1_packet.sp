@@ -21,51 +21,34 @@ xcomp0 decide vcm ph1_0 y0 yb0 vdd 0 suipa_comparator
 cy0 y0 0 5f
 .nodeset v(y0)=0 v(yb0)=1
 
-* x2 sits near vcmi in reset, so the other comparators decide 0 throughout; comparator 0's copy on x2
-* kicks vcm at its measured strobe, as in int1_step
-vx2 x2_source 0 0.3
-rx2 x2_source x2 50
-xcomp0_load x2 vcm ph1_0 y0_load yb0_load vdd 0 suipa_comparator
-xcomp1 x2 vcm ph1_1 y1 yb1 vdd 0 suipa_comparator
-xcomp2 x2 vcm ph1_2 y2 yb2 vdd 0 suipa_comparator
-xcomp3 x2 vcm ph1_3 y3 yb3 vdd 0 suipa_comparator
-xcomp4 x2 vcm ph1_4 y4 yb4 vdd 0 suipa_comparator
-xcomp5 x2 vcm ph1_5 y5 yb5 vdd 0 suipa_comparator
-xcomp6 x2 vcm ph1_6 y6 yb6 vdd 0 suipa_comparator
-xcomp7 x2 vcm ph1_7 y7 yb7 vdd 0 suipa_comparator
-cy1 y1 0 5f
-cy2 y2 0 5f
-cy3 y3 0 5f
-cy4 y4 0 5f
-cy5 y5 0 5f
-cy6 y6 0 5f
-cy7 y7 0 5f
-.nodeset v(y1)=0 v(yb1)=1 v(y2)=0 v(yb2)=1 v(y3)=0 v(yb3)=1 v(y4)=0 v(yb4)=1
-.nodeset v(y5)=0 v(yb5)=1 v(y6)=0 v(yb6)=1 v(y7)=0 v(yb7)=1
+* the other comparators see x2 in reset in int1_step, so they decide 0 throughout. no copy of comparator 0
+* strobes with it, since its kick on vcm would add to the overdrive of the measured decision
+vlow low 0 0
+vhigh high 0 {vdd}
 
 * bias, first integrator with x2 held at vcm, dacs
 xbias vbp vbn vdd 0 suipa_bias
 xint1 vin vcm vcm vcmi reset dac1_0 dac1_1 dac1_2 dac1_3 dac1_4 dac1_5 dac1_6 dac1_7 ph1_0 ph1_1 ph1_2 ph1_3 ph1_4 ph1_5 ph1_6 ph1_7 ph2_0 ph2_1 ph2_2 ph2_3 ph2_4 ph2_5 ph2_6 ph2_7 x1 x1 vbp vbn vdd 0 suipa_int1
 xdac1_0 y0 yb0 vrefp vrefn dac1_0 vdd 0 suipa_dac
-xdac1_1 y1 yb1 vrefp vrefn dac1_1 vdd 0 suipa_dac
-xdac1_2 y2 yb2 vrefp vrefn dac1_2 vdd 0 suipa_dac
-xdac1_3 y3 yb3 vrefp vrefn dac1_3 vdd 0 suipa_dac
-xdac1_4 y4 yb4 vrefp vrefn dac1_4 vdd 0 suipa_dac
-xdac1_5 y5 yb5 vrefp vrefn dac1_5 vdd 0 suipa_dac
-xdac1_6 y6 yb6 vrefp vrefn dac1_6 vdd 0 suipa_dac
-xdac1_7 y7 yb7 vrefp vrefn dac1_7 vdd 0 suipa_dac
+xdac1_1 low high vrefp vrefn dac1_1 vdd 0 suipa_dac
+xdac1_2 low high vrefp vrefn dac1_2 vdd 0 suipa_dac
+xdac1_3 low high vrefp vrefn dac1_3 vdd 0 suipa_dac
+xdac1_4 low high vrefp vrefn dac1_4 vdd 0 suipa_dac
+xdac1_5 low high vrefp vrefn dac1_5 vdd 0 suipa_dac
+xdac1_6 low high vrefp vrefn dac1_6 vdd 0 suipa_dac
+xdac1_7 low high vrefp vrefn dac1_7 vdd 0 suipa_dac
 
 * output load
 * the second integrator's branches sample x1, their virtual ground held at vcmi, and their dacs
 * load comparator 0 and the references as in the modulator
 xdac2_0 y0 yb0 vrefp vrefn dac2_0 vdd 0 suipa_dac
-xdac2_1 y1 yb1 vrefp vrefn dac2_1 vdd 0 suipa_dac
-xdac2_2 y2 yb2 vrefp vrefn dac2_2 vdd 0 suipa_dac
-xdac2_3 y3 yb3 vrefp vrefn dac2_3 vdd 0 suipa_dac
-xdac2_4 y4 yb4 vrefp vrefn dac2_4 vdd 0 suipa_dac
-xdac2_5 y5 yb5 vrefp vrefn dac2_5 vdd 0 suipa_dac
-xdac2_6 y6 yb6 vrefp vrefn dac2_6 vdd 0 suipa_dac
-xdac2_7 y7 yb7 vrefp vrefn dac2_7 vdd 0 suipa_dac
+xdac2_1 low high vrefp vrefn dac2_1 vdd 0 suipa_dac
+xdac2_2 low high vrefp vrefn dac2_2 vdd 0 suipa_dac
+xdac2_3 low high vrefp vrefn dac2_3 vdd 0 suipa_dac
+xdac2_4 low high vrefp vrefn dac2_4 vdd 0 suipa_dac
+xdac2_5 low high vrefp vrefn dac2_5 vdd 0 suipa_dac
+xdac2_6 low high vrefp vrefn dac2_6 vdd 0 suipa_dac
+xdac2_7 low high vrefp vrefn dac2_7 vdd 0 suipa_dac
 vvg2 vg2_source 0 0.3
 rvg2 vg2_source vg2 50
 xload0 x1 dac2_0 vcm vrefp vrefn vcmi vg2 ph1_0 ph2_0 vdd 0 suipa_branch2

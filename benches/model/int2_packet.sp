@@ -21,8 +21,10 @@ xcomp0 decide vcm ph1_0 y0 yb0 vdd 0 suipa_comparator
 .nodeset v(y4)=0 v(yb4)=1 v(y5)=0 v(yb5)=1 v(y6)=0 v(yb6)=1 v(y7)=0 v(yb7)=1
 
 * output load
-* eight comparators on x2, comparator 0's copy strobed with it
-xcomp0_load x2 vcm ph1_0 y0_load yb0_load vdd 0 suipa_comparator
+* eight comparators on x2. comparator 0's copy is held in reset, since its kick on vcm at the measured
+* strobe would add to the overdrive of the measured decision
+vhigh high 0 {vdd}
+xcomp0_load x2 vcm high y0_load yb0_load vdd 0 suipa_comparator
 xcomp1 x2 vcm ph1_1 y1 yb1 vdd 0 suipa_comparator
 xcomp2 x2 vcm ph1_2 y2 yb2 vdd 0 suipa_comparator
 xcomp3 x2 vcm ph1_3 y3 yb3 vdd 0 suipa_comparator
