@@ -52,6 +52,13 @@ def test_toggle_lead_counts_the_plate_and_the_start_delay():
     assert loop.toggle_lead(10e-3, replace(params, t_enable=0.9e-9), 1) == pytest.approx(SLICE - 1.2e-9)
 
 
+def test_a_dac_that_moves_before_the_plate_switch_waits_for_it():
+    params = Parameters(t_comparator=0.9e-9, tau_comparator=65e-12, t_dac1=0.6e-9, t_plate1=0.8e-9)
+    assert loop.toggle_lead(100e-3, params, 1) == pytest.approx(SLICE - 1.4e-9)
+    assert loop.toggle_lead(1e-3, params, 1) == pytest.approx(SLICE - 1.5e-9)
+    assert loop.toggle_lead(1e-3, params, 2) == pytest.approx(SLICE - 0.9e-9 - params.t_dac2)
+
+
 def test_a_toggle_that_barely_moves_fails():
     time, decision, plate, still = toggle_waves(14.1e-9, 0.1e-9)
     with pytest.raises(blocks.BlockError):
