@@ -19,7 +19,9 @@ vdecide decide_source 0 pwl(0 0.55 6n 0.55 6.1n {0.6 + overdrive})
 rdecide decide_source decide 50
 xcomp0 decide vcm ph1_0 y0 yb0 vdd 0 suipa_comparator
 cy0 y0 0 5f
-.nodeset v(y0)=0 v(yb0)=1
+* the bootstrapped switches leave the operating point to the transient fallback, which would leave the
+* latches wherever it ends, so every decision so far is held at 0
+.ic v(y0)=0 v(yb0)=1
 
 * the other comparators see x2 in reset in int1_step, so they decide 0 throughout. no copy of comparator 0
 * strobes with it, since its kick on vcm would add to the overdrive of the measured decision

@@ -17,8 +17,10 @@ rx1 state_source x1 50
 vdecide decide_source 0 pwl(0 0.55 6n 0.55 6.1n {0.6 + overdrive})
 rdecide decide_source decide 50
 xcomp0 decide vcm ph1_0 y0 yb0 vdd 0 suipa_comparator
-.nodeset v(y0)=0 v(yb0)=1 v(y1)=0 v(yb1)=1 v(y2)=0 v(yb2)=1 v(y3)=0 v(yb3)=1
-.nodeset v(y4)=0 v(yb4)=1 v(y5)=0 v(yb5)=1 v(y6)=0 v(yb6)=1 v(y7)=0 v(yb7)=1
+* the bootstrapped switches leave the operating point to the transient fallback, which would leave the
+* latches wherever it ends, so every decision so far is held at 0
+.ic v(y0)=0 v(yb0)=1 v(y1)=0 v(yb1)=1 v(y2)=0 v(yb2)=1 v(y3)=0 v(yb3)=1
+.ic v(y4)=0 v(yb4)=1 v(y5)=0 v(yb5)=1 v(y6)=0 v(yb6)=1 v(y7)=0 v(yb7)=1
 
 * output load
 * eight comparators on x2. comparator 0's copy is held in reset, since its kick on vcm at the measured
