@@ -563,3 +563,54 @@ Path adder
 ----------
 
 rtl/suipa_adder.sv takes y_k on the rising edge of ph1_k and all eight into a second rank on the falling edge of ph1_0, and registers the sum on the same edge. ``tools/adder_sim.py`` checks it in Icarus against the model's path_sum over a bit stream of the model, random cycles and edge cases (175 checks, no failure) and runs a reset test (no unknown output). ``flow/adder.sh`` runs the stock OpenROAD flow for ihp-sg13g2 at the slow and fast corners with a 5 % derate. It routes with no violation, with a worst setup slack of 1.82 ns (the 2.0 ns window from path 3 into the second rank) and a worst hold slack of 0.17 ns at the fast corner, in about 1 min (``signoff sim signoff/suipa.toml adder_sim adder_flow --corner tt``). The sum output is constrained to be valid within 10 ns of the falling edge of ph1_0, half a cycle, since the decimation filter is not defined yet. The planted logic fault tests/faults/first_rank_on_strobe.patch takes y_k on the falling edge of ph1_k, the strobe, and on a copy with the patch ``python3 tools/adder_sim.py`` reads 72 failures of 175 checks. The eight phases of both adder benches come from one module, benches/adder/suipa_phases.sv.
+
+Model calibration
+-----------------
+
+Both packets of the model now start at their plates. The state packet keeps its lead from the branch deck (the plate's 1 - 1/e point after the ph2 source edge). The toggle's lead is the slice less the decision, the plate delay t_dac and a start delay, where t_dac runs from the comparator output at half supply to 1 - 1/e of the toggle's move on the CI1 left plate (int2: the upper CI3 half). The run without a toggle is subtracted first, so the state packet's own move does not count. A DAC that moves before the plate's ph2 switch is on reaches the plate only with that switch, so the toggle counts from t_plate after the strobe at the earliest. t_dac comes from the 1 mV decision and t_plate from the 100 mV decision of the packet deck. At ss_cold the plate's 63 % point came 1.55, 1.42 and 1.40 ns after the strobe for decisions at 1, 10 and 100 mV (decisions 0.94, 0.70 and 0.57 ns), so a toggle after a fast decision waits for the plate's switch and the plate times differ by only 0.15 ns where the decisions differ by 0.37 ns. The DAC node's midpoint, which the model used before, came 0.38 ns after the decision.
+
+Each integrator has a packet deck, benches/model/int1_packet.sp and int2_packet.sp, which the model bench runs on the corner's header without the mismatch sections. A deck holds the integrator cell (op-amp, CF, eight branches) with the bias, its eight DACs and their wire loads, the level decoupling of suipa_loop and its output load (for int1 the eight branches of the second integrator with their DACs, their virtual ground held at vcmi; for int2 eight comparators on x2). It starts at 36 ns of the step bench, in reset, so paths 4 to 7 dump their lifting packets before path 0's measured one, and it runs the step bench's five runs (samples at both ends, no toggle, decisions at 1, 10 and 100 mV) to 57 ns of the step bench. The bootstrapped switches leave floating nodes, so the operating point comes from ngspice's transient fallback with every latch held at 0, and the model checks comparator 0's decision in each run. The int2 deck refers its departure to x1 through CI2/CF2. The copy of comparator 0 that the step benches strobe on x2 is held in reset in the decks, because its kick on vcm adds to the overdrive of the measured decision.
+
+The decks against the step benches at ss_cold (schematic; decks from the model bench run below, int1_step at 1554587 and int2_step at 4677a14, ``signoff sim signoff/suipa.toml int1_step --corner ss_cold --samples 0`` and int2_step):
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - int1 deck
+     - int1_step
+     - int2 deck
+     - int2_step
+   * - state_residue
+     - 0.1375
+     - 0.1675
+     - 0.1710
+     - 0.1729
+   * - toggle_residue (10 mV)
+     - 0.0398
+     - 0.0429
+     - 0.1642
+     - 0.1621
+   * - toggle_residue_1mv
+     - 0.0546
+     - 0.0451
+     - 0.3280
+     - 0.1745
+   * - departure_mv (1 against 100 mV)
+     - 2.077
+     - 0.472
+     - 8.20
+     - not printed
+   * - level_mv (output before the packet)
+     - 475
+     - 544
+     - 462
+     - 464
+
+- The int1 deck's state packet leaves 0.138 against 0.167. x1 starts 69 mV lower, because the deck starts reset from an operating point and the step bench's lifting packets build up on CF1 for two cycles behind the weak reset switch, so the op-amp's output stage is at another point when the vg kick of the 0.76 V plate step arrives.
+- The step benches' 1 mV decisions are not clean. With the copy of comparator 0 strobing as in int1_step (the int1 deck of 41ea624 run by plain ngspice at ss_cold on int1_step's header), the int1 deck read 0.1290, 0.0396 and 0.0403 with a departure of 0.274 mV, and its decisions came 0.74, 0.67 and 0.57 ns after the strobe. The copy's kick on vcm makes the 1 mV decision about 0.2 ns faster, which takes most of the departure away. The earlier figure of 1.78 mV from a plain run of the int1_step deck with retiming taken out (Whole modulator) agrees with the clean deck. int1_step's 0.472 mV against the 0.5 mV row therefore rests on the copy, and the modulator, where comparator k strobes alone, should be expected near the deck's 2 mV.
+- In the int2 deck the 1 mV decision takes 1.15 ns against 0.94 ns in the int1 deck and 0.96 ns on the comparator bench. Path 0's CI2 lands on vcm 0.45 ns after the strobe with 100 fF times (x1 - vcm), and vcm moves while comparator 0 is still deciding. The same happens in the modulator, where the kick depends on the sample. The model's decision time comes from the comparator bench, so it can't follow it.
+
+The model bench runs each deck's sequence through the model's own loop (loop.sequence, the code that gives the SNDR, with the decisions forced, the deck's overdrives and the other integrator's output held) and reads it as the deck does. alpha0 and gamma0 keep the measured loop frequency and feedback factor. Each packet of each integrator gets the start delay that puts the model's residue at 1.075 times the deck's, the middle of [1, 1.15]. The toggle's one delay serves the 10 mV and the 1 mV decision, so it aims the mean of the two ratios and then rises until neither is below 1. The departing share is solved in the same way when the model's departure with share 1 lies outside [1, 1.15] of the deck's. A departure under 0.05 mV, in the model or the deck, is read as 0.05 mV, a tenth of the departure row, decided before any run.
+
+The departure with the whole unsettled part kept (share 1) falls short of the deck. At ss_cold the int1 deck reads 2.08 mV and the model 1.34 and 1.27 mV (samples 1 and 2), and the difference of vg between the 1 mV and the 100 mV run when the departing path's right plate opens accounts for only 0.72 mV (LEAVING times that difference over CI1/CF1). Most of the charge that the departing path keeps is across its own plates rather than on vg. While the toggle still settles, every path on the virtual ground carries its share of the current, and the departing path's switches and DAC switch hold a drop that vg does not show. So the share is taken from the deck's own departure, 1.66 and 1.74 for int1 and 1.51 and 1.54 for int2 at ss_cold.
