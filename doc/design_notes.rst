@@ -615,4 +615,4 @@ The model bench runs each deck's sequence through the model's own loop (loop.seq
 
 The departure with the whole unsettled part kept (share 1) falls short of the deck. At ss_cold the int1 deck reads 2.08 mV and the model 1.34 and 1.27 mV (samples 1 and 2), and the difference of vg between the 1 mV and the 100 mV run when the departing path's right plate opens accounts for only 0.72 mV (LEAVING times that difference over CI1/CF1). Most of the charge that the departing path keeps is across its own plates rather than on vg. While the toggle still settles, every path on the virtual ground carries its share of the current, and the departing path's switches and DAC switch hold a drop that vg does not show. So the share is taken from the deck's own departure, 1.66 and 1.74 for int1 and 1.51 and 1.54 for int2 at ss_cold.
 
-At ss_cold ``signoff sim signoff/suipa.toml model --corner ss_cold`` (commit 8d3849f's tree less this note, model against schematic packet decks) took about 13 min for both samples side by side, so the bench's time-out is 20 min. model_calibration_low reads 1.00 and model_calibration_high 1.59 and 1.60. At tt the same command stopped in both samples because comparator 0 of the int1 deck read 0 after its 1 mV strobe in run 4, where 1 was asked, so the tt and ff_hot calibration is not yet measured.
+At ss_cold ``signoff sim signoff/suipa.toml model --corner ss_cold`` (commit 5cb0bf5, model against schematic packet decks) took about 13 min for both samples side by side, so the bench's time-out is 20 min. model_calibration_low reads 1.00 and model_calibration_high 1.59 and 1.60. At tt the same command stopped in both samples because comparator 0 of the int1 deck read 0 after its 1 mV strobe in run 4, where 1 was asked, so the tt and ff_hot calibration is not yet measured.
