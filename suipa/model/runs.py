@@ -66,6 +66,8 @@ def read_run(folder):
     for name in SNDR_NAMES[1:]:
         figures.pop(name)
     figures.pop("ripple_rejection_db", None)
+    for name in blocks.CALIBRATION_REPORT:
+        figures.pop(name, None)
     corner, sample, seed = read_point(folder)
     try:
         params = blocks.parameters(figures, seed)
