@@ -215,7 +215,8 @@ def test_run_with_calibration_figures_rebuilds(tmp_path):
             lines += [f"comparator_offset{k} = {c!r}" for k, c in enumerate(value)]
         elif name not in ("vfs", "seed", "t_enable"):
             lines.append(f"{name} = {value!r}")
-    lines += [f"{name} = 1.05" for name in blocks.CALIBRATION_REPORT] + ["sndr_db = 66.1"]
+    lines += [f"{name} = 1.05" for name in blocks.CALIBRATION_REPORT]
+    lines += ["sndr_db = 66.1", "sndr_lowest_db = 65.8", "sndr_highest_db = 66.4"]
     (tmp_path / "command.log").write_text("\n".join(lines) + "\n")
     (tmp_path / "header.spice").write_text("* ss_cold sample 1\n.option seed=1\n")
     rebuilt, logged, *_ = read_run(tmp_path)

@@ -17,7 +17,11 @@ rin state_source vin 100
 * comparator 0 decides 0 until its measured strobe at 13.5 ns, then on the overdrive
 vdecide decide_source 0 pwl(0 0.55 6n 0.55 6.1n {0.6 + overdrive})
 rdecide decide_source decide 50
-xcomp0 decide vcm ph1_0 y0 yb0 vdd 0 suipa_comparator
+* comparator 0 decides against a reference of its own, as on the comparator bench, because path 0's
+* dump kicks vcm while a 1 mV decision is still open and the model's decision time can't follow that
+vreference reference_source 0 0.6
+rreference reference_source reference 50
+xcomp0 decide reference ph1_0 y0 yb0 vdd 0 suipa_comparator
 cy0 y0 0 5f
 * the bootstrapped switches leave the operating point to the transient fallback, which would leave the
 * latches wherever it ends, so every decision so far is held at 0
