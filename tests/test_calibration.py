@@ -139,8 +139,16 @@ def test_a_residue_out_of_reach_fails():
         loop.start_delay(Parameters(), 1, "state", deck)
 
 
-def test_a_negative_deck_residue_fails():
-    deck = {"state_residue": -0.01, "toggle_residue": 0.1, "toggle_residue_1mv": 0.15, "departure_mv": 0.4}
+def test_an_overshooting_deck_is_read_at_the_floor():
+    params = quiet(f_loop1=400e6, t_state1=1.4e-9)
+    deck = {"state_residue": -0.001, "toggle_residue": 0.1, "toggle_residue_1mv": 0.15, "departure_mv": 0.4}
+    delay = loop.start_delay(params, 1, "state", deck)
+    model = loop.sequence(replace(params, delay_state1=delay), 1)
+    assert model["state_residue"] == pytest.approx(1.075 * loop.RESIDUE_FLOOR, rel=1e-3)
+
+
+def test_a_deck_residue_that_is_not_a_number_fails():
+    deck = {"state_residue": math.nan, "toggle_residue": 0.1, "toggle_residue_1mv": 0.15, "departure_mv": 0.4}
     with pytest.raises(ValueError):
         loop.start_delay(Parameters(), 1, "state", deck)
 
@@ -170,6 +178,7 @@ def test_sequence_departure_by_hand():
 def test_departure_ratio_floor():
     assert blocks.ratio(0.02, 0.03, loop.DEPARTURE_FLOOR) == 1.0
     assert blocks.ratio(0.2, 0.1, loop.DEPARTURE_FLOOR) == pytest.approx(2.0)
+    assert blocks.ratio(0.0107, -0.001, loop.RESIDUE_FLOOR) == pytest.approx(1.07)
     with pytest.raises(blocks.BlockError):
         blocks.ratio(0.1, 0.0)
 

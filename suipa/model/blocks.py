@@ -581,7 +581,7 @@ def calibration(figures, seed):
         result[f"int{index}_model_departure_share1_mv"] = float(kept)
         model = loop.sequence(params, index)
         for name in PACKET_FIGURES:
-            floor = loop.DEPARTURE_FLOOR if name == "departure_mv" else 0.0
+            floor = loop.floor_of(name)
             result[f"int{index}_model_{name}"] = float(model[name])
             result[f"int{index}_ratio_{name}"] = ratio(float(model[name]), decks[index][name], floor)
             ratios.append(result[f"int{index}_ratio_{name}"])

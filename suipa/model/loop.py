@@ -476,12 +476,19 @@ CALIBRATION_HIGH = 1.15
 CALIBRATION_AIM = (CALIBRATION_LOW + CALIBRATION_HIGH) / 2
 # a departure under a twentieth of a millivolt is read as that floor, a tenth of int1's 0.5 mV row
 DEPARTURE_FLOOR = 0.05
+# a residue under a hundredth of its packet is read as that floor; a deck that overshoots reads a negative
+# residue, which the model's exponential can't follow
+RESIDUE_FLOOR = 0.01
 DELAY_RANGE = (-SLICE, SLICE)
+
+
+def floor_of(name):
+    return DEPARTURE_FLOOR if name == "departure_mv" else RESIDUE_FLOOR
 
 
 def _ratios(params, index, names, deck):
     figures = sequence(params, index)
-    return [figures[name] / deck[name] for name in names]
+    return [floored_ratio(figures[name], deck[name], floor_of(name)) for name in names]
 
 
 def _delay_for(params, index, field_name, names, deck, ratio, pick):
@@ -512,8 +519,8 @@ def start_delay(params, index, packet, deck):
     field_name = f"delay_{packet}{index}"
     names = ["state_residue"] if packet == "state" else ["toggle_residue", "toggle_residue_1mv"]
     for name in names:
-        if not deck[name] > 0:
-            raise ValueError(f"the deck's {name} = {deck[name]!r} is not a positive residue")
+        if not math.isfinite(deck[name]):
+            raise ValueError(f"the deck's {name} = {deck[name]!r} is not a number")
     aimed = _delay_for(params, index, field_name, names, deck, CALIBRATION_AIM,
                        lambda ratios: sum(ratios) / len(ratios))
     floor = _delay_for(params, index, field_name, names, deck, CALIBRATION_LOW, min)
@@ -534,8 +541,8 @@ def departure_share(params, index, deck):
     return CALIBRATION_AIM * max(deck["departure_mv"], DEPARTURE_FLOOR) / kept
 
 
-def floored_ratio(model, deck):
-    return max(model, DEPARTURE_FLOOR) / max(deck, DEPARTURE_FLOOR)
+def floored_ratio(model, deck, floor=DEPARTURE_FLOOR):
+    return max(model, floor) / max(deck, floor)
 
 
 def calibrate(params, decks, passes=3):
