@@ -21,10 +21,12 @@ rdecide decide_source decide 50
 * dump kicks vcm while a 1 mV decision is still open and the model's decision time can't follow that
 vreference reference_source 0 0.6
 rreference reference_source reference 50
-* its clock has ph1_0's edges and one strobe before them, so that the latch holds a decision of 0
-* rather than whatever the fallback's operating point left in it
-vstrobe0 strobe0_source 0 pwl(0 {vdd} 1n {vdd} 1.1n 0 4n 0 4.1n {vdd} 13.5n {vdd} 13.6n 0)
+* its clock is held high until the measured strobe, and a current source holds its latch at 0 through the
+* fallback's operating point, which can leave the latch at 1 whatever .ic asks; it lets go 0.1 ns into
+* the run, while the integrators are still in reset
+vstrobe0 strobe0_source 0 pwl(0 {vdd} 13.5n {vdd} 13.6n 0)
 rstrobe0 strobe0_source strobe0 50
+iclear0 y0 0 pwl(0 3m 0.1n 3m 0.2n 0)
 xcomp0 decide reference strobe0 y0 yb0 vdd 0 suipa_comparator
 cy0 y0 0 5f
 * the bootstrapped switches leave the operating point to the transient fallback, which would leave the

@@ -491,8 +491,12 @@ def _ratios(params, index, names, deck):
     return [floored_ratio(figures[name], deck[name], floor_of(name)) for name in names]
 
 
-def _delay_for(params, index, field_name, names, deck, ratio, pick):
-    """The delay at which pick(ratios of names) equals ratio, by bisection; a residue grows with its delay."""
+def _delay_for(params, index, field_name, names, deck, ratio, pick, below=False):
+    """The delay at which pick(ratios of names) equals ratio, by bisection; a residue grows with its delay.
+
+    The delay returned lies on the side of the crossing that below asks for, so a bound that is met stays met
+    in the last digit.
+    """
     low, high = DELAY_RANGE
 
     def value(delay):
@@ -506,7 +510,7 @@ def _delay_for(params, index, field_name, names, deck, ratio, pick):
             low = middle
         else:
             high = middle
-    return high
+    return low if below else high
 
 
 def start_delay(params, index, packet, deck):
@@ -514,7 +518,8 @@ def start_delay(params, index, packet, deck):
     in [1, 1.15] times the deck's, aimed at the middle and never below.
 
     The toggle's one delay serves the 10 mV and the 1 mV decision, so it aims the mean of their two ratios
-    at the middle and then rises until neither is below the deck.
+    at the middle, kept where neither ratio is below 1 or above 1.15. Where no delay holds both, the toggle
+    takes the shortest delay at which neither is below the deck.
     """
     field_name = f"delay_{packet}{index}"
     names = ["state_residue"] if packet == "state" else ["toggle_residue", "toggle_residue_1mv"]
@@ -524,7 +529,10 @@ def start_delay(params, index, packet, deck):
     aimed = _delay_for(params, index, field_name, names, deck, CALIBRATION_AIM,
                        lambda ratios: sum(ratios) / len(ratios))
     floor = _delay_for(params, index, field_name, names, deck, CALIBRATION_LOW, min)
-    return max(aimed, floor)
+    ceiling = _delay_for(params, index, field_name, names, deck, CALIBRATION_HIGH, max, below=True)
+    if floor > ceiling:
+        return floor
+    return min(max(aimed, floor), ceiling)
 
 
 def departure_share(params, index, deck):
