@@ -344,38 +344,38 @@ Every figure below names its source and its run, listed after the table. Rows wi
      - schematic
      - A
      - met
-   * - sndr at -6 dBFS, samples 1 / 2 (dB)
+   * - sndr at -6 dBFS, mean of eight records, samples 1 / 2 (dB)
      - at least 66
-     - 65.86 / 66.02
-     - 64.46 / 64.55
-     - 64.83 / 65.48
-     - model
+     - 66.48 / 66.40
+     - 65.13 / 65.40
+     - 65.18 / 65.12
+     - model, calibrated
      - B
-     - missed after three attempts (best 65.59 / 65.37 at ss_cold, not kept)
+     - missed at ss_cold and ff_hot
    * - sndr_stretch (dB)
      - at least 72
-     - 65.86 / 66.02
-     - 64.46 / 64.55
-     - 64.83 / 65.48
-     - model
+     - 66.48 / 66.40
+     - 65.13 / 65.40
+     - 65.18 / 65.12
+     - model, calibrated
      - B
      - stretch, printed
    * - supply_ripple, samples 1 / 2 (dB)
      - at least 25
-     - 55.9 / 57.3
-     - 56.0 / 61.4
-     - 47.1 / 47.9
-     - model
+     - 56.1 / 57.3
+     - 65.7 / 59.3
+     - 47.8 / 47.1
+     - model, calibrated
      - B
      - met
    * - model_agreement, x1 (mV RMS)
      - at most 10
      - 1.73
-     - 8.59
+     - 8.59 uncalibrated, 10.53 calibrated
      - 3.15
      - model against schematic
      - C
-     - met
+     - missed at ss_cold with the calibrated model
    * - published_sndr (dB)
      - 72.7 to 74.7
      - 72.82
@@ -412,8 +412,8 @@ Every figure below names its source and its run, listed after the table. Rows wi
 Runs:
 
 - A: ``.ci/run`` on a clean clone of f9b6f87, which runs ``signoff run signoff/suipa.toml`` (schematic cells with their estimated wire loads, the seeds that signoff fixes) and ``signoff run signoff/int1.toml`` (suipa_int1 extracted, the other blocks of its bench from their schematics). The clean-clone run of 18f6720 printed the same figures, and the release run of 40bfcc7 printed them again for every locked row.
-- B: ``signoff sim signoff/suipa.toml model --corner CORNER`` at each corner with two mismatch samples, the model on block runs of the schematic cells. The commit of these runs was not recorded. The figures were recorded in c8d9c4d (tt, ss_cold) and 5580ad4 (ff_hot), and the release run of 40bfcc7 printed them again.
-- C: ``signoff sim signoff/suipa.toml model_match --corner tt,ss_cold,ff_hot``, commit not recorded (figures recorded in 5e549a1), printed again by the release run of 40bfcc7.
+- B: ``signoff sim signoff/suipa.toml model --corner CORNER --samples 2 -j 2`` at 1572a02 at each corner, the model on block runs and packet decks of the schematic cells, calibrated against the decks. The uncalibrated model of the third release read 65.86 / 66.02, 64.46 / 64.55 and 64.83 / 65.48 dB from one record a sample.
+- C: ``signoff sim signoff/suipa.toml model_match --corner tt,ss_cold,ff_hot`` on the uncalibrated model, commit not recorded (figures recorded in 5e549a1), printed again by the release run of 40bfcc7. The calibrated figure at ss_cold is ``python3 -m suipa.model.match --waves`` with the block runs of 1572a02, replayed on the transistor run of model_match at 285fd0f.
 - D: the model_ideal bench (``python3 -m suipa.model.ideal``), commit not recorded (figures recorded in c8d9c4d), printed again by the release run of 40bfcc7.
 - E: ``signoff sim signoff/suipa.toml adder_sim adder_flow --corner tt``, commit not recorded (figures recorded in c8d9c4d), printed again by the release run of 40bfcc7.
 - F: the comparator bench of the first release, commit not recorded (figures recorded in f3967f6). The row judges ss_cold alone, so later runs do not print the other corners.
@@ -477,7 +477,7 @@ Plots
 
 .. image:: model_sndr.png
 
-The two plots above come from the model with the block figures of an ss_cold run, sample 1, of ``signoff sim signoff/suipa.toml model --corner ss_cold``, the worst corner of the sndr row, redrawn by ``python3 tools/plot_model.py build/signoff/suipa.sim.model/spec/model/ss_cold_sample_1``. The commit of that run was not recorded, and the plots were committed in 3beca27 with the script of that commit. The script rebuilds the model's parameters from the run's log and stops unless it gives the run's own SNDR. The SNDR peaks at 66.1 dB near -4 dBFS. Below about -12 dBFS the in-band floor of about -73 dBFS is set mostly by the noise estimate from .noise (235 uV referred to the input at ss_cold), about twice the kT/C of CI1 alone.
+The two plots above come from the calibrated model with the block figures and packet decks of the ss_cold run, sample 1, of ``signoff sim signoff/suipa.toml model --corner ss_cold --samples 2 -j 2`` at 1572a02, the worst sample of the sndr row there, redrawn by ``python3 tools/plot_model.py build/signoff/suipa.sim.model/spec/model/ss_cold_sample_1`` at the same commit. The script rebuilds the model's parameters from the run's log and stops unless it gives the run's own eight-record SNDR (65.13 dB). The SNDR peaks at 66.24 dB near -4 dBFS. Below about -12 dBFS the in-band floor is set mostly by the noise estimate from .noise, about twice the kT/C of CI1 alone.
 
 .. image:: suipa_int1.png
 

@@ -657,7 +657,7 @@ The first runs of the model bench (``signoff sim signoff/suipa.toml model --corn
      - 64.54 to 64.82
      - 64.75 to 64.86
 
-The largest term is the first integrator's toggle. The decision lands about 0.95 ns after the strobe at 1 mV and the DAC node crosses its midpoint 0.38 ns later, so the toggle has about 1.2 ns of a 2.5 ns slice, against 1.3 ns for the state packet, and a longer state packet alone changes nothing. The CI1 mismatch of the sample folds noise from near the multiples of fs into the band and costs about 1 dB, as the noise does. The ideal loop of the paper gives 69.8 dB for the same tone (mean of eight records), so the row leaves about 4 dB for every error together.
+These figures are of the uncalibrated model. Its "int1 fully settled" case took the settling and the departure out together, so the gain read there as the toggle's was mostly the departure and the decision time (Model calibration has the calibrated budget, term by term). The decision lands about 0.95 ns after the strobe at 1 mV and the DAC node crosses its midpoint 0.38 ns later, so the toggle has about 1.2 ns of a 2.5 ns slice, against 1.3 ns for the state packet, and a longer state packet alone changes nothing. The CI1 mismatch of the sample folds noise from near the multiples of fs into the band and costs about 1 dB, as the noise does. The ideal loop of the paper gives 69.8 dB for the same tone (mean of eight records), so the row leaves about 4 dB for every error together.
 
 One record moves the SNDR by 0.4 to 0.5 dB with the noise seed and the tone phase, enough to decide the row in one sample. The model bench therefore logs sndr_db as the SNDR of the in-band error power averaged over eight records, record r taking the sample's seed plus r for its noise and a tone phase of 0.7 r rad, and prints the worst and best record as sndr_lowest_db and sndr_highest_db. ``tools/model_budget.py`` runs the same eight records for every case and gives each error's share of the in-band error against the signal, 10 log10 of the error power that the case takes out, as 'under' a bound when that is within two standard errors of the paired records. The two ss_cold runs of commit c88190b (``signoff sim signoff/suipa.toml model --corner ss_cold --samples 2 -j 2``, model with schematic block figures) logged 64.57 dB (records 64.27 to 64.76 dB) and 64.66 dB (64.34 to 64.92 dB). ``python3 tools/model_budget.py`` on both run folders at commit 46b83b3 gave:
 
@@ -793,52 +793,153 @@ rtl/suipa_adder.sv takes y_k on the rising edge of ph1_k and all eight into a se
 Model calibration
 -----------------
 
-Both packets of the model now start at their plates. The state packet keeps its lead from the branch deck (the plate's 1 - 1/e point after the ph2 source edge). The toggle's lead is the slice less the decision, the plate delay t_dac and a start delay, where t_dac runs from the comparator output at half supply to 1 - 1/e of the toggle's move on the CI1 left plate (int2: the upper CI3 half). The run without a toggle is subtracted first, so the state packet's own move does not count. A DAC that moves before the plate's ph2 switch is on reaches the plate only with that switch, so the toggle counts from t_plate after the strobe at the earliest. t_dac comes from the 1 mV decision and t_plate from the 100 mV decision of the packet deck. At ss_cold the plate's 63 % point came 1.55, 1.42 and 1.40 ns after the strobe for decisions at 1, 10 and 100 mV (decisions 0.94, 0.70 and 0.57 ns), so a toggle after a fast decision waits for the plate's switch and the plate times differ by only 0.15 ns where the decisions differ by 0.37 ns. The DAC node's midpoint, which the model used before, came 0.38 ns after the decision.
+Both packets of the model start at their plates. The state packet keeps its lead from the branch deck (the plate's 1 - 1/e point after the ph2 source edge). The toggle's lead is the slice less the decision, the plate delay t_dac and a start delay, where t_dac runs from the comparator output at half supply to 1 - 1/e of the toggle's move on the CI1 left plate (int2: the upper CI3 half), with the run without a toggle subtracted first. A DAC that moves before the plate's ph2 switch is on reaches the plate only with that switch, so the toggle counts from t_plate after the strobe at the earliest. t_dac comes from the 1 mV decision and t_plate from the 100 mV decision of the packet deck (0.63 and 0.77 ns for int1, 0.52 and 0.65 ns for int2 at ss_cold). The DAC node's midpoint, which the model used before, came 0.38 ns after the decision.
 
-Each integrator has a packet deck, benches/model/int1_packet.sp and int2_packet.sp, which the model bench runs on the corner's header without the mismatch sections. A deck holds the integrator cell (op-amp, CF, eight branches) with the bias, its eight DACs and their wire loads, the level decoupling of suipa_loop and its output load (for int1 the eight branches of the second integrator with their DACs, their virtual ground held at vcmi; for int2 eight comparators on x2). It starts at 36 ns of the step bench, in reset, so paths 4 to 7 dump their lifting packets before path 0's measured one, and it runs the step bench's five runs (samples at both ends, no toggle, decisions at 1, 10 and 100 mV) to 57 ns of the step bench. The bootstrapped switches leave floating nodes, so the operating point comes from ngspice's transient fallback with every latch held at 0, and the model checks comparator 0's decision in each run. The int2 deck refers its departure to x1 through CI2/CF2. The copy of comparator 0 that the step benches strobe on x2 is held in reset in the decks, because its kick on vcm adds to the overdrive of the measured decision.
+Each integrator has a packet deck, benches/model/int1_packet.sp and int2_packet.sp, run by the model bench on the corner's header without the mismatch sections. A deck holds the integrator cell (op-amp, CF, eight branches) with the bias, its eight DACs and their wire loads, the level decoupling of suipa_loop and its output load (for int1 the eight branches of the second integrator with their DACs, for int2 eight comparators on x2). It starts at 36 ns of the step bench, in reset, so paths 4 to 7 dump their lifting packets before path 0's measured one, and it runs the step bench's five runs (samples at both ends, no toggle, decisions at 1, 10 and 100 mV) to 57 ns of the step bench. Comparator 0 decides against a 0.6 V reference of its own, as on the comparator bench, with no copy strobing beside it. Its clock stays high until the measured strobe, and a current source holds its latch at 0 through the operating point and lets go 0.1 ns into the run, because the bootstrapped switches leave the operating point to ngspice's transient fallback, which left the latch at 1 at ss_cold and ff_hot whatever .ic asked. The int2 deck refers its departure to x1 through CI2/CF2.
 
-The decks against the step benches at ss_cold (schematic; decks from the model bench run below, int1_step at 1554587 and int2_step at 4677a14, ``signoff sim signoff/suipa.toml int1_step --corner ss_cold --samples 0`` and int2_step):
+The model bench runs each deck's sequence through the model's own loop (loop.sequence, the code that gives the SNDR, with the decisions forced and the other integrator's output held) and reads it as the deck does. alpha0 and gamma0 keep the measured loop frequency and feedback factor. The state packet of each integrator gets the start delay that puts the model's residue at 1.075 times the deck's. The toggle has one delay for the 10 mV and the 1 mV decision, aimed at a mean ratio of 1.075 and kept where neither ratio is below 1 or above 1.15. Where no delay holds both, it takes the shortest delay at which neither is below the deck. The departing share of beta E is solved in the same way when the model's departure with share 1 lies outside the window. A residue under 0.01 of its packet is read as 0.01, and a departure under 0.05 mV as 0.05 mV. The departure floor was set before the first run. The residue floor was set after the first tt run, in which the int1 deck's toggle overshot to -0.001, which the model's exponential can't follow.
+
+Calibration at commit 1572a02 (``signoff sim signoff/suipa.toml model --corner C --samples 2 -j 2`` at tt, ss_cold and ff_hot, model against schematic packet decks). Each pair is sample 1, sample 2, and the deck figures are those of the nominal header:
 
 .. list-table::
    :header-rows: 1
 
    * - figure
-     - int1 deck
-     - int1_step
-     - int2 deck
-     - int2_step
-   * - state_residue
-     - 0.1375
-     - 0.1675
-     - 0.1710
-     - 0.1729
-   * - toggle_residue (10 mV)
-     - 0.0398
-     - 0.0429
-     - 0.1642
-     - 0.1621
-   * - toggle_residue_1mv
-     - 0.0546
-     - 0.0451
-     - 0.3280
-     - 0.1745
-   * - departure_mv (1 against 100 mV)
-     - 2.077
-     - 0.472
-     - 8.20
-     - not printed
-   * - level_mv (output before the packet)
-     - 475
-     - 544
-     - 462
-     - 464
+     - tt
+     - ss_cold
+     - ff_hot
+   * - int1 deck: state, toggle at 10 mV, toggle at 1 mV, departure (mV)
+     - 0.0174, -0.0010, -0.0009, 0.022
+     - 0.139, 0.0398, 0.0474, 1.31
+     - 0.0044, -0.0070, -0.0069, 0.0056
+   * - int1 start delays, state and toggle (ns)
+     - 0.38 and 0.11, 0.33 and 0.05
+     - 0.51 and -0.23, 0.52 and -0.31
+     - 0.62 and 0.55, 0.59 and 0.52
+   * - int1 departing share
+     - 0.33, 0.34
+     - 1.00, 1.13
+     - 0.39, 0.40
+   * - int2 deck: state, toggle at 10 mV, toggle at 1 mV, departure referred to x1 (mV)
+     - 0.068, 0.052, 0.059, 0.35
+     - 0.171, 0.164, 0.204, 2.74
+     - 0.031, 0.0096, 0.0101, 0.030
+   * - int2 departing share
+     - 0.69, 0.70
+     - 0.79, 0.80
+     - 0.79, 0.80
+   * - model_calibration_low (at least 1)
+     - 1.00, 1.00
+     - 1.00, 1.00
+     - 1.00, 1.00
+   * - model_calibration_high (at most 1.15)
+     - 1.150, 1.150
+     - 1.210, 1.183
+     - 1.150, 1.150
+   * - the largest ratio
+     - int1 toggle at 1 mV against the residue floor
+     - int1 toggle at 1 mV
+     - int1 toggle at 1 mV against the residue floor
+   * - model bench time, both samples side by side with four other runs on 8 cores
+     - 8.5 min
+     - 11.9 min
+     - 8.2 min
 
-- The int1 deck's state packet leaves 0.138 against 0.167. x1 starts 69 mV lower, because the deck starts reset from an operating point and the step bench's lifting packets build up on CF1 for two cycles behind the weak reset switch, so the op-amp's output stage is at another point when the vg kick of the 0.76 V plate step arrives.
-- The step benches' 1 mV decisions are not clean. With the copy of comparator 0 strobing as in int1_step (the int1 deck of 41ea624 run by plain ngspice at ss_cold on int1_step's header), the int1 deck read 0.1290, 0.0396 and 0.0403 with a departure of 0.274 mV, and its decisions came 0.74, 0.67 and 0.57 ns after the strobe. The copy's kick on vcm makes the 1 mV decision about 0.2 ns faster, which takes most of the departure away. The earlier figure of 1.78 mV from a plain run of the int1_step deck with retiming taken out (Whole modulator) agrees with the clean deck. int1_step's 0.472 mV against the 0.5 mV row therefore rests on the copy, and the modulator, where comparator k strobes alone, should be expected near the deck's 2 mV.
-- In the int2 deck the 1 mV decision takes 1.15 ns against 0.94 ns in the int1 deck and 0.96 ns on the comparator bench. Path 0's CI2 lands on vcm 0.45 ns after the strobe with 100 fF times (x1 - vcm), and vcm moves while comparator 0 is still deciding. The same happens in the modulator, where the kick depends on the sample. The model's decision time comes from the comparator bench, so it can't follow it.
+At ss_cold no single toggle delay holds the int1 toggle at 10 mV and at 1 mV within [1, 1.15]. The deck's two residues differ by 1.19 times, and the model's by about 1.41, because the model starts the 1 mV toggle 0.26 ns later (its decision-time law from the comparator bench) while the deck's plate moves only about 0.15 ns later, the 10 mV toggle waiting for its plate's switch. model_calibration_high was tried three times: the toggle aimed at the mean ratio with comparator 0 deciding against vcm (int2's toggle at 1.59 and 1.60, 5cb0bf5), the same with comparator 0 on its own reference (int2 within the window, int1 at 1.20, 285fd0f to 1d0c2c1), and the window rule above (1.21 and 1.18, 1572a02). It stays on the pending list. The lever is a decision time measured on the plate rather than on the comparator bench.
 
-The model bench runs each deck's sequence through the model's own loop (loop.sequence, the code that gives the SNDR, with the decisions forced, the deck's overdrives and the other integrator's output held) and reads it as the deck does. alpha0 and gamma0 keep the measured loop frequency and feedback factor. Each packet of each integrator gets the start delay that puts the model's residue at 1.075 times the deck's, the middle of [1, 1.15]. The toggle's one delay serves the 10 mV and the 1 mV decision, so it aims the mean of the two ratios and then rises until neither is below 1. The departing share is solved in the same way when the model's departure with share 1 lies outside [1, 1.15] of the deck's. A departure under 0.05 mV, in the model or the deck, is read as 0.05 mV, a tenth of the departure row, decided before any run.
+- The step benches' 1 mV decisions are not clean. int1_step and int2_step strobe a copy of comparator 0 on x2 beside comparator 0, and the copy's kick on vcm makes the 1 mV decision about 0.2 ns faster. With the copy strobing (the int1 deck of 41ea624 run by plain ngspice at ss_cold on int1_step's header) the int1 deck read a departure of 0.274 mV, and with comparator 0 alone on its own reference it reads 1.31 mV at ss_cold, against int1_step's 0.472 mV. int1_departure's verdict therefore rests on the copy. This is on the pending list, for the integrators' DAC timing.
+- Path 0's CI2 lands on vcm 0.45 ns after the strobe with 100 fF times (x1 - vcm), while a 1 mV decision is still open. With comparator 0 on vcm, the int2 deck's 1 mV decision took 1.15 ns against 0.96 ns on the comparator bench (5cb0bf5). The modulator carries the same kick, which depends on x1, and the model's decision time can't follow it. It is on the pending list for the comparator.
+- ``python3 tools/packet_waves.py`` at 1572a02 on the ss_cold header of model_match (int1 deck, 1 mV run less 100 mV run) gives the departing path's right plate opening at 16.19 ns with a difference of -0.50 mV on vg but 0.87 mV across its own plates, and a final departure of 1.31 mV. While the toggle still settles, the departing path's DAC node and plates carry a drop through their switches that vg does not show (its DAC node is still 0.8 mV off when vrefn is 0.1 mV off). So the share of beta E that a departing path keeps can be above 1. At ss_cold it comes out at 1.00 to 1.13 for int1 and 0.79 to 0.80 for int2.
 
-The departure with the whole unsettled part kept (share 1) falls short of the deck. At ss_cold the int1 deck reads 2.08 mV and the model 1.34 and 1.27 mV (samples 1 and 2), and the difference of vg between the 1 mV and the 100 mV run when the departing path's right plate opens accounts for only 0.72 mV (LEAVING times that difference over CI1/CF1). Most of the charge that the departing path keeps is across its own plates rather than on vg. While the toggle still settles, every path on the virtual ground carries its share of the current, and the departing path's switches and DAC switch hold a drop that vg does not show. So the share is taken from the deck's own departure, 1.66 and 1.74 for int1 and 1.51 and 1.54 for int2 at ss_cold.
+SNDR of the calibrated model (same runs, eight records, lowest and highest record in brackets):
 
-At ss_cold ``signoff sim signoff/suipa.toml model --corner ss_cold`` (commit 5cb0bf5, model against schematic packet decks) took about 13 min for both samples side by side, so the bench's time-out is 20 min. model_calibration_low reads 1.00 and model_calibration_high 1.59 and 1.60. At tt the same command stopped in both samples because comparator 0 of the int1 deck read 0 after its 1 mV strobe in run 4, where 1 was asked, so the tt and ff_hot calibration is not yet measured.
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - sample 1 (dB)
+     - sample 2 (dB)
+   * - tt
+     - 66.48 (65.91 to 66.84)
+     - 66.40 (66.16 to 66.80)
+   * - ss_cold
+     - 65.13 (64.73 to 65.36)
+     - 65.40 (64.82 to 65.91)
+   * - ff_hot
+     - 65.18 (64.99 to 65.46)
+     - 65.12 (64.69 to 65.46)
+
+The row misses at ss_cold and ff_hot. ``python3 tools/model_budget.py`` on the six run folders (1572a02) gives each error's term as in-band error against the signal, in dB, samples 1 and 2 ('under' when within two standard errors of the paired records, 'adds' when taking the error out raises the error power):
+
+.. list-table::
+   :header-rows: 1
+
+   * - error
+     - target
+     - tt
+     - ss_cold
+     - ff_hot
+   * - as measured (total error)
+     - -69.4 for 66 dB
+     - -66.5, -66.4
+     - -65.1, -65.4
+     - -65.2, -65.1
+   * - both integrators' settling with the departure
+     - -76 at ss_cold (with the decision time)
+     - adds, adds
+     - -70.5, -72.5
+     - under -74.2, under -75.3
+   * - departure alone
+     -
+     - under -76.3, under -78.1
+     - -70.6, -70.3
+     - under -79.2, under -74.7
+   * - decision time
+     -
+     - under -78.0, under -77.0
+     - -69.3, -69.6
+     - under -76.7, under -75.7
+   * - noise
+     - -73 at ff_hot
+     - -73.9, -73.2
+     - -73.4, -74.7
+     - -72.0, -69.6
+   * - CI1 mismatch
+     - -73.5
+     - -74.5, -73.9
+     - -72.4, -73.4
+     - under -79.2, -71.8
+   * - comparator offsets
+     - -75
+     - adds, adds
+     - under -78.0, under -76.0
+     - -75.0, -74.2
+   * - sampler distortion
+     - -78 with the two below
+     - under -75.5, -77.3
+     - under -74.5, under -75.9
+     - adds, -73.5
+   * - op-amp offsets
+     -
+     - under -77.4, under -78.3
+     - under -75.2, under -76.5
+     - adds, under -75.2
+   * - finite gain
+     -
+     - under -78.4, under -78.2
+     - under -78.0, under -75.3
+     - under -76.2, under -75.6
+   * - timing B (enable 1.05 ns) in place of A
+     -
+     - adds, adds
+     - under -74.3, under -74.6
+     - under -77.4, under -74.8
+   * - every error out (the loop's own quantization)
+     - -69.8
+     - -70.2, -70.2
+     - -67.7, -68.0
+     - -67.5, -67.5
+
+With every residue out the loop is the delayed-integrator loop of Eq. 7, whose quantization reads 68.7 to 69.0 dB against 69.8 dB with the paper's settling, so at tt taking the settling out lowers the SNDR. At ss_cold the departure and the decision time are the largest terms (about -70 dB each, and they overlap), then CI1 mismatch and noise. At ff_hot noise, CI1 mismatch, the comparator offsets and the sampler's distortion are each within about 5 dB of the total. Timing B gains nothing measurable on these parameters. The ss_cold departure term comes from the calibrated share, which rests on packet decks whose 1 mV decision is clean, unlike the step bench's.
+
+model_match uses the calibrated parameters. Replayed against the transistor run of model_match at ss_cold (``python3 -m suipa.model.match --waves`` with the block runs of 1572a02 on that run's header; the transistor run was of 285fd0f, whose cells are the same), x1 differs by 10.53 mV RMS against the 10 mV row. With the start delays at 0 it reads 8.91 mV, and with only int1's at 0 9.07 mV. The state packet's delay comes from the worst sequence, a 0.76 V plate step whose vg kick delays the packet by about 0.5 ns, and a -6 dBFS sine mostly makes smaller steps, so a delay fixed at the worst step overstates the residue of most packets. A start delay that grows with the plate step is the lever. model_agreement at ss_cold is on the pending list.

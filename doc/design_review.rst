@@ -45,7 +45,7 @@ Findings of the plan review
      - major
      - The model is to use W = (1 - a)(1 + a z^-1)/(1 - a^2 z^-1).
      - int1_step (residue at 1.25 ns after the ph2 source edge); model_match.
-     - done in the model, whose packets settle through the measured loop from their measured start, and model_match reads 1.73, 8.59 and 3.15 mV. The 1.25 ns step of the first release missed alpha0 at ss_cold (0.322 against 0.053), the step benches now judge the residue at the real strobe, and the model's residues are not yet calibrated to them (DR39)
+     - done in the model, whose packets settle through the measured loop from their measured start, and model_match reads 1.73, 8.59 and 3.15 mV. The 1.25 ns step of the first release missed alpha0 at ss_cold (0.322 against 0.053), the step benches now judge the residue at the real strobe, and the model's residues are calibrated to packet decks of the step bench's worst sequence (DR39)
    * - DR6
      - With replayed decisions a constant error of 0.2 mV a slice grows to 5 mV RMS of x1.
      - major
@@ -295,13 +295,13 @@ The third release was reviewed from a clean-clone CI run, the model and its benc
      - blocker
      - Both packets are timed at the plate, and each packet of each integrator gets a start delay from a short packet deck in the model bench, with alpha0 and gamma0 still from the measured loop. The model's residue and departure for that deck's sequence stay within 15 % of the deck's at every corner, and never below it.
      - A row of the project's own on the model bench; model_match.
-     - open: the model takes plate timing and start delays, but the packet deck and its row are not in the repository, so every model figure above is uncalibrated
+     - partly done: both packets are timed at the plate, and the packet decks calibrate every start delay and departing share (1572a02, every corner and sample). model_calibration_low is met everywhere, model_calibration_high is met at tt and ff_hot and misses at ss_cold with int1's 1 mV toggle at 1.21 and 1.18 after three attempts, and model_agreement reads 10.53 mV at ss_cold with the calibrated delays (design notes, Model calibration)
    * - DR40
      - sndr_db is one record a sample, and one record moves by 0.4 to 0.5 dB with the noise seed (ss_cold 63.9 to 65.5 dB over ten seeds), which at tt decided the row.
      - major
      - sndr_db is the SNDR of the in-band error power over eight records, tone phase and noise seed stepped from fixed seeds, with the spread printed.
      - The model bench's printed spread.
-     - open: the bench prints one record a sample, and only tools/model_budget.py averages eight
+     - done: sndr_db is the mean of eight records with sndr_lowest_db and sndr_highest_db printed (65.13 dB, records 64.73 to 65.36 dB, at ss_cold sample 1 of 1572a02)
    * - DR41
      - The CI1 array was asked for a 0.05 % match, but the kit's cap_cmim has a random sigma of 1 % over the root of the area in um2, so a 132 um2 CI1 holds 0.087 % however it is split. The plan also took CI1 from the extraction, which has no random term.
      - major
@@ -319,7 +319,7 @@ The third release was reviewed from a clean-clone CI run, the model and its benc
      - major
      - Every term of the model gets a test with a known answer that fails a factor of 2, a swapped sign or a swapped edge, and model_ideal gets its own test.
      - The unit tests.
-     - open: no such tests have been added
+     - done: known-answer tests for every term, tests/test_ideal.py and tests/test_calibration.py; 49 one-line changes to the model of e6c3fc4 on a scratch copy were all caught by its tests
    * - DR44
      - The extracted benches, the model's packet decks and, with timing B, eight retiming latches add CPU to a CI run that took 97 min as the release run, against CI's 120 min limit. Extraction alone brings CI near 113 min and an ff_hot modulator run near 71 min.
      - blocker
@@ -355,7 +355,7 @@ The third release was reviewed from a clean-clone CI run, the model and its benc
      - major
      - The packet deck runs the step bench's worst sequence with its previous slices, and the model's residue and departure stay within 15 % of the deck's and never below them.
      - The model bench's calibration row.
-     - open: the packet deck and its row are not in the repository (DR39)
+     - partly done: the packet decks run the step bench's worst sequence from 36 ns of that bench, previous slices included, and the calibration rows hold [1, 1.15] except at ss_cold (DR39)
    * - DR50
      - At ff_hot the errors that the budget called small are not. Taken out alone, the eight comparator offsets were worth 1.66 dB in sample 1 (0.35 in sample 2), the sampler's HD2 of -78.9 dBc 0.6 dB and the op-amp offsets up to 0.8 dB.
      - major
