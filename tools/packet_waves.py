@@ -16,6 +16,7 @@ import numpy
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 from suipa.measure import read_wrdata  # noqa: E402
 from suipa.model import blocks, loop  # noqa: E402
+from suipa.model.match import spiceinit  # noqa: E402
 
 NODES = {"int1": ["x1", "xint1.vg", "vrefn", "vcm", "dac1_5", "xint1.xb5.left", "xint1.xb5.right",
                   "xint1.xb5.right2", "xint1.xb5.left2"],
@@ -48,6 +49,9 @@ def main():
         shutil.copy(args.run / name, args.work / name)
     sample = blocks.Sample("", args.vdd, 0.0, 1, args.work, args.work / "header.spice", args.work / "cells.spice")
     (args.work / "waves.sp").write_text(deck(sample, args.integrator))
+
+    # outside signoff's run folders ngspice needs the kit's device models named
+    (args.work / ".spiceinit").write_text(spiceinit())
     with open(args.work / "waves.log", "w") as log:
         status = subprocess.run(["ngspice", "-b", "waves.sp"], cwd=args.work, stdout=log,
                                 stderr=subprocess.STDOUT).returncode
