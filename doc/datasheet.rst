@@ -370,12 +370,12 @@ Every figure below names its source and its run, listed after the table. Rows wi
      - met
    * - model_agreement, x1 (mV RMS)
      - at most 10
-     - 1.73
-     - 8.59 uncalibrated, 10.53 calibrated
-     - 3.15
-     - model against schematic
-     - C
-     - missed at ss_cold with the calibrated model
+     - 1.97
+     - 10.53
+     - 3.08
+     - calibrated model against schematic
+     - G
+     - missed at ss_cold
    * - published_sndr (dB)
      - 72.7 to 74.7
      - 72.82

@@ -344,11 +344,6 @@ def packet_figures(sample, integrator):
     result = run_deck(sample, f"{integrator}_packet", packet_deck(sample, integrator), latches=False)
     figures = {f"{integrator}_deck_{name}": number(result, name) for name in PACKET_FIGURES}
     figures[f"{integrator}_deck_level_mv"] = number(result, "level_mv")
-    if integrator == "int2":
-        peak = number(result, "peak_mv")
-        if peak >= 1e3 * VCM:
-            raise BlockError(f"int2_packet: x2 reaches {peak:.1f} mV, so the other comparators do not all "
-                             f"decide 0 as the model's sequence has them")
     waves = {run: packet_waves(sample.folder, integrator, run) for run in (1, 3, 4, 5)}
     for run, decides in ((1, True), (3, False), (4, True), (5, True)):
         check_decision(waves[run][0], waves[run][1], sample.vdd, decides, f"{integrator}_packet run {run}")

@@ -47,7 +47,7 @@ Each figure names its source and its run (listed below the table). Rows without 
 | sndr at -6 dBFS, mean of eight records (dB) | at least 66 | 66.48 / 66.40 | 65.13 / 65.40 | 65.18 / 65.12 | model, calibrated | B | missed at ss_cold and ff_hot; stretch 72 unmet |
 | supply_ripple (dB) | at least 25 | 56.1 / 57.3 | 65.7 / 59.3 | 47.8 / 47.1 | model, calibrated | B | met |
 | model_calibration_low, model_calibration_high (model over packet deck) | 1 to 1.15 | 1.00, 1.15 | 1.00, 1.21 / 1.18 | 1.00, 1.15 | model against schematic decks | B | high missed at ss_cold, three attempts |
-| model_agreement, x1 (mV RMS) | at most 10 | 1.73 | 8.59, 10.53 calibrated | 3.15 | model against schematic | C | missed at ss_cold with the calibrated model |
+| model_agreement, x1 (mV RMS) | at most 10 | 1.97 | 10.53 | 3.08 | calibrated model against schematic | G | missed at ss_cold, on the pending list |
 | published_sndr (dB) | 72.7 to 74.7 | 72.82 | | | model, ideal op-amps | D | met |
 | published_umax (FS) | 0.85 to 0.95 | 0.97 | | | model, ideal op-amps | D | out of reach after three attempts, printed as unmet |
 | adder_bench, adder_reset | no failure, no unknown output | 0 of 175, 0 | | | logic, Icarus | E | met |
