@@ -346,25 +346,25 @@ Every figure below names its source and its run, listed after the table. Rows wi
      - met
    * - sndr at -6 dBFS, mean of eight records, samples 1 / 2 (dB)
      - at least 66
-     - 66.48 / 66.40
-     - 65.13 / 65.40
-     - 65.18 / 65.12
+     - 66.25 / 66.09
+     - 65.13 / 65.45
+     - 65.05 / 65.33
      - model, calibrated
      - B
      - missed at ss_cold and ff_hot
    * - sndr_stretch (dB)
      - at least 72
-     - 66.48 / 66.40
-     - 65.13 / 65.40
-     - 65.18 / 65.12
+     - 66.25 / 66.09
+     - 65.13 / 65.45
+     - 65.05 / 65.33
      - model, calibrated
      - B
      - stretch, printed
    * - supply_ripple, samples 1 / 2 (dB)
      - at least 25
-     - 56.1 / 57.3
-     - 65.7 / 59.3
-     - 47.8 / 47.1
+     - 55.7 / 56.3
+     - 61.5 / 56.3
+     - 47.6 / 46.8
      - model, calibrated
      - B
      - met
@@ -412,8 +412,8 @@ Every figure below names its source and its run, listed after the table. Rows wi
 Runs:
 
 - A: ``.ci/run`` on a clean clone of f9b6f87, which runs ``signoff run signoff/suipa.toml`` (schematic cells with their estimated wire loads, the seeds that signoff fixes) and ``signoff run signoff/int1.toml`` (suipa_int1 extracted, the other blocks of its bench from their schematics). The clean-clone run of 18f6720 printed the same figures, and the release run of 40bfcc7 printed them again for every locked row.
-- B: ``signoff sim signoff/suipa.toml model --corner CORNER --samples 2 -j 2`` at 1572a02 at each corner, the model on block runs and packet decks of the schematic cells, calibrated against the decks. The uncalibrated model of the third release read 65.86 / 66.02, 64.46 / 64.55 and 64.83 / 65.48 dB from one record a sample.
-- C: ``signoff sim signoff/suipa.toml model_match --corner tt,ss_cold,ff_hot`` on the uncalibrated model, commit not recorded (figures recorded in 5e549a1), printed again by the release run of 40bfcc7. The calibrated figure at ss_cold is ``python3 -m suipa.model.match --waves`` with the block runs of 1572a02, replayed on the transistor run of model_match at 285fd0f.
+- B: ``signoff sim signoff/suipa.toml model --corner CORNER --samples 2 -j 2`` at 33bce67 at each corner, the model on block runs and packet decks of the schematic cells, calibrated against the decks. The uncalibrated model of the third release read 65.86 / 66.02, 64.46 / 64.55 and 64.83 / 65.48 dB from one record a sample.
+- G: ``.ci/run`` on a clean clone of 9e2bf0e (``signoff run signoff/suipa.toml``, its model_match bench on the calibrated model). Its model bench printed the figures of B's runs at 1572a02, before the int2 packet deck's other paths took fixed DAC levels.
 - D: the model_ideal bench (``python3 -m suipa.model.ideal``), commit not recorded (figures recorded in c8d9c4d), printed again by the release run of 40bfcc7.
 - E: ``signoff sim signoff/suipa.toml adder_sim adder_flow --corner tt``, commit not recorded (figures recorded in c8d9c4d), printed again by the release run of 40bfcc7.
 - F: the comparator bench of the first release, commit not recorded (figures recorded in f3967f6). The row judges ss_cold alone, so later runs do not print the other corners.

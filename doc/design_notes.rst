@@ -795,7 +795,7 @@ Model calibration
 
 Both packets of the model start at their plates. The state packet keeps its lead from the branch deck (the plate's 1 - 1/e point after the ph2 source edge). The toggle's lead is the slice less the decision, the plate delay t_dac and a start delay, where t_dac runs from the comparator output at half supply to 1 - 1/e of the toggle's move on the CI1 left plate (int2: the upper CI3 half), with the run without a toggle subtracted first. A DAC that moves before the plate's ph2 switch is on reaches the plate only with that switch, so the toggle counts from t_plate after the strobe at the earliest. t_dac comes from the 1 mV decision and t_plate from the 100 mV decision of the packet deck (0.63 and 0.77 ns for int1, 0.52 and 0.65 ns for int2 at ss_cold). The DAC node's midpoint, which the model used before, came 0.38 ns after the decision.
 
-Each integrator has a packet deck, benches/model/int1_packet.sp and int2_packet.sp, run by the model bench on the corner's header without the mismatch sections. A deck holds the integrator cell (op-amp, CF, eight branches) with the bias, its eight DACs and their wire loads, the level decoupling of suipa_loop and its output load (for int1 the eight branches of the second integrator with their DACs, for int2 eight comparators on x2). It starts at 36 ns of the step bench, in reset, so paths 4 to 7 dump their lifting packets before path 0's measured one, and it runs the step bench's five runs (samples at both ends, no toggle, decisions at 1, 10 and 100 mV) to 57 ns of the step bench. Comparator 0 decides against a 0.6 V reference of its own, as on the comparator bench, with no copy strobing beside it. Its clock stays high until the measured strobe, and a current source holds its latch at 0 through the operating point and lets go 0.1 ns into the run, because the bootstrapped switches leave the operating point to ngspice's transient fallback, which left the latch at 1 at ss_cold and ff_hot whatever .ic asked. The int2 deck refers its departure to x1 through CI2/CF2.
+Each integrator has a packet deck, benches/model/int1_packet.sp and int2_packet.sp, run by the model bench on the corner's header without the mismatch sections. A deck holds the integrator cell (op-amp, CF, eight branches) with the bias, its eight DACs and their wire loads, the level decoupling of suipa_loop and its output load (for int1 the eight branches of the second integrator with their DACs, for int2 eight comparators on x2). Paths 1 to 7 decide 0 throughout, and their DACs take fixed levels rather than their comparators' decisions, because the planted pair_bulk_on_vdd fault (39 to 89 mV of op-amp offset) lifted x2 past vcm in the int2 deck of 9e2bf0e, its other paths then decided 1, and the model bench stopped instead of printing a failing supply_ripple. It starts at 36 ns of the step bench, in reset, so paths 4 to 7 dump their lifting packets before path 0's measured one, and it runs the step bench's five runs (samples at both ends, no toggle, decisions at 1, 10 and 100 mV) to 57 ns of the step bench. Comparator 0 decides against a 0.6 V reference of its own, as on the comparator bench, with no copy strobing beside it. Its clock stays high until the measured strobe, and a current source holds its latch at 0 through the operating point and lets go 0.1 ns into the run, because the bootstrapped switches leave the operating point to ngspice's transient fallback, which left the latch at 1 at ss_cold and ff_hot whatever .ic asked. The int2 deck refers its departure to x1 through CI2/CF2.
 
 The model bench runs each deck's sequence through the model's own loop (loop.sequence, the code that gives the SNDR, with the decisions forced and the other integrator's output held) and reads it as the deck does. alpha0 and gamma0 keep the measured loop frequency and feedback factor. The state packet of each integrator gets the start delay that puts the model's residue at 1.075 times the deck's. The toggle has one delay for the 10 mV and the 1 mV decision, aimed at a mean ratio of 1.075 and kept where neither ratio is below 1 or above 1.15. Where no delay holds both, it takes the shortest delay at which neither is below the deck. The departing share of beta E is solved in the same way when the model's departure with share 1 lies outside the window. A residue under 0.01 of its packet is read as 0.01, and a departure under 0.05 mV as 0.05 mV. The departure floor was set before the first run. The residue floor was set after the first tt run, in which the int1 deck's toggle overshot to -0.001, which the model's exponential can't follow.
 
@@ -851,7 +851,7 @@ At ss_cold no single toggle delay holds the int1 toggle at 10 mV and at 1 mV wit
 - Path 0's CI2 lands on vcm 0.45 ns after the strobe with 100 fF times (x1 - vcm), while a 1 mV decision is still open. With comparator 0 on vcm, the int2 deck's 1 mV decision took 1.15 ns against 0.96 ns on the comparator bench (5cb0bf5). The modulator carries the same kick, which depends on x1, and the model's decision time can't follow it. It is on the pending list for the comparator.
 - ``python3 tools/packet_waves.py`` at 1572a02 on the ss_cold header of model_match (int1 deck, 1 mV run less 100 mV run) gives the departing path's right plate opening at 16.19 ns with a difference of -0.50 mV on vg but 0.87 mV across its own plates, and a final departure of 1.31 mV. While the toggle still settles, the departing path's DAC node and plates carry a drop through their switches that vg does not show (its DAC node is still 0.8 mV off when vrefn is 0.1 mV off). So the share of beta E that a departing path keeps can be above 1. At ss_cold it comes out at 1.00 to 1.13 for int1 and 0.79 to 0.80 for int2.
 
-SNDR of the calibrated model (same runs, eight records, lowest and highest record in brackets):
+SNDR of the calibrated model (eight records, lowest and highest record in brackets), at 1572a02 and again at 33bce67, where paths 1 to 7 of the int2 deck take fixed DAC levels (same command):
 
 .. list-table::
    :header-rows: 1
@@ -859,17 +859,26 @@ SNDR of the calibrated model (same runs, eight records, lowest and highest recor
    * - corner
      - sample 1 (dB)
      - sample 2 (dB)
-   * - tt
+   * - tt, 1572a02
      - 66.48 (65.91 to 66.84)
      - 66.40 (66.16 to 66.80)
-   * - ss_cold
+   * - tt, 33bce67
+     - 66.25 (65.73 to 66.63)
+     - 66.09 (65.61 to 66.43)
+   * - ss_cold, 1572a02
      - 65.13 (64.73 to 65.36)
      - 65.40 (64.82 to 65.91)
-   * - ff_hot
+   * - ss_cold, 33bce67
+     - 65.13 (64.75 to 65.77)
+     - 65.45 (64.86 to 65.96)
+   * - ff_hot, 1572a02
      - 65.18 (64.99 to 65.46)
      - 65.12 (64.69 to 65.46)
+   * - ff_hot, 33bce67
+     - 65.05 (64.85 to 65.30)
+     - 65.33 (64.68 to 65.81)
 
-The row misses at ss_cold and ff_hot. ``python3 tools/model_budget.py`` on the six run folders (1572a02) gives each error's term as in-band error against the signal, in dB, samples 1 and 2 ('under' when within two standard errors of the paired records, 'adds' when taking the error out raises the error power):
+The row misses at ss_cold and ff_hot. At 33bce67 the int2 deck reads a toggle of 0.167 and a departure of 2.74 mV at ss_cold, model_calibration_high is unchanged (1.21 and 1.18 at ss_cold), and supply_ripple reads 55.7 and 56.3, 61.5 and 56.3, 47.6 and 46.8 dB; on a copy with tests/faults/pair_bulk_on_vdd.patch the same command reads 17.7 to 17.9 dB at every corner. ``python3 tools/model_budget.py`` on the six run folders of 1572a02 (not run again at 33bce67) gives each error's term as in-band error against the signal, in dB, samples 1 and 2 ('under' when within two standard errors of the paired records, 'adds' when taking the error out raises the error power):
 
 .. list-table::
    :header-rows: 1

@@ -2,7 +2,7 @@
 
 SUIPA is a second-order, single-bit K-Delta-1-Sigma modulator for the IF channel of an FMCW radar receiver on IHP SG13G2. Eight time-interleaved paths clocked at fs = 50 MHz share one switched-capacitor integrator per stage, so the loop runs at an effective 400 MS/s while each path and each op-amp runs at 50 MHz. The signal band is 3.125 MHz (OSR 64) and the target is 66 dB SNDR at -6 dBFS. The circuit is single-ended around vcm = 0.6 V, uses sg13_lv devices, cap_cmim and rppd, and runs from one 1.2 V supply. A path adder in SystemVerilog sums the eight decisions of each fs cycle.
 
-This is the third release. The whole modulator runs on schematic transistors at every corner and under mismatch, and every locked transistor row is met there. The first integrator is drawn by a gdstk script with no DRC violation, but its extracted loop misses the phase-margin row. The error-and-noise model of the K-path loop (suipa/model) is calibrated against packet decks of both integrators and misses the SNDR row at ss_cold and ff_hot (65.1 to 65.4 dB against 66). Every row still missed is listed in signoff/pending with its attempts. doc/datasheet.rst is the reference for integrating SUIPA.
+This is the third release. The whole modulator runs on schematic transistors at every corner and under mismatch, and every locked transistor row is met there. The first integrator is drawn by a gdstk script with no DRC violation, but its extracted loop misses the phase-margin row. The error-and-noise model of the K-path loop (suipa/model) is calibrated against packet decks of both integrators and misses the SNDR row at ss_cold and ff_hot (65.0 to 65.5 dB against 66). Every row still missed is listed in signoff/pending with its attempts. doc/datasheet.rst is the reference for integrating SUIPA.
 
 ## Block diagram
 
@@ -44,8 +44,8 @@ Each figure names its source and its run (listed below the table). Rows without 
 | opamp_offset (mV) | -0.5 to 0.5 | 2.77 | 4.15 | -1.58 | schematic | A | missed, four attempts |
 | opamp_offset_sigma, 30 samples (mV) | at most 1.2, tt | 1.44 | | | schematic | A | missed, best 1.13 not kept |
 | comparator_offset_sigma, 30 samples (mV) | at most 2, tt | 2.84 | | | schematic | A | missed, three attempts |
-| sndr at -6 dBFS, mean of eight records (dB) | at least 66 | 66.48 / 66.40 | 65.13 / 65.40 | 65.18 / 65.12 | model, calibrated | B | missed at ss_cold and ff_hot; stretch 72 unmet |
-| supply_ripple (dB) | at least 25 | 56.1 / 57.3 | 65.7 / 59.3 | 47.8 / 47.1 | model, calibrated | B | met |
+| sndr at -6 dBFS, mean of eight records (dB) | at least 66 | 66.25 / 66.09 | 65.13 / 65.45 | 65.05 / 65.33 | model, calibrated | B | missed at ss_cold and ff_hot; stretch 72 unmet |
+| supply_ripple (dB) | at least 25 | 55.7 / 56.3 | 61.5 / 56.3 | 47.6 / 46.8 | model, calibrated | B | met |
 | model_calibration_low, model_calibration_high (model over packet deck) | 1 to 1.15 | 1.00, 1.15 | 1.00, 1.21 / 1.18 | 1.00, 1.15 | model against schematic decks | B | high missed at ss_cold, three attempts |
 | model_agreement, x1 (mV RMS) | at most 10 | 1.97 | 10.53 | 3.08 | calibrated model against schematic | G | missed at ss_cold, on the pending list |
 | published_sndr (dB) | 72.7 to 74.7 | 72.82 | | | model, ideal op-amps | D | met |
@@ -59,8 +59,8 @@ Each figure names its source and its run (listed below the table). Rows without 
 Runs:
 
 - A: `.ci/run` on a clean clone of f9b6f87, which runs `signoff run signoff/suipa.toml` (schematic cells with their estimated wire loads) and `signoff run signoff/int1.toml` (suipa_int1 extracted, the other blocks of its bench from their schematics). The clean-clone `.ci/run` of 18f6720 printed the same figures for every row, and the release run of 40bfcc7 printed them again for every locked row.
-- B: `signoff sim signoff/suipa.toml model --corner CORNER --samples 2 -j 2` at 1572a02 at each corner, the model on block runs and packet decks of the schematic cells, calibrated against the decks (design notes, Model calibration). The uncalibrated model of the third release read 65.86 / 66.02, 64.46 / 64.55 and 64.83 / 65.48 dB from one record a sample.
-- C: `signoff sim signoff/suipa.toml model_match --corner tt,ss_cold,ff_hot` on the uncalibrated model, commit not recorded (figures recorded in 5e549a1), printed again by the release run of 40bfcc7. The calibrated figure at ss_cold is `python3 -m suipa.model.match --waves` with the block runs of 1572a02, replayed on the transistor run of model_match at 285fd0f.
+- B: `signoff sim signoff/suipa.toml model --corner CORNER --samples 2 -j 2` at 33bce67 at each corner, the model on block runs and packet decks of the schematic cells, calibrated against the decks (design notes, Model calibration). The uncalibrated model of the third release read 65.86 / 66.02, 64.46 / 64.55 and 64.83 / 65.48 dB from one record a sample.
+- G: `.ci/run` on a clean clone of 9e2bf0e (`signoff run signoff/suipa.toml`, its model_match bench on the calibrated model). Its model bench printed the figures of B's runs at 1572a02, before the int2 packet deck's other paths took fixed DAC levels.
 - D: the model_ideal bench (`python3 -m suipa.model.ideal`), commit not recorded (figures recorded in c8d9c4d), printed again by the release run of 40bfcc7.
 - E: `signoff sim signoff/suipa.toml adder_sim adder_flow --corner tt`, commit not recorded (figures recorded in c8d9c4d), printed again by the release run of 40bfcc7.
 - F: the comparator bench of the first release at tt and ff_hot, commit not recorded (figures recorded in f3967f6). The row judges ss_cold alone, so later runs do not print the other corners.
@@ -78,7 +78,7 @@ make modulator      # the whole modulator at tt on u_dc = 0.5 (U_DC=-0.5 for the
 make test           # unit tests, signoff run on each configuration, and the open items
 ```
 
-Both install numpy, scipy, control, pytest and gdstk from requirements.txt first. The open items are kept in signoff/pending, each with its cause, and `make test` prints them before and after the runs, so CI (`.ci/run`, which calls `make test`) prints them too. The last timed `.ci/run`, on a clean clone of 18f6720 before the model and adder benches were added, took 42 min on 8 cores with no other run on the machine. The release run of 40bfcc7, which holds them, took 97 min on signoff/suipa.toml and 1.5 min on signoff/int1.toml.
+Both install numpy, scipy, control, pytest and gdstk from requirements.txt first. The open items are kept in signoff/pending, each with its cause, and `make test` prints them before and after the runs, so CI (`.ci/run`, which calls `make test`) prints them too. The last timed `.ci/run`, on a clean clone of 9e2bf0e, took 84.7 min on 8 cores with no other run on the machine (signoff/suipa.toml spec items in 3347 s, faults in 1599 s) and exited 2. Every spec failure was on the pending list, but the planted pair_bulk_on_vdd fault lifted x2 past vcm in the int2 packet deck, whose other paths then decided 1, so the model bench stopped instead of printing a failing supply_ripple. 33bce67 gives those paths fixed DAC levels, and the whole CI has not been run on it.
 
 Other targets are `make layout` (GDS of the drawn first integrator under build/gds), `make layout-trial` (DRC and LVS of every drawn cell against the schematic cells less their wire loads), `make layout-png`, `make crossings` and `make tables`.
 
