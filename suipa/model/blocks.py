@@ -15,7 +15,6 @@ from suipa.model.loop import PATHS, Parameters
 
 ROOT = Path(__file__).resolve().parents[2]
 BENCHES = ROOT / "benches"
-VCM = 0.6
 STATE_WINDOW = 2.0e-9
 OVERDRIVES = (1e-3, 10e-3, 100e-3)
 SEARCH_RANGE = 0.02
@@ -555,7 +554,7 @@ def ratio(model, deck, floor=0.0):
     """model over deck, each taken at floor at least; a deck figure that is not positive fails."""
     if not deck > 0 and floor <= 0:
         raise BlockError(f"a deck figure of {deck!r} can't be a reference")
-    return max(model, floor) / max(deck, floor)
+    return loop.floored_ratio(model, deck, floor)
 
 
 def calibration(figures, seed):
