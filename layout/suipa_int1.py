@@ -339,7 +339,8 @@ def capacitor(row, key, top, bottom):
     row.x = x + width + 1.2
 
 
-BOOT_PORTS = ["in", "out", "ph", "vdd", "vss"]
+# vss lies between the output and the phase, whose falling edge would otherwise kick the sampled plate
+BOOT_PORTS = ["in", "out", "vss", "ph", "vdd"]
 
 
 def bootswitch(library):
@@ -367,7 +368,7 @@ def branch(library, capacitors=True):
     name = "suipa_branch1" if capacitors else "suipa_branch1_core"
     # the bootstrapped switch's ports take the same tracks as in its own cell; the right plate above the left,
     # so that at the level above their lanes need not cross
-    nets = ["right", "vin", "left", "right1", "vdd", "vss", "dac", "x2", "vcm", "vcmi", "vg", "ph1", "ph2", "a1", "left1b",
+    nets = ["right", "vin", "left", "vss", "right1", "vdd", "dac", "x2", "vcm", "vcmi", "vg", "ph1", "ph2", "a1", "left1b",
             "left1", "a2", "right2", "left2b", "left2", "gleft"]
     row = Row(library, name, nets)
     row.group("substrate", "vss", lambda: devices(row, [
