@@ -256,6 +256,14 @@ Every figure below names its source and its run, listed after the table. Rows wi
      - schematic
      - A
      - met
+   * - dc_transfer with suipa_int1 drawn, u_dc = +0.5 / -0.5 (FS)
+     - at most 0.02
+     - 0.0117 / 0.0156
+     - 0.0020 / 0.0059
+     - 0.0078 / 0.0039
+     - extracted int1, other blocks schematic
+     - H
+     - met
    * - dc_transfer_mismatch, u_dc = +0.5, samples 1 / 2 (FS)
      - at most 0.02, tt
      - 0.0156 / 0.0000
@@ -328,6 +336,14 @@ Every figure below names its source and its run, listed after the table. Rows wi
      - extracted int1
      - A
      - missed after four attempts
+   * - int1_extracted_dc_error, int1_charge (mV)
+     - -7 to 7
+     - 5.30
+     - 7.91
+     - -2.77
+     - extracted int1
+     - H
+     - missed at ss_cold, where the drawn modulator meets dc_transfer
    * - comparator_delay at 1 mV (ns)
      - at most 1.2, ss_cold
      - 0.603
@@ -413,6 +429,7 @@ Runs:
 
 - A: ``.ci/run`` on a clean clone of f9b6f87, which runs ``signoff run signoff/suipa.toml`` (schematic cells with their estimated wire loads, the seeds that signoff fixes) and ``signoff run signoff/int1.toml`` (suipa_int1 extracted, the other blocks of its bench from their schematics). The clean-clone run of 18f6720 printed the same figures, and the release run of 40bfcc7 printed them again for every locked row.
 - B: ``signoff sim signoff/suipa.toml model --corner CORNER --samples 2 -j 2`` at 33bce67 at each corner, the model on block runs and packet decks of the schematic cells, calibrated against the decks. The uncalibrated model of the third release read 65.86 / 66.02, 64.46 / 64.55 and 64.83 / 65.48 dB from one record a sample.
+- H: ``signoff sim signoff/int1.toml int1_charge --corner tt,ss_cold,ff_hot`` and ``signoff sim layout/trial/int1_drawn.toml modulator_dc --corner tt,ss_cold,ff_hot --at u_dc=0.5,-0.5`` on the drawing of 98f08de (suipa_int1 extracted, the other blocks from their schematics).
 - G: ``.ci/run`` on a clean clone of 9e2bf0e (``signoff run signoff/suipa.toml``, its model_match bench on the calibrated model). Its model bench printed the figures of B's runs at 1572a02, before the int2 packet deck's other paths took fixed DAC levels.
 - D: the model_ideal bench (``python3 -m suipa.model.ideal``), commit not recorded (figures recorded in c8d9c4d), printed again by the release run of 40bfcc7.
 - E: ``signoff sim signoff/suipa.toml adder_sim adder_flow --corner tt``, commit not recorded (figures recorded in c8d9c4d), printed again by the release run of 40bfcc7.

@@ -363,6 +363,26 @@ The third release was reviewed from a clean-clone CI run, the model and its benc
      - tools/model_budget.py with each of these taken out at ff_hot; comparator_offset_sigma, sampler_hd, opamp_offset.
      - open: comparator_offset_sigma reads 2.84 mV, opamp_offset 4.15 mV at ss_cold and -1.58 mV at ff_hot, and sampler_hd's HD2 -82.5 dBc at ff_hot in the first release
 
+Findings after the third release
+--------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 28 20 12
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+     - status
+   * - DR51
+     - Each CI1 left-plate track ran beside its right1 track (10.53 fF), giving -7.46 mV of DC error at ff_hot.
+     - minor
+     - A vss track between them (1.67 fF).
+     - int1_extracted_dc_error, every corner.
+     - done at ff_hot; ss_cold misses otherwise
+
 Cases of the second reading
 ---------------------------
 

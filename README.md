@@ -2,7 +2,7 @@
 
 SUIPA is a second-order, single-bit K-Delta-1-Sigma modulator for the IF channel of an FMCW radar receiver on IHP SG13G2. Eight time-interleaved paths clocked at fs = 50 MHz share one switched-capacitor integrator per stage, so the loop runs at an effective 400 MS/s while each path and each op-amp runs at 50 MHz. The signal band is 3.125 MHz (OSR 64) and the target is 66 dB SNDR at -6 dBFS. The circuit is single-ended around vcm = 0.6 V, uses sg13_lv devices, cap_cmim and rppd, and runs from one 1.2 V supply. A path adder in SystemVerilog sums the eight decisions of each fs cycle.
 
-This is the third release. The whole modulator runs on schematic transistors at every corner and under mismatch, and every locked transistor row is met there. The first integrator is drawn by a gdstk script with no DRC violation, but its extracted loop misses the phase-margin row. The error-and-noise model of the K-path loop (suipa/model) is calibrated against packet decks of both integrators and misses the SNDR row at ss_cold and ff_hot (65.0 to 65.5 dB against 66). Every row still missed is listed in signoff/pending with its attempts. doc/datasheet.rst is the reference for integrating SUIPA.
+This is the third release. The whole modulator runs on schematic transistors at every corner and under mismatch, and every locked transistor row is met there. The first integrator is drawn by a gdstk script with no DRC violation, but its extracted loop misses the phase-margin row. With it extracted, the whole modulator meets the DC transfer row at every corner. The error-and-noise model of the K-path loop (suipa/model) is calibrated against packet decks of both integrators and misses the SNDR row at ss_cold and ff_hot (65.0 to 65.5 dB against 66). Every row still missed is listed in signoff/pending with its attempts. doc/datasheet.rst is the reference for integrating SUIPA.
 
 ## Block diagram
 
@@ -29,6 +29,7 @@ Each figure names its source and its run (listed below the table). Rows without 
 | row | limit | tt | ss_cold | ff_hot | source | run | status |
 |---|---|---|---|---|---|---|---|
 | dc_transfer_typical, dc_transfer (FS) | at most 0.02 | 0.0078 / 0.0098 | 0.0098 / 0.0137 | 0.0039 / 0.0020 | schematic | A | met |
+| dc_transfer with suipa_int1 drawn (FS) | at most 0.02 | 0.0117 / 0.0156 | 0.0020 / 0.0059 | 0.0078 / 0.0039 | extracted int1, other blocks schematic | H | met |
 | dc_transfer_mismatch, u_dc = +0.5 (FS) | at most 0.02, tt | 0.0156 / 0.0000 | | | schematic | A | met |
 | power (mW) | at most 6, tt | 2.79 / 2.81 | 1.51 / 1.53 | 5.49 / 5.53 | schematic | A | met |
 | opamp_gain (dB) | at least 50 | 58.7 | 59.6 | 52.2 | schematic | A | met |
@@ -54,12 +55,14 @@ Each figure names its source and its run (listed below the table). Rows without 
 | adder_routed, adder_setup, adder_hold | no violation, slack at least 0 | 0, 1.82 ns, 0.17 ns | | | logic, OpenROAD | E | met |
 | int1_extracted_ugf (MHz) | at least 150 | 378 | 288 | 467 | extracted | A | open, judged on the schematic |
 | int1_extracted_pm (deg) | at least 60 | 57.9 | 63.0 | 57.5 | extracted | A | missed, four attempts |
+| int1_extracted_dc_error, int1_charge (mV) | -7 to 7 | 5.30 | 7.91 | -2.77 | extracted | H | missed at ss_cold, where the drawn modulator meets dc_transfer |
 | lvs of suipa_int1 | match | | | | extracted | A | fails on the cells' wire loads |
 
 Runs:
 
 - A: `.ci/run` on a clean clone of f9b6f87, which runs `signoff run signoff/suipa.toml` (schematic cells with their estimated wire loads) and `signoff run signoff/int1.toml` (suipa_int1 extracted, the other blocks of its bench from their schematics). The clean-clone `.ci/run` of 18f6720 printed the same figures for every row, and the release run of 40bfcc7 printed them again for every locked row.
 - B: `signoff sim signoff/suipa.toml model --corner CORNER --samples 2 -j 2` at 33bce67 at each corner, the model on block runs and packet decks of the schematic cells, calibrated against the decks (design notes, Model calibration). The uncalibrated model of the third release read 65.86 / 66.02, 64.46 / 64.55 and 64.83 / 65.48 dB from one record a sample.
+- H: `signoff sim signoff/int1.toml int1_charge --corner tt,ss_cold,ff_hot` and `signoff sim layout/trial/int1_drawn.toml modulator_dc --corner tt,ss_cold,ff_hot --at u_dc=0.5,-0.5` on the drawing of 98f08de (suipa_int1 extracted, the other blocks from their schematics).
 - G: `.ci/run` on a clean clone of 9e2bf0e (`signoff run signoff/suipa.toml`, its model_match bench on the calibrated model). Its model bench printed the figures of B's runs at 1572a02, before the int2 packet deck's other paths took fixed DAC levels.
 - D: the model_ideal bench (`python3 -m suipa.model.ideal`), commit not recorded (figures recorded in c8d9c4d), printed again by the release run of 40bfcc7.
 - E: `signoff sim signoff/suipa.toml adder_sim adder_flow --corner tt`, commit not recorded (figures recorded in c8d9c4d), printed again by the release run of 40bfcc7.
