@@ -381,7 +381,7 @@ Every figure below names its source and its run, listed after the table. Rows wi
      - 55.7 / 56.3
      - 61.5 / 56.3
      - 47.6 / 46.8
-     - model, calibrated
+     - model, op-amp path alone
      - B
      - met
    * - model_agreement, x1 (mV RMS)
@@ -485,7 +485,7 @@ The design rows of the project's own configuration, from run A (schematic):
 
 The design notes (Op-amp and bias, Comparator and bias start-up, Model) hold the attempts on every missed row.
 
-The model's noise figure (noise_rms, about 270 uV at tt and 235 uV at ss_cold referred to the input, run B) is an estimate from .noise of the first integrator's loop and its sampler, because ngspice has no periodic noise analysis and its devices are silent in transient.
+The model's noise figure (noise_rms, about 270 uV at tt and 235 uV at ss_cold referred to the input, run B) is an estimate from .noise of the first integrator's loop and its sampler, because ngspice has no periodic noise analysis and its devices are silent in transient. The model refers supply ripple through the op-amp's own rejection alone, so coupling through the boosted switch gates and the phase levels is not in these figures.
 
 Plots
 -----

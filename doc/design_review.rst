@@ -382,6 +382,12 @@ Findings after the third release
      - A vss track between them (1.67 fF).
      - int1_extracted_dc_error, every corner.
      - done at ff_hot; ss_cold misses otherwise
+   * - DR52
+     - The supply_ripple figures read as the modulator's rejection, but the model refers ripple through the op-amp's own rejection alone.
+     - minor
+     - Both tables name that source, and the datasheet says what is left out.
+     - README and datasheet.
+     - done
 
 Cases of the second reading
 ---------------------------

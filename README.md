@@ -46,7 +46,7 @@ Each figure names its source and its run (listed below the table). Rows without 
 | opamp_offset_sigma, 30 samples (mV) | at most 1.2, tt | 1.44 | | | schematic | A | missed, best 1.13 not kept |
 | comparator_offset_sigma, 30 samples (mV) | at most 2, tt | 2.84 | | | schematic | A | missed, three attempts |
 | sndr at -6 dBFS, mean of eight records (dB) | at least 66 | 66.25 / 66.09 | 65.13 / 65.45 | 65.05 / 65.33 | model, calibrated | B | missed at ss_cold and ff_hot; stretch 72 unmet |
-| supply_ripple (dB) | at least 25 | 55.7 / 56.3 | 61.5 / 56.3 | 47.6 / 46.8 | model, calibrated | B | met |
+| supply_ripple (dB) | at least 25 | 55.7 / 56.3 | 61.5 / 56.3 | 47.6 / 46.8 | model, op-amp path alone | B | met |
 | model_calibration_low, model_calibration_high (model over packet deck) | 1 to 1.15 | 1.00, 1.15 | 1.00, 1.21 / 1.18 | 1.00, 1.15 | model against schematic decks | B | high missed at ss_cold, three attempts |
 | model_agreement, x1 (mV RMS) | at most 10 | 1.97 | 10.53 | 3.08 | calibrated model against schematic | G | missed at ss_cold, on the pending list |
 | published_sndr (dB) | 72.7 to 74.7 | 72.82 | | | model, ideal op-amps | D | met |
