@@ -639,7 +639,9 @@ The schematic row comes from ``signoff sim signoff/suipa.toml int1_charge --corn
      - 0.0020 / 0.0059
      - 0.0078 / 0.0039
 
-In this configuration the first drawing kept within the row at ff_hot with u_dc = -0.5, with 0.0024 FS to spare, and the new drawing meets it at every corner. int1_ac on the new extraction reads 378.2, 288.3 and 466.6 MHz with 57.96, 63.08 and 57.53 deg (tt, ss_cold, ff_hot, ``signoff sim signoff/int1.toml int1_ac`` on 98f08de), against 378.3, 288.4 and 466.7 MHz with 57.9, 63.0 and 57.5 deg in run A of the README, and every drawn cell of 98f08de passes the kit's DRC and matches in LVS (``make layout-trial``). The model takes its blocks from the schematic cells, so the sndr row does not move.
+With the second integrator's op-amp and switch from their drawings as well (``-D shared=FOLDER/{cell}.gds``), the new drawing reads 0.0039 FS at ff_hot with u_dc = -0.5. The run with u_dc = +0.5 stopped at 2.30 us and that of the first drawing with u_dc = -0.5 at 0.55 us, each on a timestep too small at vcm, as in the extracted cut above (Extracted modulator).
+
+With only suipa_int1 extracted, the first drawing kept within the row at ff_hot with u_dc = -0.5, with 0.0024 FS to spare, and the new drawing meets it at every corner. int1_ac on the new extraction reads 378.2, 288.3 and 466.6 MHz with 57.96, 63.08 and 57.53 deg (tt, ss_cold, ff_hot, ``signoff sim signoff/int1.toml int1_ac`` on 98f08de), against 378.3, 288.4 and 466.7 MHz with 57.9, 63.0 and 57.5 deg in run A of the README, and every drawn cell of 98f08de passes the kit's DRC and matches in LVS (``make layout-trial``). The model takes its blocks from the schematic cells, so the sndr row does not move.
 
 int1_extracted_dc_error still misses at ss_cold with 7.91 mV, where the extracted op-amp offset (4.65 mV) and switch share (3.27 mV) add up, and the first drawing read 7.85 mV there too. The whole modulator with the same extraction reads an offset of only 0.0020 FS at ss_cold (u_est 0.4980 and -0.4941), so at ss_cold int1_charge overstates the modulator's DC error by about 7 mV. The cause was not found, and the row stays on the pending list.
 
