@@ -595,7 +595,7 @@ DC error of the drawn first integrator
 
 In each branch row of the first drawing the track of the CI1 left plate lay beside the track of right1, and the switch row kept the same order for its out and ph tracks. The extraction gave 10.53 fF between the two nets in every path. right1 is the ph1 buffer output whose falling edge opens the right-plate switch (xm23) and, one stage later, the vin switch, so its edge pulled the left plate down while the right plate was being isolated. The schematic cells carry 6 fF from the left plate to ground and no coupling to a driver net, which is why modulator_dc and the step benches did not see it.
 
-The row int1_extracted_dc_error of ``signoff/int1.toml`` now runs int1_charge on the extracted suipa_int1 at every corner. Its limit of 7 mV is 0.0175 of the 0.4 V full scale. In the runs below at tt and ff_hot, the DC transfer row read at most 0.0024 FS more than the int1_charge error over 400 mV (tt, u_dc = -0.5, new drawing), so the limit leaves 0.0025 FS for the gain error and the quantization of the row's 128-cycle mean. The drawing now keeps vss between the left-plate and right1 tracks in both rows, and the coupling falls to 1.67 fF a path.
+The row int1_extracted_dc_error of ``signoff/int1.toml`` now runs int1_charge on the extracted suipa_int1 at every corner. Its limit of 7 mV is 0.0175 of the 0.4 V full scale. In the runs below at tt and ff_hot, the DC transfer row read at most 0.0024 FS more than the int1_charge error over 400 mV (tt, u_dc = -0.5, new drawing), so the limit leaves 0.0025 FS for the gain error and the quantization of the row's 128-cycle mean. The drawing now keeps vss between the left-plate and right1 tracks in both rows, and the coupling falls to 1.67 fF a path. The whole extraction holds 3616 fF of wiring against 3623 fF before (``signoff extract signoff/int1.toml suipa_int1`` on 98f08de).
 
 .. list-table::
    :header-rows: 1

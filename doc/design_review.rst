@@ -207,7 +207,7 @@ The second release, with the first integrator drawn, was reviewed from a clean-c
      - blocker
      - A floor plan around the summing node (CF1 beside the op-amp and out of the CI1 array, switches at the array's edge, a compact op-amp) and a budget for each net, checked on the first drawing's extraction scaled to it before anything is drawn.
      - The budget of each net against ``signoff extract``; int1_extracted_ugf, int1_extracted_pm; int1_settling with int1 extracted.
-     - open: the redraw to the budget is not done, and the first drawing keeps its 3623 fF (design notes, Wiring of the drawn first integrator)
+     - open: the redraw to the budget is not done, and the drawing keeps 3616 fF, 3623 fF before DR51 (design notes, Wiring of the drawn first integrator)
    * - DR28
      - One Miller network inside the shared op-amp serves two loops with opposite needs. Cc 0.36 pF brought the extracted int1 to 61.9 to 69.2 deg but cut int2 from 206 to 189 MHz at ss_cold, while int2 with its own 0.2 pF reached 290 MHz and a residue of 0.039 at ss_cold.
      - major

@@ -81,7 +81,7 @@ make modulator      # the whole modulator at tt on u_dc = 0.5 (U_DC=-0.5 for the
 make test           # unit tests, signoff run on each configuration, and the open items
 ```
 
-Both install numpy, scipy, control, pytest and gdstk from requirements.txt first. The open items are kept in signoff/pending, each with its cause, and `make test` prints them before and after the runs, so CI (`.ci/run`, which calls `make test`) prints them too. The last timed `.ci/run`, on a clean clone of 9e2bf0e, took 84.7 min on 8 cores with no other run on the machine (signoff/suipa.toml spec items in 3347 s, faults in 1599 s) and exited 2. Every spec failure was on the pending list, but the planted pair_bulk_on_vdd fault lifted x2 past vcm in the int2 packet deck, whose other paths then decided 1, so the model bench stopped instead of printing a failing supply_ripple. 33bce67 gives those paths fixed DAC levels, and the whole CI has not been run on it.
+Both install numpy, scipy, control, pytest and gdstk from requirements.txt first. The open items are kept in signoff/pending, each with its cause, and `make test` prints them before and after the runs, so CI (`.ci/run`, which calls `make test`) prints them too. The last timed `.ci/run`, on a clean clone of 14ebc0c, took 178.2 min on 8 cores with no other run on the machine and exited 0, with `SIGNOFF OPEN` on both configurations and all four planted faults caught (signoff/int1.toml in about 9 min, signoff/suipa.toml spec items in 6910 s and faults in 3233 s). The clean-clone run of 9e2bf0e had taken 84.7 min, with the suipa spec items in 3347 s and its faults in 1599 s, on the same benches but for the int2 packet deck's fixed DAC levels. One int1_loop run alone at tt now took 32.7 s of wall time, against 28 s with one or two other runs in the second release, so the machine ran about twice as slow under full load. At that speed CI is over its 120 min limit. The eight modulator_dc runs alone took 58 min of the spec items.
 
 Other targets are `make layout` (GDS of the drawn first integrator under build/gds), `make layout-trial` (DRC and LVS of every drawn cell against the schematic cells less their wire loads), `make layout-png`, `make crossings` and `make tables`.
 
