@@ -1,4 +1,7 @@
+import fcntl
 import math
+import subprocess
+from pathlib import Path
 
 import numpy
 import pytest
@@ -223,3 +226,110 @@ def test_sample_needs_signoff(tmp_path):
 def test_figure_that_is_not_a_number_raises():
     with pytest.raises(BlockError, match="not a number"):
         blocks.parameters({"f_loop1": float("nan")}, 1)
+
+
+# decks with no mismatch draw, shared between the samples of a corner
+
+HEADER = """* tt sample {n}
+.lib /kit/models/cornerMOSlv.lib mos_tt_mismatch
+.lib /kit/models/cornerCAP.lib cap_typ_mismatch
+.option seed={n} method=gear reltol=1e-4
+.temp 27
+"""
+
+
+def sample_of(root, n, header=HEADER):
+    """Sample n of corner tt in the folder layout of a signoff run: spec/BENCH/POINT."""
+    folder = root / "spec" / "model" / f"tt_sample_{n}"
+    folder.mkdir(parents=True)
+    (folder / "header.spice").write_text(header.format(n=n))
+    (folder / "cells.spice").write_text(".subckt cell a b\nr1 a b 1k\n.ends\n")
+    return blocks.Sample("tt", 1.2, 27.0, n, folder, folder / "header.spice", folder / "cells.spice")
+
+
+class FakeNgspice:
+    """Stands in for ngspice: prints the deck's figure and writes its wrdata files, or fails."""
+
+    def __init__(self, fail=False, after=None):
+        self.decks, self.fail, self.after = [], fail, after
+
+    def __call__(self, argv, cwd, stdout, stderr):
+        folder = Path(cwd)
+        text = (folder / argv[-1]).read_text()
+        self.decks.append((folder.name, argv[-1]))
+        stdout.write(f"value = {len(text)}\n")
+        for name in blocks.outputs(text):
+            (folder / name).write_text("1e-9 0.5\n")
+        if self.after:
+            self.after(argv[-1])
+        return subprocess.CompletedProcess(argv, 1 if self.fail else 0)
+
+
+def deck(sample, body):
+    return blocks.compose("model deck", sample, [body], nominal=True)
+
+
+def test_nominal_header_is_the_same_for_every_sample(tmp_path):
+    one, two = sample_of(tmp_path, 1), sample_of(tmp_path, 2)
+    text = blocks.nominal_header(one).read_text()
+    assert text == blocks.nominal_header(two).read_text()
+    assert "_mismatch" not in text and "seed" not in text
+    assert "cap_typ\n" in text and ".option method=gear reltol=1e-4" in text
+
+
+def test_second_sample_copies_the_first_samples_run(tmp_path, monkeypatch):
+    fake = FakeNgspice()
+    monkeypatch.setattr(blocks.subprocess, "run", fake)
+    one, two = sample_of(tmp_path, 1), sample_of(tmp_path, 2)
+    body = ".control\ntran 1p 1n\nwrdata packet_1.txt v(a)\n.endc"
+    first = blocks.run_nominal_decks(one, {"packet": (deck(one, body), False)})
+    second = blocks.run_nominal_decks(two, {"packet": (deck(two, body), False)})
+    assert fake.decks == [("tt_sample_1", "packet.sp")]
+    assert first == second
+    assert (two.folder / "packet_1.txt").read_text() == "1e-9 0.5\n"
+    assert (two.folder / "packet.copied_from").read_text().strip() == str(one.folder)
+
+
+def test_a_different_deck_is_simulated_again(tmp_path, monkeypatch):
+    fake = FakeNgspice()
+    monkeypatch.setattr(blocks.subprocess, "run", fake)
+    one, two = sample_of(tmp_path, 1), sample_of(tmp_path, 2)
+    blocks.run_nominal_decks(one, {"packet": (deck(one, "v1 a 0 0.5"), False)})
+    blocks.run_nominal_decks(two, {"packet": (deck(two, "v1 a 0 0.6"), False)})
+    assert [folder for folder, _ in fake.decks] == ["tt_sample_1", "tt_sample_2"]
+
+
+def test_a_failed_deck_is_not_kept(tmp_path, monkeypatch):
+    one, two = sample_of(tmp_path, 1), sample_of(tmp_path, 2)
+    monkeypatch.setattr(blocks.subprocess, "run", FakeNgspice(fail=True))
+    with pytest.raises(BlockError, match="exited with 1"):
+        blocks.run_nominal_decks(one, {"packet": (deck(one, "v1 a 0 0.5"), False)})
+    fake = FakeNgspice()
+    monkeypatch.setattr(blocks.subprocess, "run", fake)
+    blocks.run_nominal_decks(two, {"packet": (deck(two, "v1 a 0 0.5"), False)})
+    assert fake.decks == [("tt_sample_2", "packet.sp")]
+
+
+def test_a_deck_that_another_run_holds_is_left_until_the_end(tmp_path, monkeypatch):
+    one = sample_of(tmp_path, 1)
+    decks = {"first": (deck(one, "v1 a 0 0.5"), False), "second": (deck(one, "v1 a 0 0.6"), False)}
+    folder = blocks.shared_folder(one)
+    folder.mkdir(parents=True)
+    held = open(folder / f"{blocks.deck_key(one, decks['first'][0])}.lock", "w")
+    fcntl.flock(held, fcntl.LOCK_EX)
+
+    def release(deck_name):
+        if deck_name == "second.sp":
+            held.close()
+
+    fake = FakeNgspice(after=release)
+    monkeypatch.setattr(blocks.subprocess, "run", fake)
+    blocks.run_nominal_decks(one, decks)
+    assert fake.decks == [("tt_sample_1", "second.sp"), ("tt_sample_1", "first.sp")]
+
+
+def test_the_bench_named_in_the_netlist_does_not_part_the_decks(tmp_path):
+    one, two = sample_of(tmp_path, 1), sample_of(tmp_path / "other", 2)
+    two.netlist.write_text("* The cells of bench model_match\n" + two.netlist.read_text())
+    assert blocks.deck_key(one, deck(one, "v1 a 0 0.5")) == blocks.deck_key(two, deck(two, "v1 a 0 0.5"))
+    assert blocks.deck_key(one, deck(one, "v1 a 0 0.5")) != blocks.deck_key(two, deck(two, "v1 a 0 0.6"))

@@ -1,8 +1,11 @@
 """Block figures of one corner and mismatch sample, simulated through signoff's header and netlist."""
 
+import fcntl
+import hashlib
 import math
 import os
 import re
+import shutil
 import subprocess
 from dataclasses import dataclass, replace
 from pathlib import Path
@@ -134,12 +137,15 @@ def nominal_header(sample):
 
     The sampler's eight copies and the comparator's delay would otherwise carry mismatch draws that the
     model takes from the capacitors and the offset search instead (a gain mismatch between the copies
-    reads as distortion, and an offset larger than the overdrive reverses a decision).
+    reads as distortion, and an offset larger than the overdrive reverses a decision). With no draw left,
+    the sample's name and seed are dropped too, so every sample of a corner gets the same header.
     """
-    lines = []
-    for line in sample.header.read_text().splitlines():
+    lines = [f"* {sample.corner}, no mismatch draw"]
+    for line in sample.header.read_text().splitlines()[1:]:
         if line.lower().startswith(".lib"):
             line = re.sub(r"_mismatch\b", "", line)
+        if line.lower().startswith(".option"):
+            line = re.sub(r"\s+seed=\S+", "", line)
         lines.append(line)
     path = sample.folder / "header_nominal.spice"
     path.write_text("\n".join(lines) + "\n")
@@ -197,6 +203,79 @@ def run_deck(sample, name, text, latches=True):
         raise BlockError(f"{name}: ngspice exited with {status}, see {log}")
     check_log(text, name, latches)
     return read_figures(text)
+
+
+def shared_folder(sample):
+    """Where the bench runs of one signoff run keep the decks that take no mismatch draw: beside the benches."""
+    return sample.folder.parent.parent / "nominal_decks"
+
+
+def deck_key(sample, text):
+    """A digest of a nominal deck with its header and netlist written out, the same for every sample of a corner.
+
+    Comment lines are left out, since signoff names the bench in the netlist's first line.
+    """
+    header = sample.folder / "header_nominal.spice"
+    body = text.replace(str(header), "HEADER").replace(str(sample.netlist), "NETLIST")
+    digest = hashlib.sha256()
+    for part in (header.read_text(), sample.netlist.read_text(), body):
+        kept = [line for line in part.splitlines() if not line.lstrip().startswith("*")]
+        digest.update("\n".join(kept).encode())
+        digest.update(b"\0")
+    return digest.hexdigest()
+
+
+def outputs(text):
+    """The files that a deck's wrdata lines write into its folder."""
+    return re.findall(r"^\s*wrdata\s+(\S+)", text, re.MULTILINE | re.IGNORECASE)
+
+
+def shared_deck(sample, name, text, latches, entry):
+    """One nominal deck: copied from an earlier run of its corner if one simulated it, else simulated and kept.
+
+    A deck that fails is not kept, so the next run that reaches it simulates it again.
+    """
+    files = [f"{name}.log", *outputs(text)]
+    if (entry / "simulated_in").is_file():
+        (sample.folder / f"{name}.sp").write_text(text)
+        for file in files:
+            shutil.copyfile(entry / file, sample.folder / file)
+        (sample.folder / f"{name}.copied_from").write_text((entry / "simulated_in").read_text())
+        log = (sample.folder / f"{name}.log").read_text()
+        check_log(log, name, latches)
+        return read_figures(log)
+    figures = run_deck(sample, name, text, latches)
+    entry.mkdir(parents=True, exist_ok=True)
+    for file in files:
+        shutil.copyfile(sample.folder / file, entry / file)
+    (entry / "simulated_in").write_text(f"{sample.folder}\n")
+    return figures
+
+
+def run_nominal_decks(sample, decks):
+    """Figures of decks that take no mismatch draw, by name; decks maps a name to (text, latches).
+
+    Such a deck gives the same log and waves for every sample of its corner, so the first bench run that
+    reaches it simulates it, and the others copy its log and the files that its wrdata lines write. A deck
+    that another run is simulating is left until the end, so two runs side by side split the decks between them.
+    """
+    folder = shared_folder(sample)
+    folder.mkdir(parents=True, exist_ok=True)
+    results, later = {}, []
+    for name, (text, latches) in decks.items():
+        key = deck_key(sample, text)
+        with open(folder / f"{key}.lock", "w") as lock:
+            try:
+                fcntl.flock(lock, fcntl.LOCK_EX | fcntl.LOCK_NB)
+            except BlockingIOError:
+                later.append((name, text, latches, key))
+                continue
+            results[name] = shared_deck(sample, name, text, latches, folder / key)
+    for name, text, latches, key in later:
+        with open(folder / f"{key}.lock", "w") as lock:
+            fcntl.flock(lock, fcntl.LOCK_EX)
+            results[name] = shared_deck(sample, name, text, latches, folder / key)
+    return results
 
 
 # reductions
@@ -333,14 +412,14 @@ def departing_ground(time, ground, gate, vdd):
     return float(numpy.interp(opened, time, ground))
 
 
-def packet_figures(sample, integrator):
+def packet_figures(sample, integrator, result):
     """The packet deck's figures, the toggle's plate timing and the departure that vg alone would give.
 
     t_dac is the toggle's plate delay after the 1 mV decision, and t_plate the earliest time after the strobe
-    at which a DAC move passes the plate's switch, from the 100 mV decision.
+    at which a DAC move passes the plate's switch, from the 100 mV decision. result holds the figures
+    that the packet deck printed.
     """
     index = int(integrator[-1])
-    result = run_deck(sample, f"{integrator}_packet", packet_deck(sample, integrator), latches=False)
     figures = {f"{integrator}_deck_{name}": number(result, name) for name in PACKET_FIGURES}
     figures[f"{integrator}_deck_level_mv"] = number(result, "level_mv")
     waves = {run: packet_waves(sample.folder, integrator, run) for run in (1, 3, 4, 5)}
@@ -439,6 +518,10 @@ def noise_deck(sample):
     return compose("model int1 noise", sample, without_control(expand(BENCHES / "int1_loop.sp")), steps)
 
 
+def comparator_name(overdrive):
+    return f"comparator_{overdrive * 1e3:g}mv"
+
+
 def comparator_deck(sample, overdrive):
     """comparator.sp at the given overdrive."""
     lines = replaced(expand(BENCHES / "comparator.sp"), r"^\.param on=", f".param on={overdrive:g} step=30m")
@@ -454,6 +537,16 @@ def packet_deck(sample, integrator):
 def measure_blocks(sample):
     """Every block figure of the sample, by name, in SI units."""
     figures = {}
+
+    # the decks with no mismatch draw first, longest first, shared with the other samples of the corner;
+    # the bootstrapped switches of the packet and sampler decks hold floating nodes, so those start from
+    # the transient fallback, and comparator 0's decisions in the packet decks are checked in the waves
+    nominal = run_nominal_decks(sample, {
+        "int1_packet": (packet_deck(sample, "int1"), False),
+        "int2_packet": (packet_deck(sample, "int2"), False),
+        **{comparator_name(overdrive): (comparator_deck(sample, overdrive), True) for overdrive in OVERDRIVES},
+        "sampler": (compose("model sampler", sample, expand(BENCHES / "model/sampler.sp"), nominal=True), False),
+    })
 
     # integrator loops
     for integrator in ("int1", "int2"):
@@ -483,7 +576,7 @@ def measure_blocks(sample):
     # comparator delays
     delays = []
     for overdrive in OVERDRIVES:
-        result = run_deck(sample, f"comparator_{overdrive * 1e3:g}mv", comparator_deck(sample, overdrive))
+        result = nominal[comparator_name(overdrive)]
         delays.append(number(result, "delay_ns") * 1e-9)
     for overdrive, delay in zip(OVERDRIVES, delays):
         figures[f"comparator_delay_{overdrive * 1e3:g}mv"] = delay
@@ -515,17 +608,13 @@ def measure_blocks(sample):
     figures["noise_rms"] = math.sqrt(transfer + track)
 
     # vin sampler distortion
-    result = run_deck(sample, "sampler", compose("model sampler", sample, expand(BENCHES / "model/sampler.sp"),
-                                                       nominal=True),
-                      latches=False)
+    result = nominal["sampler"]
     samples = [number(result, f"sample_{j}") for j in range(PATHS)]
     figures["hd2_dbc"], figures["hd3_dbc"] = harmonics_dbc(samples)
 
     # packets of the step benches' worst sequence, and the toggles' plate delays
-    # the bootstrapped switches hold floating nodes, so these decks start from the transient fallback;
-    # comparator 0's decisions are checked in the waves instead
     for integrator in ("int1", "int2"):
-        figures.update(packet_figures(sample, integrator))
+        figures.update(packet_figures(sample, integrator, nominal[f"{integrator}_packet"]))
     return figures
 
 
