@@ -115,6 +115,10 @@ The first-release deck was run again beside the new one on the same machine, bec
 
 Short plain ngspice runs of the deck on the schematic at tt (20 to 80 ns, not part of the benches) set the step control. The first deck, with reltol 1e-4, a 50 ps step ceiling and an operating point, took about 2.3 s of CPU a nanosecond after a 51 s operating point, which is about two hours a run. The modulator bench now sets reltol 1e-3 and trtol 20, lets the step grow to 500 ps between edges, and starts from zero with uic, so no operating point is needed. Over the first 60 ns this takes 926 time points where reltol 1e-4 takes 3130, and x1 and x2 stay within 7 mV of the reltol 1e-4 waveform over the first 80 ns. The KLU solver saved about 15 % but stopped in a 1.3 us run at ss_cold on a timestep too small at 1.16 us, where the default sparse solver runs on, so the bench keeps the sparse solver.
 
+The CI run of f02382b did not end within CI's 120 min, where that of 911b4ab, with the same benches in signoff/suipa.toml, had taken 87.6 min, and the clean-clone ``.ci/run`` of 14ebc0c took 178.2 min here. Two causes lay in the model bench. Of one model run at ss_cold (976 s, ``signoff sim signoff/suipa.toml model --corner tt,ss_cold --samples 2 -j 4`` at f02382b, with up to two other ngspice runs on the machine), 719 s went to the two packet decks and 64 s to the comparator delay decks and the sampler deck. These decks run on the corner's header without its mismatch sections, and both samples gave byte-equal logs and waves, yet the spec group simulated them for each of the two samples and again in model_match. The faults group plants its three faults side by side with the machine's cores divided among them, so pair_bulk_on_vdd runs its six model runs (supply_ripple at three corners and two samples) two at a time, in three rounds of a whole model run.
+
+The model bench now simulates each such deck once in a signoff run. The first bench run that reaches it keeps its log and wave files in spec/nominal_decks, under a digest of the deck with its header and netlist written out (comment lines left out, since signoff names the bench in the netlist), and the other samples of the corner and model_match copy them and name the run they came from in NAME.copied_from. A deck that another run is simulating is left to the end, so two runs side by side split the decks between them. The nominal header drops the sample's name and seed, which no deck without a mismatch draw reads. The same command then printed all 93 figures of each of the four runs equal to the last digit, in 408 to 521 s a run against 703 to 976 s. A 50 ps step ceiling in the packet decks, the step benches' own, cut one packet run from 49.7 to 27.6 s of analysis at tt, but moved int1's state residue there from 0.0174 to 0.0161 of the packet, so it is not taken without a new calibration.
+
 Printed figures
 ---------------
 
@@ -850,7 +854,7 @@ Model calibration
 
 Both packets of the model start at their plates. The state packet keeps its lead from the branch deck (the plate's 1 - 1/e point after the ph2 source edge). The toggle's lead is the slice less the decision, the plate delay t_dac and a start delay, where t_dac runs from the comparator output at half supply to 1 - 1/e of the toggle's move on the CI1 left plate (int2: the upper CI3 half), with the run without a toggle subtracted first. A DAC that moves before the plate's ph2 switch is on reaches the plate only with that switch, so the toggle counts from t_plate after the strobe at the earliest. t_dac comes from the 1 mV decision and t_plate from the 100 mV decision of the packet deck (0.63 and 0.77 ns for int1, 0.52 and 0.65 ns for int2 at ss_cold). The DAC node's midpoint, which the model used before, came 0.38 ns after the decision.
 
-Each integrator has a packet deck, benches/model/int1_packet.sp and int2_packet.sp, run by the model bench on the corner's header without the mismatch sections. A deck holds the integrator cell (op-amp, CF, eight branches) with the bias, its eight DACs and their wire loads, the level decoupling of suipa_loop and its output load (for int1 the eight branches of the second integrator with their DACs, for int2 eight comparators on x2). Paths 1 to 7 decide 0 throughout, and their DACs take fixed levels rather than their comparators' decisions, because the planted pair_bulk_on_vdd fault (39 to 89 mV of op-amp offset) lifted x2 past vcm in the int2 deck of 9e2bf0e, its other paths then decided 1, and the model bench stopped instead of printing a failing supply_ripple. It starts at 36 ns of the step bench, in reset, so paths 4 to 7 dump their lifting packets before path 0's measured one, and it runs the step bench's five runs (samples at both ends, no toggle, decisions at 1, 10 and 100 mV) to 57 ns of the step bench. Comparator 0 decides against a 0.6 V reference of its own, as on the comparator bench, with no copy strobing beside it. Its clock stays high until the measured strobe, and a current source holds its latch at 0 through the operating point and lets go 0.1 ns into the run, because the bootstrapped switches leave the operating point to ngspice's transient fallback, which left the latch at 1 at ss_cold and ff_hot whatever .ic asked. The int2 deck refers its departure to x1 through CI2/CF2.
+Each integrator has a packet deck, benches/model/int1_packet.sp and int2_packet.sp, run by the model bench on the corner's header without the mismatch sections. A deck holds the integrator cell (op-amp, CF, eight branches) with the bias, its eight DACs and their wire loads, the level decoupling of suipa_loop and its output load (for int1 the eight branches of the second integrator with their DACs, for int2 eight comparators on x2). Paths 1 to 7 decide 0 throughout, and their DACs take fixed levels rather than their comparators' decisions, because the planted pair_bulk_on_vdd fault (39 to 89 mV of op-amp offset) lifted x2 past vcm in the int2 deck of 9e2bf0e, its other paths then decided 1, and the model bench stopped instead of printing a failing supply_ripple. It starts at 36 ns of the step bench, in reset, so paths 4 to 7 dump their lifting packets before path 0's measured one, and it runs the step bench's five runs (samples at both ends, no toggle, decisions at 1, 10 and 100 mV) to 57 ns of the step bench. Comparator 0 decides against a 0.6 V reference of its own, as on the comparator bench, with no copy strobing beside it. Its clock stays high until the measured strobe, and a current source holds its latch at 0 through the operating point and lets go 0.1 ns into the run, because the bootstrapped switches leave the operating point to ngspice's transient fallback, which left the latch at 1 at ss_cold and ff_hot whatever .ic asked. The int2 deck refers its departure to x1 through CI2/CF2. Like the comparator delay decks and the sampler deck, both decks are simulated once a corner in a signoff run and copied into the other runs of that corner (CPU time of one run).
 
 The model bench runs each deck's sequence through the model's own loop (loop.sequence, the code that gives the SNDR, with the decisions forced and the other integrator's output held) and reads it as the deck does. alpha0 and gamma0 keep the measured loop frequency and feedback factor. The state packet of each integrator gets the start delay that puts the model's residue at 1.075 times the deck's. The toggle has one delay for the 10 mV and the 1 mV decision, aimed at a mean ratio of 1.075 and kept where neither ratio is below 1 or above 1.15. Where no delay holds both, it takes the shortest delay at which neither is below the deck. The departing share of beta E is solved in the same way when the model's departure with share 1 lies outside the window. A residue under 0.01 of its packet is read as 0.01, and a departure under 0.05 mV as 0.05 mV. The departure floor was set before the first run. The residue floor was set after the first tt run, in which the int1 deck's toggle overshot to -0.001, which the model's exponential can't follow.
 

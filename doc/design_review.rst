@@ -388,6 +388,12 @@ Findings after the third release
      - Both tables name that source, and the datasheet says what is left out.
      - README and datasheet.
      - done
+   * - DR53
+     - The CI of f02382b passed 120 min: model decks without mismatch ran for every sample, and pair_bulk_on_vdd's six model runs share two cores.
+     - major
+     - Such decks run once a corner.
+     - tests/test_blocks.py, CI time.
+     - done
 
 Cases of the second reading
 ---------------------------
