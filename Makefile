@@ -1,5 +1,4 @@
 PYTHON ?= python3
-CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 U_DC ?= 0.5
 
 .PHONY: packages modulator test unit signoff pending tables crossings layout layout-trial layout-png
@@ -21,8 +20,16 @@ test: packages
 unit:
 	$(PYTHON) -m pytest -q tests
 
+# suipa's spec group keeps every core busy, while its faults group plants its three faults with two cores
+# each and leaves the others idle, so int1 waits for suipa's faults group (or its end) and runs beside it;
+# int1's report is printed after suipa's
 signoff: layout
-	@status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; exit $$status
+	@status=0; rm -rf build/signoff/suipa; mkdir -p build/signoff; \
+	signoff run signoff/suipa.toml & suipa=$$!; \
+	while kill -0 $$suipa 2>/dev/null && [ ! -d build/signoff/suipa/faults ]; do sleep 10; done; \
+	signoff run signoff/int1.toml > build/signoff/int1.log 2>&1 || status=1; \
+	wait $$suipa || status=1; \
+	cat build/signoff/int1.log; exit $$status
 
 pending:
 	@echo "open items (signoff/pending):"
