@@ -81,7 +81,7 @@ make modulator      # the whole modulator at tt on u_dc = 0.5 (U_DC=-0.5 for the
 make test           # unit tests, signoff run on each configuration, and the open items
 ```
 
-Both install numpy, scipy, control, pytest and gdstk from requirements.txt first. The open items are kept in signoff/pending, each with its cause, and `make test` prints them before and after the runs, so CI (`.ci/run`, which calls `make test`) prints them too. The last timed `.ci/run`, on a clean clone of 14ebc0c, took 178.2 min on 8 cores with no other run on the machine and exited 0, with `SIGNOFF OPEN` on both configurations and all four planted faults caught (signoff/int1.toml in about 9 min, signoff/suipa.toml spec items in 6910 s and faults in 3233 s). The clean-clone run of 9e2bf0e had taken 84.7 min, with the suipa spec items in 3347 s and its faults in 1599 s, on the same benches but for the int2 packet deck's fixed DAC levels. One int1_loop run alone at tt now took 32.7 s of wall time, against 28 s with one or two other runs in the second release, so the machine ran about twice as slow under full load. At that speed CI is over its 120 min limit. The eight modulator_dc runs alone took 58 min of the spec items.
+Both install numpy, scipy, control, pytest and gdstk from requirements.txt first. The open items are kept in signoff/pending, each with its cause, and `make test` prints them before and after the runs, so CI (`.ci/run`, which calls `make test`) prints them too. The last timed `.ci/run`, on a clean clone of 2d20dec, took 84.9 min (5092 s) on 8 cores with no other run on the machine and exited 0, with `SIGNOFF OPEN` on both configurations, every failure on the pending list and all four planted faults caught: the signoff/suipa.toml spec items in 3426 s and its faults in 1562 s, with signoff/int1.toml run beside those faults. The clean-clone run of c478070, with int1 run first and the step benches' rows last, took 106.8 min; that of 14ebc0c, before the model bench simulated its decks without mismatch once a corner, took 178.2 min on a slower day of the same machine, and the CI run of f02382b did not end within CI's 120 min limit. The eight modulator_dc runs hold all eight cores for their first 34 to 40 min of the spec items (design notes, CPU time of one run).
 
 Other targets are `make layout` (GDS of the drawn first integrator under build/gds), `make layout-trial` (DRC and LVS of every drawn cell against the schematic cells less their wire loads), `make layout-png`, `make crossings` and `make tables`.
 
