@@ -117,7 +117,7 @@ Short plain ngspice runs of the deck on the schematic at tt (20 to 80 ns, not pa
 
 The CI run of f02382b did not end within CI's 120 min, where that of 911b4ab, with the same benches in signoff/suipa.toml, had taken 87.6 min, and the clean-clone ``.ci/run`` of 14ebc0c took 178.2 min here. Two causes lay in the model bench. Of one model run at ss_cold (976 s, ``signoff sim signoff/suipa.toml model --corner tt,ss_cold --samples 2 -j 4`` at f02382b, with up to two other ngspice runs on the machine), 719 s went to the two packet decks and 64 s to the comparator delay decks and the sampler deck. These decks run on the corner's header without its mismatch sections, and both samples gave byte-equal logs and waves, yet the spec group simulated them for each of the two samples and again in model_match. The faults group plants its three faults side by side with the machine's cores divided among them, so pair_bulk_on_vdd runs its six model runs (supply_ripple at three corners and two samples) two at a time, in three rounds of a whole model run.
 
-The model bench now simulates each such deck once in a signoff run. The first bench run that reaches it keeps its log and wave files in spec/nominal_decks, under a digest of the deck with its header and netlist written out (comment lines left out, since signoff names the bench in the netlist), and the other samples of the corner and model_match copy them and name the run they came from in NAME.copied_from. A deck that another run is simulating is left to the end, so two runs side by side split the decks between them. The nominal header drops the sample's name and seed, which no deck without a mismatch draw reads. The same command then printed all 93 figures of each of the four runs equal to the last digit, in 408 to 521 s a run against 703 to 976 s. A 50 ps step ceiling in the packet decks, the step benches' own, cut one packet run from 49.7 to 27.6 s of analysis at tt, but moved int1's state residue there from 0.0174 to 0.0161 of the packet, so it is not taken without a new calibration; with a time point forced at each measured instant it still read 0.0161, so the step ceiling moves it, not the interpolation of the measure.
+The model bench now simulates each such deck once in a signoff run. The first bench run that reaches it keeps its log and wave files in spec/nominal_decks, under a digest of the deck with its header and netlist written out (comment lines left out, since signoff names the bench in the netlist), and the other samples of the corner and model_match copy them and name the run they came from in NAME.copied_from. A deck that another run is simulating is left to the end, so two runs side by side split the decks between them. The nominal header drops the sample's name and seed, which no deck without a mismatch draw reads. The same command at 95bcb6f (model with schematic block figures) then printed all 93 figures of each of the four runs equal to the last digit, in 408 to 521 s a run against 703 to 976 s. A 50 ps step ceiling in the packet decks, the step benches' own, was tried in plain ngspice runs of the int1 packet deck of the tt sample 1 run above, edited by hand (schematic cells, not part of the benches): it cut the deck's first run from 49.7 to 27.6 s of analysis, but moved int1's state residue from 0.0174 to 0.0161 of the packet, so it is not taken without a new calibration; with a time point forced at each measured instant it still read 0.0161, so the step ceiling moves it, not the interpolation of the measure.
 
 The clean-clone ``.ci/run`` of c478070, with the shared decks, took 6406 s here on 8 cores with no other run and exited 0 with every figure as before: signoff/int1.toml in about 7 min, the suipa spec items in 4186 s and its faults in 1752 s. In the spec items the eight modulator_dc runs held all eight cores for their first 35 to 40 min, and the step benches, whose rows came last, waited behind the model and model_match runs, so int1_step at ff_hot started about 16 min after the last modulator run ended and ran last, for about 10 min. In the faults group pair_bulk_on_vdd took three rounds of 9 to 11 min on its two cores while the others were idle after the first minute. The step benches' rows now come first among the rows of signoff/suipa.toml, and ``make signoff`` starts signoff/int1.toml once suipa's faults group has begun, so that it runs on the idle cores, and prints its report after suipa's. The clean-clone ``.ci/run`` of 2d20dec then took 5092 s here and exited 0 with the same figures: the suipa spec items in 3426 s, with the step benches started within 9 min of the modulator runs' end, and its faults in 1562 s, with signoff/int1.toml beside them.
 
